@@ -33,6 +33,39 @@ R7      S7    D7    1k
 RB      SB    BAND  1k
 .ends code_word
 
+* ---------------------------------------------------------------- code step
+* the code word steps from first to second at tstep and back at tback, each
+* bit with a 50 ps edge through 1 kOhm
+.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
+.subckt code_step D0 D1 D2 D3 D4 D5 D6 D7 BAND VSS first=127 second=128 band=0 level=1.2 tstep=30n tback=60n
+V0      S0    VSS   pwl(0 {level*bit(first,1)} {tstep} {level*bit(first,1)} {tstep+50p} {level*bit(second,1)}
++                   {tback} {level*bit(second,1)} {tback+50p} {level*bit(first,1)})
+V1      S1    VSS   pwl(0 {level*bit(first,2)} {tstep} {level*bit(first,2)} {tstep+50p} {level*bit(second,2)}
++                   {tback} {level*bit(second,2)} {tback+50p} {level*bit(first,2)})
+V2      S2    VSS   pwl(0 {level*bit(first,4)} {tstep} {level*bit(first,4)} {tstep+50p} {level*bit(second,4)}
++                   {tback} {level*bit(second,4)} {tback+50p} {level*bit(first,4)})
+V3      S3    VSS   pwl(0 {level*bit(first,8)} {tstep} {level*bit(first,8)} {tstep+50p} {level*bit(second,8)}
++                   {tback} {level*bit(second,8)} {tback+50p} {level*bit(first,8)})
+V4      S4    VSS   pwl(0 {level*bit(first,16)} {tstep} {level*bit(first,16)} {tstep+50p} {level*bit(second,16)}
++                   {tback} {level*bit(second,16)} {tback+50p} {level*bit(first,16)})
+V5      S5    VSS   pwl(0 {level*bit(first,32)} {tstep} {level*bit(first,32)} {tstep+50p} {level*bit(second,32)}
++                   {tback} {level*bit(second,32)} {tback+50p} {level*bit(first,32)})
+V6      S6    VSS   pwl(0 {level*bit(first,64)} {tstep} {level*bit(first,64)} {tstep+50p} {level*bit(second,64)}
++                   {tback} {level*bit(second,64)} {tback+50p} {level*bit(first,64)})
+V7      S7    VSS   pwl(0 {level*bit(first,128)} {tstep} {level*bit(first,128)} {tstep+50p} {level*bit(second,128)}
++                   {tback} {level*bit(second,128)} {tback+50p} {level*bit(first,128)})
+VB      SB    VSS   {level*band}
+R0      S0    D0    1k
+R1      S1    D1    1k
+R2      S2    D2    1k
+R3      S3    D3    1k
+R4      S4    D4    1k
+R5      S5    D5    1k
+R6      S6    D6    1k
+R7      S7    D7    1k
+RB      SB    BAND  1k
+.ends code_step
+
 * ---------------------------------------------------------------- enable edge
 * EN rises at ton with a 50 ps edge through 1 kOhm; start sets its level at
 * the operating point, for the small-signal runs

@@ -4,8 +4,10 @@
 * PB is the gate of a PMOS diode on the 100 uA bench current, the reference of
 * the core's tail. NB feeds the tails of the CML buffer and dividers, which
 * have no enable of their own, so NB is pulled to VSS while EN is low. VSW is
-* a supply-independent rail for every switch gate and off-state bias, made by
-* a PMOS source of its own into an NMOS replica and a resistor.
+* a supply-independent rail for every switch gate and off-state bias. A PMOS
+* source of its own into an NMOS replica and a resistor sets its level, VREF,
+* and a one-pole regulator copies VREF onto VSW, because a code step draws
+* about 1 pC from VSW to recharge the bank's switch nodes.
 
 .subckt bias VDD VSS IREF EN PB NB VSW
 
@@ -29,16 +31,41 @@ XCNB    NB    VSS               cap_cmim      w=10u   l=10u
 XEP     ENB   EN    VDD   VDD   sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XEN     ENB   EN    VSS   VSS   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
-* ---------------------------------------------------------------- VSW
+* ---------------------------------------------------------------- VREF
 * 10/1 um at about 20 uA stays near weak inversion, so 0.15 V across it is
-* enough at 1.08 V, and its long channel keeps dVSW/dVDD small
-XP2     VSW   PB    VDD   VDD   sg13_lv_pmos  w=10u   l=1u     ng=2
+* enough at 1.08 V, and its long channel keeps dVREF/dVDD small
+XP2     VREF  PB    VDD   VDD   sg13_lv_pmos  w=10u   l=1u     ng=2
 * replica of the switches' threshold, wide so that it sits near threshold,
-* plus 12.5 kOhm for about 0.25 V of overdrive; VSW is then 0.83 V at slow
+* plus 12.5 kOhm for about 0.25 V of overdrive; VREF is then 0.83 V at slow
 XN1     VSWR  VSWR  VSS   VSS   sg13_lv_nmos  w=8u    l=0.13u  ng=2
-XRSW    VSW   VSWR  VSS         rppd          w=0.5u  l=24u
-* 4 pF holds VSW while the bank and band drivers switch
-XCSW1   VSW   VSS               cap_cmim      w=36u   l=37u
-XCSW2   VSW   VSS               cap_cmim      w=36u   l=37u
+XRSW    VREF  VSWR  VSS         rppd          w=0.5u  l=24u
+* 4 pF filters the reference
+XCSW1   VREF  VSS               cap_cmim      w=36u   l=37u
+XCSW2   VREF  VSS               cap_cmim      w=36u   l=37u
+
+* ---------------------------------------------------------------- VSW regulator
+* The pass device mirrors the diode on the side of the pair that VREF drives,
+* ten to one, so the only high-impedance node is VSW itself and the loop has
+* one dominant pole there, near 40 MHz of unity gain with 10 pF. A rising VSW
+* takes current from that side and so from the pass device.
+XP3     TB    PB    VDD   VDD   sg13_lv_pmos  w=20u   l=0.35u  ng=2
+XN2     TB    TB    VSS   VSS   sg13_lv_nmos  w=4u    l=0.5u   ng=1
+* 50 uA tail and 150 uA sink; the pass device needs about 15 uA of its side
+XN3     TA    TB    VSS   VSS   sg13_lv_nmos  w=2u    l=0.5u   ng=1
+XN4     VSW   TB    VSS   VSS   sg13_lv_nmos  w=6u    l=0.5u   ng=1
+* pair in weak inversion for the most gm at 25 uA
+XN5     DA    VREF  TA    VSS   sg13_lv_nmos  w=10u   l=0.13u  ng=1
+XN6     DB    VSW   TA    VSS   sg13_lv_nmos  w=10u   l=0.13u  ng=1
+XP4     DA    DA    VDD   VDD   sg13_lv_pmos  w=4u    l=0.35u  ng=1
+XP5     DB    DB    VDD   VDD   sg13_lv_pmos  w=4u    l=0.35u  ng=1
+* l of 0.35 um holds the ten-to-one ratio with only 0.25 V across the pass
+* device at slow; it carries up to 0.5 mA while a code step recharges the bank
+XP6     VSW   DA    VDD   VDD   sg13_lv_pmos  w=40u   l=0.35u  ng=4
+* 10 pF sets the dominant pole and takes the first charge of a code step
+XCV1    VSW   VSS               cap_cmim      w=36u   l=37u
+XCV2    VSW   VSS               cap_cmim      w=36u   l=37u
+XCV3    VSW   VSS               cap_cmim      w=36u   l=37u
+XCV4    VSW   VSS               cap_cmim      w=36u   l=37u
+XCV5    VSW   VSS               cap_cmim      w=36u   l=37u
 
 .ends bias

@@ -4,7 +4,9 @@
 * The tail mirrors the bias block's PMOS diode (PB), whose source is also VDD,
 * so a supply step moves gate and source of the tail together. EN only opens
 * the series switch between the tail and the centre tap, so a rising EN
-* charges LCT and nothing else while PB stays biased.
+* charges LCT and nothing else while PB stays biased. While EN is low a
+* replica of the pair holds LCT near its running level, so a rising EN moves
+* the tank common mode, and every node coupled to it, by little.
 
 .subckt dco_core VDD VSS LP LN LCT PB EN
 
@@ -19,7 +21,7 @@ XM2     LN    LP    VSS   VSS   sg13_lv_nmos  w=48u   l=0.15u  ng=16
 * 15 times the 20/0.35 um bias diode for 1.5 mA; l of 0.35 um for output
 * resistance, width for at least 0.25 V of headroom at slow. A larger current
 * only lifts the tank common mode into the tail's headroom, which pushes.
-XMT     TD    PBF   VDD   VDD   sg13_lv_pmos  w=300u  l=0.35u  ng=60
+XMT     TD    PBF   VDD   VDD   sg13_lv_pmos  w=300u  l=0.35u  ng=20
 * gate filter, 5 kOhm and 2 pF to VDD, pole near 16 MHz; the drain step of a
 * rising EN disturbs the gate, which must settle well inside the start-up time
 XRF     PB    PBF   VSS         rppd          w=0.5u  l=9.4u
@@ -27,10 +29,21 @@ XCF     VDD   PBF               cap_cmim      w=36u   l=37u
 
 * ---------------------------------------------------------------- enable
 * under 20 mV at 1.5 mA, about 10 Ohm, so the switch is wide at minimum length
-XMS     LCT   ENB   TD    VDD   sg13_lv_pmos  w=360u  l=0.13u  ng=72
+XMS     LCT   ENB   TD    VDD   sg13_lv_pmos  w=360u  l=0.13u  ng=24
 * the inverter only drives the switch gate, 0.5 pF, in about 100 ps
 XMIP    ENB   EN    VDD   VDD   sg13_lv_pmos  w=8u    l=0.13u  ng=2
 XMIN    ENB   EN    VSS   VSS   sg13_lv_nmos  w=4u    l=0.13u  ng=1
+
+* ---------------------------------------------------------------- common-mode hold
+* 100 uA from a tail unit into a replica at a quarter of the pair's current
+* density, whose VGS lies near the tank common mode of the running core. The
+* transmission gate joins it to LCT only while EN is low, and the replica's
+* current stops while EN is high.
+XMH1    HS    PB    VDD   VDD   sg13_lv_pmos  w=20u   l=0.35u  ng=2
+XMH2    HOLD  EN    HS    VDD   sg13_lv_pmos  w=4u    l=0.13u  ng=1
+XMH3    HOLD  HOLD  VSS   VSS   sg13_lv_nmos  w=24u   l=0.15u  ng=2
+XMH4    HOLD  ENB   LCT   VSS   sg13_lv_nmos  w=4u    l=0.13u  ng=1
+XMH5    HOLD  EN    LCT   VDD   sg13_lv_pmos  w=8u    l=0.13u  ng=1
 
 * ---------------------------------------------------------------- centre tap
 * 1 pF shorts the second harmonic at LCT without slowing the tail's start

@@ -2,11 +2,13 @@
 * ind_switch.spice : band switch between the halves of L1
 * ----------------------------------------------------------------------------
 * The DC blocks let the switch's source and drain sit at VSS when it is on and
-* at VSW when it is off, away from the tank common mode. Gate and bias come
-* from VSW, which tracks the NMOS threshold, so on-resistance holds over
-* corners and supply.
+* at the centre-tap level LCT when it is off. The gate comes from VSW, which
+* tracks the NMOS threshold, so on-resistance holds over corners and supply.
+* Off, the source and drain follow the tank common mode through the blocks
+* and through their bias alike, so a common-mode step moves no charge
+* through the bias resistors and leaves no slow drift.
 
-.subckt ind_switch VSS VSW BAND SWA SWB
+.subckt ind_switch VDD VSS VSW LCT BAND SWA SWB
 
 * ---------------------------------------------------------------- DC blocks
 * 3 x 6.7 pF per side, 20 pF, moves the L1 series mode below 0.6 GHz
@@ -19,26 +21,29 @@ XCB3    SWB   SB                cap_cmim      w=67u   l=67u
 
 * ---------------------------------------------------------------- switch
 * 400 um gives about 2 Ohm at a gate of VSW, an L1 branch Q near 8
-XSW     SA    GSW   SB    VSS   sg13_lv_nmos  w=400u  l=0.13u  ng=80
+XSW     SA    GSW   SB    VSS   sg13_lv_nmos  w=400u  l=0.13u  ng=20
 
 * ---------------------------------------------------------------- bias
-* 5 kOhm into 20 pF, 100 ns, and a small load on the off branch
+* 5 kOhm into 20 pF, 100 ns, and a small load on the off branch. No clamps
+* hold S/D at VSS: through L1 and the blocks they put 40 pF on the tank
+* common mode, which made the amplitude ring as a limit cycle.
 XRA     SA    SBIAS VSS         rppd          w=0.5u  l=9.4u
 XRB     SB    SBIAS VSS         rppd          w=0.5u  l=9.4u
-* The clamps hold S/D at VSS in the high band, so that the common-mode step
-* of a rising EN, passed by the blocks, cannot turn the switch off.
-XKA     SA    GSW   VSS   VSS   sg13_lv_nmos  w=20u   l=0.13u  ng=4
-XKB     SB    GSW   VSS   VSS   sg13_lv_nmos  w=20u   l=0.13u  ng=4
 
 * ---------------------------------------------------------------- driver on VSW
 * BAND arrives at VDD levels, which hold a VSW-sourced PMOS off
 XD1P    BANDB BAND  VSW   VSW   sg13_lv_pmos  w=2u    l=0.13u  ng=1
 XD1N    BANDB BAND  VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1
-* the gate holds 0.6 pF of switch and clamps, charged in under 1 ns
+* the gate holds 0.5 pF of switch, charged in under 1 ns
 XD2P    GSW   BANDB VSW   VSW   sg13_lv_pmos  w=16u   l=0.13u  ng=4
 XD2N    GSW   BANDB VSS   VSS   sg13_lv_nmos  w=8u    l=0.13u  ng=2
-XD3P    SBIAS GSW   VSW   VSW   sg13_lv_pmos  w=4u    l=0.13u  ng=1
-XD3N    SBIAS GSW   VSS   VSS   sg13_lv_nmos  w=2u    l=0.13u  ng=1
+* SBIAS is LCT in the low band, through a gate driven at VDD levels, and
+* VSS in the high band; it carries no DC current
+XD3P    SBIAS BAND  LCT   VDD   sg13_lv_pmos  w=4u    l=0.13u  ng=1
+XD3N    SBIAS BANDV LCT   VSS   sg13_lv_nmos  w=2u    l=0.13u  ng=1
+XD4P    BANDV BAND  VDD   VDD   sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XD4N    BANDV BAND  VSS   VSS   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XD5N    SBIAS GSW   VSS   VSS   sg13_lv_nmos  w=2u    l=0.13u  ng=1
 
 * ---------------------------------------------------------------- wire loads
 XWA     SA    VSS               cparasitic    c=15f

@@ -63,7 +63,7 @@ XPOFFBRANCH  OFFBRANCH_P OFFBRANCH_N CM                    port
 XROFFBRANCH  IREF_OFFBRANCH 0                              reference_current
 XBOFFBRANCH  VDD 0 IREF_OFFBRANCH EN PB_OFFBRANCH NB_OFFBRANCH VSW_OFFBRANCH  bias
 XL1          OFFBRANCH_P SWA SWB OFFBRANCH_N 0             inductor_l1
-XSW          0 VSW_OFFBRANCH BAND SWA SWB                  ind_switch
+XSW          VDD 0 VSW_OFFBRANCH CM BAND SWA SWB           ind_switch
 
 * ---------------------------------------------------------------- bank at 0x00 and 0xFF
 XPBANK_00    BANK_00_P BANK_00_N CM                        port

@@ -1,0 +1,231 @@
+# ----------------------------------------------------------------------------
+# settling.py : frequency settling after enable and code steps
+# ----------------------------------------------------------------------------
+"""Post scripts of the enable and code_step benches.
+
+    python3 -m measure.settling BENCH [--vdd VOLTS]
+
+The enable and code_step benches compare the tank frequency in a window
+after an event with the frequency of a run that started settled, and print
+the difference in LSB. The enable bench takes its LSB as the mean step,
+(f(0x00) - f(0xFF)) / 255, from two settled runs. The code_step bench takes
+it as the settled step from 0x7F to 0x80 itself. The band_toggle bench
+prints the time from each BAND edge after which the frequency stays within
+1 LSB (mean step of the new band) of its final value. The vsw_step bench
+prints the dip of VSW under a load pulse and its overshoot past the final
+level as a share of the dip, which shows the regulator's phase margin. The run folder is $SIGNOFF_DIR, or the working
+directory when that is unset. On any failure the script prints the reason on
+stderr, exits with status 1 and prints no figure.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.post import _supply
+from measure.waveform import MeasureError, crossings, frequency, read_table
+
+# ---------------------------------------------------------------- windows
+ENABLE_DELAY   = 200e-9    # after the EN edge
+ENABLE_SPAN    = 10e-9
+HELD_START     = 35e-9     # settled runs, from the kick
+HELD_STOP      = 45e-9
+CODES          = 255
+
+STEP_TIME      = 25e-9     # 0x7F to 0x80
+BACK_TIME      = 50e-9     # 0x80 to 0x7F
+STEP_DELAY     = 20e-9     # after each step
+STEP_SPAN      = 5e-9
+
+TOGGLE_RISE    = 50e-9     # BAND edges of the band_toggle bench
+TOGGLE_FALL    = 350e-9
+TOGGLE_END     = 650e-9
+TOGGLE_FINAL   = 30e-9     # last part of each band's stretch
+TOGGLE_SPAN    = 5e-9      # sliding window
+TOGGLE_STRIDE  = 1e-9
+
+LOAD_START     = 20e-9     # vsw_step load pulse
+LOAD_STOP      = 25e-9
+VSW_FINAL      = 20e-9     # last part of the record
+VSW_BAND       = 2e-3      # settled within 2 mV
+
+BANDS          = ("lo", "hi")
+
+
+# ---------------------------------------------------------------- helpers
+def _tank_frequency(path, start, stop):
+    time, tank = read_table(path, ("time", "tank"))
+    if time[-1] < stop:
+        raise MeasureError(f"{path}: record ends at {time[-1] * 1e9:.3f} ns, before the window "
+                           f"ends at {stop * 1e9:.3f} ns")
+    try:
+        return frequency(time, tank, start, stop)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def _in_lsb(difference, lsb, what):
+    if not (math.isfinite(lsb) and lsb > 0):
+        raise MeasureError(f"{what}: LSB of {lsb / 1e6:.4f} MHz is not positive; frequency "
+                           f"must fall as the code rises")
+    return abs(difference) / lsb
+
+
+# ---------------------------------------------------------------- enable
+def enable_band(folder, band, vdd):
+    path = folder / f"enable_{band}.txt"
+    time, tank, enable = read_table(path, ("time", "tank", "en"))
+    edges = crossings(time, enable, vdd / 2, "rise")
+    if not len(edges):
+        raise MeasureError(f"{path}: en never rises through {vdd / 2:.3f} V")
+    start = edges[0] + ENABLE_DELAY
+    stop = start + ENABLE_SPAN
+    if time[-1] < stop:
+        raise MeasureError(f"{path}: record ends at {time[-1] * 1e9:.3f} ns, before the window "
+                           f"ends at {stop * 1e9:.3f} ns")
+    try:
+        f_enabled = frequency(time, tank, start, stop)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+    f_top = _tank_frequency(folder / f"enable_held_{band}_00.txt", HELD_START, HELD_STOP)
+    f_bottom = _tank_frequency(folder / f"enable_held_{band}_ff.txt", HELD_START, HELD_STOP)
+    lsb = (f_top - f_bottom) / CODES
+    return _in_lsb(f_enabled - f_top, lsb, f"enable, band {band}"), f_enabled, f_top
+
+
+def enable(folder, vdd):
+    results = {band: enable_band(folder, band, vdd) for band in BANDS}
+    return [
+        ("settle_lsb",    max(error for error, _, _ in results.values())),
+        ("settle_lo_lsb", results["lo"][0]),
+        ("settle_hi_lsb", results["hi"][0]),
+        ("f_lo_GHz",      results["lo"][1] / 1e9),
+        ("f_hi_GHz",      results["hi"][1] / 1e9),
+    ]
+
+
+# ---------------------------------------------------------------- code step
+def code_step_band(folder, band):
+    stepped = folder / f"code_step_{band}.txt"
+    up_start, back_start = STEP_TIME + STEP_DELAY, BACK_TIME + STEP_DELAY
+    f_up = _tank_frequency(stepped, up_start, up_start + STEP_SPAN)
+    f_back = _tank_frequency(stepped, back_start, back_start + STEP_SPAN)
+
+    held_80 = folder / f"code_held_{band}_80.txt"
+    held_7f = folder / f"code_held_{band}_7f.txt"
+    f_80 = _tank_frequency(held_80, up_start, up_start + STEP_SPAN)
+    f_7f_up = _tank_frequency(held_7f, up_start, up_start + STEP_SPAN)
+    f_7f_back = _tank_frequency(held_7f, back_start, back_start + STEP_SPAN)
+
+    lsb = f_7f_up - f_80
+    what = f"code step, band {band}"
+    return max(_in_lsb(f_up - f_80, lsb, what), _in_lsb(f_back - f_7f_back, lsb, what))
+
+
+def code_step(folder, vdd):
+    errors = {band: code_step_band(folder, band) for band in BANDS}
+    return [
+        ("settle_lsb",    max(errors.values())),
+        ("settle_lo_lsb", errors["lo"]),
+        ("settle_hi_lsb", errors["hi"]),
+    ]
+
+
+# ---------------------------------------------------------------- band toggle
+def settle_after(time, tank, edge, end, lsb):
+    """Time from edge to the end of the last window that lies more than lsb from the final frequency."""
+    final = frequency(time, tank, end - TOGGLE_FINAL, end)
+    last_miss = edge
+    start = edge
+    while start + TOGGLE_SPAN <= end - TOGGLE_FINAL:
+        try:
+            value = frequency(time, tank, start, start + TOGGLE_SPAN)
+        except MeasureError:
+            value = math.inf
+        if abs(value - final) > lsb:
+            last_miss = start + TOGGLE_SPAN
+        start += TOGGLE_STRIDE
+    return last_miss - edge
+
+
+def band_toggle(folder, vdd):
+    lsb = {}
+    for band in BANDS:
+        f_top = _tank_frequency(folder / f"band_held_{band}_00.txt", HELD_START, HELD_STOP)
+        f_bottom = _tank_frequency(folder / f"band_held_{band}_ff.txt", HELD_START, HELD_STOP)
+        lsb[band] = (f_top - f_bottom) / CODES
+        _in_lsb(0.0, lsb[band], f"band toggle, band {band}")
+
+    path = folder / "band_toggle.txt"
+    time, tank = read_table(path, ("time", "tank"))
+    if time[-1] < TOGGLE_END:
+        raise MeasureError(f"{path}: record ends at {time[-1] * 1e9:.3f} ns, before "
+                           f"{TOGGLE_END * 1e9:.3f} ns")
+    try:
+        rise = settle_after(time, tank, TOGGLE_RISE, TOGGLE_FALL, lsb["hi"])
+        fall = settle_after(time, tank, TOGGLE_FALL, TOGGLE_END, lsb["lo"])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return [
+        ("rise_ns", rise * 1e9),
+        ("fall_ns", fall * 1e9),
+    ]
+
+
+# ---------------------------------------------------------------- VSW regulator
+def vsw_step(folder, vdd):
+    path = folder / "vsw_step.txt"
+    time, rail = read_table(path, ("time", "vsw"))
+    if time[0] > LOAD_START - 5e-9 or time[-1] < LOAD_STOP + 2 * VSW_FINAL:
+        raise MeasureError(f"{path}: record from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns does not "
+                           f"hold the load pulse and {VSW_FINAL * 1e9:.0f} ns of settling")
+
+    before = rail[(time >= LOAD_START - 5e-9) & (time < LOAD_START)].mean()
+    final = rail[time >= time[-1] - VSW_FINAL].mean()
+    after = time >= LOAD_START
+    dip = before - rail[after].min()
+    if dip <= 0:
+        raise MeasureError(f"{path}: VSW does not fall under the load")
+
+    recovery = time >= LOAD_STOP
+    overshoot = max(rail[recovery].max() - final, 0.0)
+    outside = np.nonzero(recovery & (np.abs(rail - final) > VSW_BAND))[0]
+    settled = time[outside[-1]] - LOAD_STOP if len(outside) else 0.0
+    return [
+        ("overshoot_pct", 100 * overshoot / dip),
+        ("dip_mV",        dip * 1e3),
+        ("settle_ns",     settled * 1e9),
+        ("vsw_V",         final),
+    ]
+
+
+# ---------------------------------------------------------------- main
+BENCHES = {"enable": enable, "code_step": code_step, "band_toggle": band_toggle, "vsw_step": vsw_step}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.settling", description="Print the settling figures of one bench.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--vdd", help="supply of the corner in V, instead of $SIGNOFF_VDD")
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+
+    try:
+        vdd = _supply(arguments.vdd) if arguments.bench == "enable" else None
+        figures = BENCHES[arguments.bench](folder, vdd)
+    except MeasureError as error:
+        print(f"measure.settling {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
