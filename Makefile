@@ -10,7 +10,7 @@ RUNS    := build/runs
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup cosim sim tester test pytest signoff plots layout pex model clean
+.PHONY: all setup cosim sim tester test pytest signoff plots crossings band-toggle layout pex model clean
 
 all: cosim
 
@@ -56,6 +56,16 @@ signoff: setup cosim
 	done
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# ---------------------------------------------------------------- runs outside CI
+# The corner crossings run the tune and startup benches, four at a time.
+crossings: setup
+	bash tools/crossings.sh
+
+band-toggle: setup
+	$(PYTHON) tools/spice_run.py benches/blocks/band_toggle.sp --quiet --corner $(CORNER) \
+	    --dir $(RUNS)/band_toggle_$(CORNER)
+	SIGNOFF_DIR=$(RUNS)/band_toggle_$(CORNER) $(PYTHON) -m measure.settling band_toggle
 
 # ---------------------------------------------------------------- datasheet plots
 plots: setup

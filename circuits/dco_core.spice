@@ -22,10 +22,15 @@ XM2     LN    LP    VSS   VSS   sg13_lv_nmos  w=48u   l=0.15u  ng=16
 * resistance, width for at least 0.25 V of headroom at slow. A larger current
 * only lifts the tank common mode into the tail's headroom, which pushes.
 XMT     TD    PBF   VDD   VDD   sg13_lv_pmos  w=300u  l=0.35u  ng=20
-* gate filter, 5 kOhm and 2 pF to VDD, pole near 16 MHz; the drain step of a
-* rising EN disturbs the gate, which must settle well inside the start-up time
-XRF     PB    PBF   VSS         rppd          w=0.5u  l=9.4u
-XCF     VDD   PBF               cap_cmim      w=36u   l=37u
+* gate filter, 1.25 kOhm and 8 pF to VDD, pole near 16 MHz. A rising EN
+* pulls the tail drain down by 0.37 V, and its Cgd kicks the gate; the large
+* capacitor keeps that kick to a few mV and the small resistor lets it
+* settle in about 10 ns, so the amplitude does not drift after enable.
+XRF     PB    PBF   VSS         rppd          w=0.5u  l=2.35u
+XCF1    VDD   PBF               cap_cmim      w=36u   l=37u
+XCF2    VDD   PBF               cap_cmim      w=36u   l=37u
+XCF3    VDD   PBF               cap_cmim      w=36u   l=37u
+XCF4    VDD   PBF               cap_cmim      w=36u   l=37u
 
 * ---------------------------------------------------------------- enable
 * under 20 mV at 1.5 mA, about 10 Ohm, so the switch is wide at minimum length

@@ -24,17 +24,21 @@ XCB3    SWB   SB                cap_cmim      w=67u   l=67u
 XSW     SA    GSW   SB    VSS   sg13_lv_nmos  w=400u  l=0.13u  ng=20
 
 * ---------------------------------------------------------------- bias
-* 5 kOhm into 20 pF, 100 ns, and a small load on the off branch. No clamps
-* hold S/D at VSS: through L1 and the blocks they put 40 pF on the tank
-* common mode, which made the amplitude ring as a limit cycle.
+* 5 kOhm into 20 pF, 100 ns, and a small load on the off branch
 XRA     SA    SBIAS VSS         rppd          w=0.5u  l=9.4u
 XRB     SB    SBIAS VSS         rppd          w=0.5u  l=9.4u
+* In the high band these clamps return S/D to VSS within about 10 ns of a
+* common-mode step. They are about 300 Ohm at a gate of VSW: wide clamps put
+* the 40 pF of the blocks on the tank common mode through L1, which made the
+* amplitude ring as a limit cycle, and these damp that path instead.
+XKA     SA    GSW   VSS   VSS   sg13_lv_nmos  w=4u    l=0.13u  ng=1
+XKB     SB    GSW   VSS   VSS   sg13_lv_nmos  w=4u    l=0.13u  ng=1
 
 * ---------------------------------------------------------------- driver on VSW
 * BAND arrives at VDD levels, which hold a VSW-sourced PMOS off
 XD1P    BANDB BAND  VSW   VSW   sg13_lv_pmos  w=2u    l=0.13u  ng=1
 XD1N    BANDB BAND  VSS   VSS   sg13_lv_nmos  w=1u    l=0.13u  ng=1
-* the gate holds 0.5 pF of switch, charged in under 1 ns
+* the gate holds 0.5 pF of switch and clamps, charged in under 1 ns
 XD2P    GSW   BANDB VSW   VSW   sg13_lv_pmos  w=16u   l=0.13u  ng=4
 XD2N    GSW   BANDB VSS   VSS   sg13_lv_nmos  w=8u    l=0.13u  ng=2
 * SBIAS is LCT in the low band, through a gate driven at VDD levels, and

@@ -21,6 +21,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "morsil.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 CONFIG = ROOT / "signoff" / "morsil.toml"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -28,7 +29,8 @@ OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 # ---------------------------------------------------------------- corners
 def corner(name):
-    corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    entries = tomllib.loads(LIMITS.read_text())["corner"] + tomllib.loads(CROSSINGS.read_text())["corner"]
+    corners = {entry["name"]: entry for entry in entries}
     if name not in corners:
         raise SystemExit(f"spice_run: no corner {name!r}; the corners are {', '.join(corners)}")
     return corners[name]
