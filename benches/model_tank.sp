@@ -38,7 +38,7 @@ Iport   LN    LP    dc 0  ac 1
 Xrefb   IREFB 0                                                        reference_current
 Vhigh   HIGHS 0     {vdd}
 Rhigh   HIGHS HIGH  1k
-XBIASB  VDD 0 IREFB VDD PBB NBB VSWB                                   bias
+XBIASB  VDD 0 IREFB EN PBB NBB VSWB                                    bias
 XSWB    0 VSWB HIGH BRP BRN                                            ind_switch
 VBP     BRP   0     dc 0  ac 0.5
 VBN     BRN   0     dc 0  ac 0.5  180
