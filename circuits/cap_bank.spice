@@ -57,12 +57,13 @@ XR6     D6 G6 VSS VSW  bank_driver  size=4
 XR7     D7 G7 VSS VSW  bank_driver  size=8
 
 * lower bits, own cells, 1, 2, 4 and 8 LSB; each capacitor solves
-* swing = C^2 / (2 (C + Cp)) for its share of the unit's 22.7 fF swing, with
-* Cp = 6.7 fF + 0.53 fF/um of switch
-XB0     LP LN VSS VSW G0  bank_cell  side=2.015u  wsw=2.5u  ng=1
-XB1     LP LN VSS VSW G1  bank_cell  side=2.615u  wsw=5u    ng=1
-XB2     LP LN VSS VSW G2  bank_cell  side=3.475u  wsw=10u   ng=1
-XB3     LP LN VSS VSW G3  bank_cell  side=4.720u  wsw=20u   ng=2
+* swing = C^2 / (2 (C + Cp)) for its share of the unit's 22.0 fF swing, with
+* the Cp of each cell taken from the model bench's per-bit capacitance at
+* typical, about 8.3 fF plus 0.6 fF/um of switch
+XB0     LP LN VSS VSW G0  bank_cell  side=2.055u  wsw=2.5u  ng=1
+XB1     LP LN VSS VSW G1  bank_cell  side=2.665u  wsw=5u    ng=1
+XB2     LP LN VSS VSW G2  bank_cell  side=3.560u  wsw=10u   ng=1
+XB3     LP LN VSS VSW G3  bank_cell  side=4.765u  wsw=20u   ng=2
 
 * bit 4, one unit
 XB4     LP LN VSS VSW G4  bank_cell
