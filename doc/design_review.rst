@@ -10,9 +10,11 @@ Morsil design review
 
 The plan was reviewed before design work by reviewers with no part in it, who
 worked concrete cases through it by hand. A second review of the plan added
-two cases (S1 and S2). The table below keeps each finding with its severity,
-the fix in the design, and the bench or run that covers it. The runs named
-here are the benches of ``signoff/morsil.toml`` unless stated otherwise.
+two cases (S1 and S2), and a review of the first cut's netlists, benches and
+waveforms added C1 to C12. The tables below keep each finding with its
+severity, the fix in the design, and the bench or run that covers it. The
+runs named here are the benches of ``signoff/morsil.toml`` unless stated
+otherwise.
 
 2. Findings
 -----------
@@ -92,9 +94,10 @@ The findings and their fixes are listed below.
        settle.
      - minor
      - Bias resistors of 5 kOhm into 20 pF, a time constant of 100 ns, and
-       NMOS clamps that pull S/D to VSS within a few nanoseconds when the
-       high band is selected.
-     - not built yet: the band-toggle bench is pending
+       NMOS clamps of about 300 Ohm that pull S/D to VSS within about 10 ns
+       when the high band is selected. In the low band S/D follow LCT.
+     - benches/blocks/band_toggle.sp (make band-toggle), outside CI, with
+       its result in the README
    * - R8
      - A 4096-cycle count at the fast corner with 4 pF blocks passes 8,191.
      - minor
@@ -107,10 +110,13 @@ The findings and their fixes are listed below.
        the switch is off for tens of nanoseconds and the core starts on L2
        alone with a large swing, which an amplitude-only t90 passes.
      - serious
-     - NMOS clamps (20/0.13 um, gate at the switch gate) hold both S/D nodes
-       at VSS in the high band. The start-up time is the time after which
-       both the amplitude stays above 90% of its final value and the cycle
-       frequency stays within 2% of its final value.
+     - LCT is held near its running level while EN is low, so the step is
+       about 0.1 V, and NMOS clamps of about 300 Ohm (4/0.13 um, gate at the
+       switch gate) return both S/D nodes to VSS in the high band within
+       about 10 ns. The first fix, 20/0.13 um clamps, caused C1. The start-up
+       time is the time after which both the amplitude stays above 90% of its
+       final value and the cycle frequency stays within 2% of its final
+       value.
      - startup (startup_hi and the own row band_switch_held),
        measure.waveform.settle_time and its tests
    * - S2
@@ -126,3 +132,107 @@ The findings and their fixes are listed below.
        repeat_count and repeat_dead_done: a second measurement with the
        divided clock running, then one with it stopped); the logic bench is
        pending
+
+3. Review of the first cut
+--------------------------
+
+The first cut was reviewed from its netlists, its benches and the waveforms
+of a sign-off run. Its findings and their fixes are listed below. The
+design failures named are the numbered notes of ``doc/design_failures.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - Slow, high band, 0x80. The amplitude swings between 0.44 and
+       0.67 V with a period of about 10.5 ns and never settles, and the
+       start-up at 0xFF overshoots and rings.
+     - serious
+     - The 20/0.13 um clamps put the 40 pF of the DC blocks on the tank
+       common mode, which closed a loop with the pair's mean current. The
+       clamps are now 4/0.13 um, about 300 Ohm, which damp that path
+       (note 16). The tail gate filter is 1.25 kOhm and 8 pF, so enable no
+       longer leaves a slow amplitude drift (note 19).
+     - own rows am_ripple_dco and am_ripple_startup (dco and startup);
+       make sim CORNER=slow BAND=1 CODE=0x80
+   * - C2
+     - A rising EN leaves the low band at slow 1.6% high, settling with
+       about 0.9 us.
+     - serious
+     - In the low band the switch S/D take their bias from LCT, so they
+       follow the common mode, and LCT is held near its running level
+       while EN is low (note 17).
+     - own row enable_settle (enable); the 2 us run of the first cut in the
+       README
+   * - C3
+     - CI took 80 minutes on two cores with half the work built.
+     - serious
+     - The count bench stops at DONE and opens its gate as soon as the
+       divided clock runs. The model bench uses small-signal runs only.
+     - two-core wall time of .ci/run in the README
+   * - C4
+     - The off band-switch branch is 156 fF at 2.88 GHz against 110 fF.
+     - minor
+     - The bound becomes the margin it protects.
+     - own row band_lo_top_margin (tune), at least 3% above 2.65 GHz
+   * - C5
+     - The divider is judged only at 0x80, while the high band reaches
+       6.5 GHz at fast.
+     - minor
+     - The divide-by-2 and the first TSPC stage are judged at 0x00 and 0xFF
+       of both bands.
+     - own row divider_edges (tune)
+   * - C6
+     - The 4096-cycle count reaches about 8,330 at fast, 0x00.
+     - minor
+     - The counter saturates at 8,191, which only codes above the band
+       reach.
+     - not built yet: the logic bench is pending
+   * - C7
+     - make tester takes 625 s for one count.
+     - minor
+     - The count bench's cut shortens it too.
+     - make tester time in the README
+   * - C8
+     - signoff simulates every extracted finger, so the drawn core would
+       roughly triple the device count.
+     - fatal
+     - DC-gated devices have fingers of 10 to 20 um (tail, EN switch, band
+       switch, bank switches), the pair alone keeps narrow fingers, and one
+       bank driver serves each bit. The cost is measured on the drawn bank.
+     - device counts of the extracted blocks (layout, in progress)
+   * - C9
+     - The switch S/D return through 2.5 kOhm and the VSW rail, about
+       0.7 us, and speeding that to 20 ns costs 40% of the low band's
+       parallel resistance.
+     - serious
+     - The step is removed instead of sped up: S/D follow LCT in the low
+       band and LCT is held while EN is low (note 17).
+     - own row enable_settle (enable)
+   * - C10
+     - X and Y of the off cells take about 90 ns to reach VSW, so a code
+       step leaves about 0.5% of error at 10 ns.
+     - serious
+     - Bias devices of 1/0.5 um (PMOS) and 1/0.25 um (NMOS), and a
+       regulated VSW that holds under the 1 pC of a full step (note 18).
+     - own rows code_settle (code_step) and vsw_stable (vsw_step)
+   * - C11
+     - Extraction adds capacitance on every bank switch node, a systematic
+       shift of the lower bits that the mismatch run cannot see.
+     - serious
+     - The lower cells are solved from the model bench's measured load
+       (note 20), and again from the extracted cells once they are drawn.
+     - model bench (step_hi); on the extracted bank when it is drawn
+   * - C12
+     - The 2% amplitude rule judged in the tune bench's last 15 ns sees
+       too little of a 10.5 ns beat.
+     - serious
+     - Judged over the dco bench's 50 ns window at 0x80 and the startup
+       bench's last 20 ns at 0xFF.
+     - own rows am_ripple_dco and am_ripple_startup

@@ -1,6 +1,6 @@
 # Morsil design failures
 
-Each failure met while the first cut was designed is kept here with its cause and its fix. The runs named are hand runs of `tools/spice_run.py` at the typical corner on the schematic.
+Each failure met while the design was built is kept here with its cause and its fix. The runs named are hand runs of `tools/spice_run.py` on the schematic, at the typical corner unless a note names another.
 
 ## 1. Tuning range far above both bands
 
@@ -46,7 +46,7 @@ The startup bench at slow gives 34 ns in the high band at 0xFF, where the pair's
 
 In the sign-off run of the first cut, the dco bench at slow found no edge on CKDIV in the high band at 0x80 (4.88 GHz), while the low band divided correctly. A debug run showed 340 mVpp at the buffer output and only 130 mVpp at the divide-by-2 output, too little for the CML-to-CMOS stage. The NB diode carried 21 uA instead of 50 uA. An NMOS switch driven by EN sat in series between the PMOS mirror and the diode, and at 1.08 V and -40 C its source, at the NB level, left it too little gate drive, so every CML tail ran at 40% of its current. The switch is gone. The mirror feeds the diode directly, and while EN is low an NMOS pulls NB to about 30 mV and sinks the 50 uA. A DC run of the bias block at slow then gives 49.5 uA in the diode and NB at 0.53 V.
 
-## 12. Sidebands at 100 MHz in the high band at slow (open)
+## 12. Sidebands at 100 MHz in the high band at slow (closed by note 16)
 
 The datasheet plot of the dco bench at slow shows the high-band tank amplitude modulated with a period of about 10 ns. In the sign-off run of commit e45eb47, a windowed spectrum of that waveform puts the largest sideband 16.5 dB below the carrier, against 31 to 46 dB at the other corners and in the low band. A core-only run at slow, high band, 0x80, 90 ns, puts sidebands at 4.94 and 4.76 GHz around the 4.84 GHz carrier, 18.6 and 23.4 dB down. The cause is not found yet. Neither the tail's gate filter (1 Ohm in place of 5 kOhm: 14.7 dB down) nor VSW (an ideal 0.83 V source: 19.3 dB down) nor the centre-tap capacitor (0.25 pF or none) removes it. Without the band-switch clamps the high band does not oscillate at all at slow, so the clamps stay. The larger upper sideband suggests a second tank mode near 4.94 GHz, such as the common mode that the clamps give L1 a path to ground for. In the sign-off run of commit abf11d3, whose dco bench starts from a kick and measures from 25 to 75 ns, the largest sideband lies 23.3 dB down. No locked row measures spurs yet, so this stays open in `signoff/pending`.
 
@@ -54,10 +54,40 @@ The datasheet plot of the dco bench at slow shows the high-band tank amplitude m
 
 The sign-off run of commit e45eb47 took 3,364 s on 8 cores, above the 30 minutes CI aims at, and a 2-core machine would have needed more than the 120 minutes CI allows. Every whole-circuit bench started from the tank noise source. Each of its trrandom samples, one every 10 ps, is a breakpoint, so ngspice held its step near 2 ps in every run whatever step the deck asked for, and about 90% of the time went into loading the transistor models at each step. The noise start also took up to 35 ns at slow before a measurement could begin. The benches that measure the settled oscillation (dco, tune, push, count and pn) now hold EN high from the operating point and start the tank with a kick of 0.2 pC, which settles in about 25 ns and sets no later breakpoint. Only the startup bench and `make sim` start from noise, and they raise EN at 5 ns instead of 20 ns, since the operating point with EN low is already the state after a long time with EN low. A kick while the tail is still turning on dies away (hand run at fast, high band, 0xFF, EN at 0.5 ns and kick at 1 ns), so no bench kicks a core that is being enabled. Without the breakpoints the deck's step governs, and gear integration reads the frequency low by 0.13% at 2 ps, 0.3% at 3 ps and 0.75% at 5 ps (hand runs at typical, high band, 0x80). The tune and dco benches and the push anchors therefore keep 2 ps steps, while the pushing runs, the count bench and the pn transient, which judge no absolute frequency, use 5 ps. These durations replace those of note 10.
 
-## 14. Frequency drift after a rising EN (open)
+## 14. Frequency drift after a rising EN (closed by note 17)
 
 A hand run at slow, low band, 0x00, with EN rising at 0.5 ns from the operating point with EN low and a kick at 5 ns (5 ps steps, 400 ns), oscillates at 3.057 GHz from 10 to 30 ns and at 3.043 GHz from 350 to 360 ns. The same code with EN high from the operating point runs at 3.009 GHz from 10 ns on. The tank therefore starts about 1.6% above its settled frequency after a rising EN and approaches it with a time constant near 0.9 us. For the same reason, the sign-off run of commit e45eb47, whose benches raised EN during each run, read the top of the low band at slow as 3.067 GHz, against 3.017 GHz from the benches that start settled. The common-mode step of the tank reaches the off band switch and the off bank cells through their capacitors, and their bias paths set how fast it leaks away, but the node that holds the charge is not found yet. No row of the specification bounds this drift, so it stays open in `signoff/pending` as enable_drift.
 
 ## 15. Figures taken before the tank had settled
 
 The tune and pn benches of commit 2828f8a raised EN during each run and measured 45 to 60 ns (tune) and 20 to 25 ns (pn) after it. Hand runs of those decks at fast show that the tank had not settled there. In the tune bench, the high band at 0xFF swung 538 mVpp from 45 to 50 ns and was still falling by about 10 mV every 5 ns, and the bench read 529 mVpp. The same case settled gives 491 mVpp. In the pn bench, the high band at 0x80 had an amplitude of 0.538 V and a frequency of 5.179 GHz from 20 to 25 ns, against 0.397 V and 5.154 GHz settled, so the estimate read -108.2 dBc/Hz instead of -105.6 dBc/Hz. The fix is the settled start of note 13. A kick near full swing with EN high settles in about 25 ns, and the hand runs of note 13 showed the frequency within 1 MHz and the swing within a few mV of their final values after that. The smallest swing and the high-band estimate now meet their limits by 91 mVpp and 1.6 dB on the schematic.
+
+## 16. Amplitude limit cycle in the high band at slow
+
+At slow, high band, 0x80, the tank amplitude of the first cut swung between 0.41 and 0.57 V with a period of about 10 ns and never settled. The sidebands of note 12 are this beat. A core deck (bias, tank core, inductors and buffer, kicked with EN high, 60 ns at 5 ps) reproduced it with 33% of cycle amplitude ripple from 25 ns on. Each element was then taken to its ideal form in the same deck. An ideal 1.5 mA tail into LCT still rang with 26% ripple. Without the two 20/0.13 um band-switch clamps the ripple fell to 1.1%, a slow settling with no beat. Through L1 and the clamps, the 40 pF of the DC blocks sat on the tank common mode. The pair's mean current follows that common mode and the amplitude, and with a common-mode capacitance this large the two formed a second-order loop that oscillated near 100 MHz.
+
+The clamps now have 4/0.13 um each, about 300 Ohm at a gate of VSW. That resistance damps the common-mode path instead of closing it, and it still returns S/D to VSS within about 10 ns of a common-mode step. The same core deck at slow gives 0.9% ripple with these clamps and 4.4% with 2/0.13 um clamps, which leave S/D too free. The start-up case of the second review (S1) no longer needs strong clamps, since LCT is now held near its running level while EN is low (note 17).
+
+## 17. Frequency drift after a rising EN
+
+While EN was low, LCT fell to about 0.1 V, so a rising EN stepped the tank common mode by about 0.45 V. In the low band the step passed the 20 pF blocks to the off switch's S/D, which returned to VSW through 2.5 kOhm and the VSW rail with a time constant near 0.7 us. The junction capacitance of the off switch moved with them. A 2 us run of the first cut at slow, low band, 0x00, probing SA, VSW and LCT, is recorded in the README. Two changes remove the step. In the low band the S/D bias is now LCT itself, through a transmission gate, so S/D follow the common mode through the blocks and through their bias alike and no charge moves. While EN is low, a replica branch holds LCT near the running level. The hold is limited because its current also flows through the pair, which sits on LCT through L2. At 100 uA LCT is held at 0.43 V at slow, against 0.55 V running. A hold near 0.55 V would need about 0.5 mA, at which the pair oscillates with EN low. The high band keeps a residual step of about 0.1 V on S/D, which the soft clamps of note 16 return within about 10 ns. The enable bench measures the result.
+
+## 18. VSW collapsed under a code step
+
+The first code_step run at slow, low band, stepped 0x7F to 0x80 and back, which switches every bit. The frequency 20 ns after the step was 22 LSB from the settled code. A probe run showed VSW falling from 0.823 to 0.58 V. The cells that turn off must lift their X and Y nodes from VSS to VSW, about 1 pC in all, and VSW had 4 pF and a source impedance near 14 kOhm. The off cells' X and Y also rose slowly, since their 0.3/2 um bias PMOS have little overdrive. VSW now comes from a regulator in the bias block, a pass PMOS that mirrors one side of an NMOS pair ten to one, with 10 pF on VSW and one dominant pole there. The old VSW source became its reference, VREF. The bank's bias devices are now 1/0.5 um (PMOS) and 1/0.25 um (NMOS). The same run then gives 0.07 LSB in the low band. The vsw_step bench shows the regulator's answer to 1 pC in 5 ns: a dip of 66 to 79 mV over the corners, no overshoot, and 2 mV within about 20 ns.
+
+The first regulator used 4/0.13 um diodes and a 20/0.13 um pass device. With 0.25 V across the pass device at slow, channel-length modulation held it to 300 uA against its 500 uA design current, and VSW settled at 0.71 V against a VREF of 0.83 V. Devices of 0.35 um and a sink of 150 uA fixed it, and VSW now lies 0 to 32 mV above VREF over the corners.
+
+The stronger bias devices load the off cells. In the core deck at typical, code 0x00, the amplitude falls from 0.876 to 0.782 V in the low band and from 0.734 to 0.648 V in the high band, about 11% of the tank's parallel resistance, and the frequency by 0.12% and 0.33%. The swing row is judged at 0xFF, where every cell is on and these devices are off.
+
+## 19. Amplitude overshoot after enable
+
+With the changes of notes 16 and 17, `make sim CORNER=slow BAND=1 CODE=0x80` reached 0.54 V of amplitude 5 ns after EN and then fell to 0.42 V over about 50 ns. A rising EN pulls the tail drain down by 0.37 V, and the tail's gate-drain capacitance kicked the filtered gate PBF down by 23 mV, which then recovered through the 5 kOhm filter and its 2 pF plus the tail's own gate. The tail carried more current until it did. With the filter resistor at 1 Ohm in a probe run the amplitude settled within about 20 ns. The filter is now 1.25 kOhm and 8 pF, the same pole near 16 MHz, so the kick is a quarter as large and settles about four times faster.
+
+## 20. Lower bank bits short after the bias change
+
+With the stronger bias devices of note 18, the model bench found bits 0 to 3 at 19.8 fF in all against 22.0 fF for bit 4 at typical, and the 0x0F to 0x10 step at 2.60 times the mean step at slow, against a limit of 3. The lower capacitors had been solved for 6.7 fF on each switch node. The load Cp of each lower cell was taken again from its measured capacitance, and the capacitors were solved again from swing = C^2 / (2 (C + Cp)). The model bench at typical then gives 1.377, 2.761, 5.524 and 11.02 fF for bits 0 to 3 in the low band, against 1.377, 2.755, 5.51 and 11.02 fF wanted.
+
+## 21. Model bench first readings
+
+The model bench first read the DC blocks as 11.4 pF. It fitted the reactance of L1 in series with the switch, and the inductor model's 15 fF terminal capacitors sat across that port and bent the fit. The switch is now probed alone through its ports, which gives 19.8 pF at typical. In ngspice 45 a linear .ac sweep of two points wrote one row, so the bench sweeps three. In Icarus, `$fscanf` with `%s` into a string variable failed at run time, so dco_model reads parameter names into a wide vector.
