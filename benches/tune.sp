@@ -4,6 +4,9 @@ Morsil tune: both ends of the code range in both bands
 * ----------------------------------------------------------------------------
 * EN is high from the operating point and a kick starts the tank, so each run
 * settles in about 25 ns. The post script measures the last 15 ns of 40 ns.
+* It compares 4 times the frequency of the first TSPC stage's output with the
+* tank's, so that the CML divide-by-2 and that stage are seen to divide at
+* both ends of both bands.
 * Gear integration reads the frequency low by about 0.13% at 2 ps steps and
 * 0.75% at 5 ps, so every absolute frequency is taken at 2 ps.
 .param vdd=1.2 band=0 code=0
@@ -29,34 +32,38 @@ Cdiv    CKDIV 0     5f
 .control
 set wr_singlescale
 set wr_vecnames
-save lp ln
+save lp ln xdut.xdiv16.div2
 
 * ---------------------------------------------------------------- low band
 alterparam band=0
 alterparam code=0
 reset
 tran 2p 40n 0 2p
-let tank = v(lp) - v(ln)
-wrdata tune_lo_00.txt tank
+let tank   = v(lp) - v(ln)
+let stage1 = v(xdut.xdiv16.div2)
+wrdata tune_lo_00.txt tank stage1
 
 alterparam code=255
 reset
 tran 2p 40n 0 2p
-let tank = v(lp) - v(ln)
-wrdata tune_lo_ff.txt tank
+let tank   = v(lp) - v(ln)
+let stage1 = v(xdut.xdiv16.div2)
+wrdata tune_lo_ff.txt tank stage1
 
 * ---------------------------------------------------------------- high band
 alterparam band=1
 alterparam code=0
 reset
 tran 2p 40n 0 2p
-let tank = v(lp) - v(ln)
-wrdata tune_hi_00.txt tank
+let tank   = v(lp) - v(ln)
+let stage1 = v(xdut.xdiv16.div2)
+wrdata tune_hi_00.txt tank stage1
 
 alterparam code=255
 reset
 tran 2p 40n 0 2p
-let tank = v(lp) - v(ln)
-wrdata tune_hi_ff.txt tank
+let tank   = v(lp) - v(ln)
+let stage1 = v(xdut.xdiv16.div2)
+wrdata tune_hi_ff.txt tank stage1
 .endc
 .end

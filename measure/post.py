@@ -24,18 +24,18 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.figures import count_error, divider_error_ppm, pushing, slope
+from measure.figures import count_error, counter_gate, divider_error_ppm, pushing, slope
 from measure.phase_noise import tank_phase_noise
-from measure.waveform import (MeasureError, crossings, cycle_edges, frequency, mean,
-                              read_table, settle_time, swing_pp)
+from measure.waveform import (MeasureError, amplitude_ripple, crossings, cycle_edges, frequency,
+                              mean, read_table, settle_time, swing_pp)
 
 # ---------------------------------------------------------------- windows
 DCO_START               = 25e-9     # to the end of the record
 TUNE_SPAN               = 15e-9     # last part of the record
+STARTUP_RIPPLE_SPAN     = 20e-9     # last part of the record
 PUSH_SPAN               = 25e-9     # last part of the record
-COUNT_GATE_START        = 70e-9     # from the start of the record
-COUNT_GATE_STOP         = 230e-9
 COUNT_READ_DELAY        = 1e-9      # after DONE rises
+COUNT_DONE_TOLERANCE    = 1e-9      # replayed DONE against the record
 COUNT_INTEGER_TOLERANCE = 0.05
 
 SIM_SPAN                = 10e-9     # last part of the record
@@ -44,6 +44,9 @@ PN_OFFSET               = 1e6       # phase-noise offset
 # The slow low band gives only three divided periods in the dco window, so
 # two whole cycles of the divided clock are enough there.
 DIVIDER_MINIMUM_CYCLES  = 2
+
+# The first TSPC stage divides the tank by 4.
+FIRST_STAGE_RATIO       = 4
 
 
 # ---------------------------------------------------------------- helpers
@@ -85,41 +88,51 @@ def _dco_band(path, vdd):
             raise MeasureError(f"mean pdd {supply_power * 1e3:.4f} mW is not positive")
 
         swing = swing_pp(time, tank, start, stop)
-    return f_tank, divider_error_ppm(f_tank, f_div), supply_power, swing
+        ripple = amplitude_ripple(time, tank, start, stop)
+    return f_tank, divider_error_ppm(f_tank, f_div), supply_power, swing, ripple
 
 
 def dco(folder, vdd):
-    f_lo, error_lo, power_lo, swing_lo = _dco_band(folder / "dco_lo.txt", vdd)
-    f_hi, error_hi, power_hi, swing_hi = _dco_band(folder / "dco_hi.txt", vdd)
+    f_lo, error_lo, power_lo, swing_lo, ripple_lo = _dco_band(folder / "dco_lo.txt", vdd)
+    f_hi, error_hi, power_hi, swing_hi, ripple_hi = _dco_band(folder / "dco_hi.txt", vdd)
     return [
-        ("f_lo_GHz",    f_lo / 1e9),
-        ("f_hi_GHz",    f_hi / 1e9),
-        ("div_err_ppm", max(error_lo, error_hi)),
-        ("power_mW",    max(power_lo, power_hi) * 1e3),
-        ("vpp_lo_mV",   swing_lo * 1e3),
-        ("vpp_hi_mV",   swing_hi * 1e3),
+        ("f_lo_GHz",      f_lo / 1e9),
+        ("f_hi_GHz",      f_hi / 1e9),
+        ("div_err_ppm",   max(error_lo, error_hi)),
+        ("power_mW",      max(power_lo, power_hi) * 1e3),
+        ("vpp_lo_mV",     swing_lo * 1e3),
+        ("vpp_hi_mV",     swing_hi * 1e3),
+        ("am_ripple_pct", max(ripple_lo, ripple_hi)),
     ]
 
 
 # ---------------------------------------------------------------- tune
-def _tune_file(path):
-    time, tank = read_table(path, ("time", "tank"))
+def _tune_file(path, vdd):
+    time, tank, stage = read_table(path, ("time", "tank", "stage1"))
     with _measuring(path):
         start, stop = _last(time, TUNE_SPAN)
-        return frequency(time, tank, start, stop), swing_pp(time, tank, start, stop)
+        f_tank = frequency(time, tank, start, stop)
+
+        # divider over the stage's own whole cycles
+        level = vdd / 2
+        f_stage = frequency(time, stage, start, stop, level, DIVIDER_MINIMUM_CYCLES)
+        edges = cycle_edges(time, stage, start, stop, level, DIVIDER_MINIMUM_CYCLES)
+        error = divider_error_ppm(frequency(time, tank, edges[0], edges[-1]), f_stage, FIRST_STAGE_RATIO)
+        return f_tank, swing_pp(time, tank, start, stop), error
 
 
 def tune(folder, vdd):
-    results = {(band, code): _tune_file(folder / f"tune_{band}_{code}.txt")
+    results = {(band, code): _tune_file(folder / f"tune_{band}_{code}.txt", vdd)
                for band in ("lo", "hi") for code in ("00", "ff")}
     f_lo = [results["lo", code][0] for code in ("00", "ff")]
     f_hi = [results["hi", code][0] for code in ("00", "ff")]
     return [
-        ("f_lo_min_GHz", min(f_lo) / 1e9),
-        ("f_lo_max_GHz", max(f_lo) / 1e9),
-        ("f_hi_min_GHz", min(f_hi) / 1e9),
-        ("f_hi_max_GHz", max(f_hi) / 1e9),
-        ("vpp_min_mV",   min(swing for _, swing in results.values()) * 1e3),
+        ("f_lo_min_GHz",     min(f_lo) / 1e9),
+        ("f_lo_max_GHz",     max(f_lo) / 1e9),
+        ("f_hi_min_GHz",     min(f_hi) / 1e9),
+        ("f_hi_max_GHz",     max(f_hi) / 1e9),
+        ("vpp_min_mV",       min(swing for _, swing, _ in results.values()) * 1e3),
+        ("div_edge_err_ppm", max(error for _, _, error in results.values())),
     ]
 
 
@@ -127,13 +140,18 @@ def tune(folder, vdd):
 def _startup_band(path, vdd):
     time, tank, enable = read_table(path, ("time", "tank", "en"))
     with _measuring(path):
-        return settle_time(time, tank, _first_rise(time, enable, vdd / 2, "en"))
+        settled = settle_time(time, tank, _first_rise(time, enable, vdd / 2, "en"))
+        start, stop = _last(time, STARTUP_RIPPLE_SPAN)
+        return settled, amplitude_ripple(time, tank, start, stop)
 
 
 def startup(folder, vdd):
+    t90_lo, ripple_lo = _startup_band(folder / "startup_lo.txt", vdd)
+    t90_hi, ripple_hi = _startup_band(folder / "startup_hi.txt", vdd)
     return [
-        ("t90_lo_ns", _startup_band(folder / "startup_lo.txt", vdd) * 1e9),
-        ("t90_hi_ns", _startup_band(folder / "startup_hi.txt", vdd) * 1e9),
+        ("t90_lo_ns",     t90_lo * 1e9),
+        ("t90_hi_ns",     t90_hi * 1e9),
+        ("am_ripple_pct", max(ripple_lo, ripple_hi)),
     ]
 
 
@@ -157,25 +175,34 @@ def push(folder, vdd):
 
 
 # ---------------------------------------------------------------- count
-def _count_band(path, vdd, gate_start, gate_stop):
-    time, tank, done, count = read_table(path, ("time", "tank", "done", "count"))
+def _count_band(path, vdd):
+    columns = ("time", "tank", "done", "count", "tm_en", "tclk", "divclk")
+    time, tank, done, count, enable, tclk, divclk = read_table(path, columns)
     with _measuring(path):
-        read_time = _first_rise(time, done, vdd / 2, "done") + COUNT_READ_DELAY
+        level = vdd / 2
+        done_time = _first_rise(time, done, level, "done")
+        read_time = done_time + COUNT_READ_DELAY
         if read_time > time[-1]:
-            raise MeasureError(f"the record ends before the count is read at {read_time * 1e9:.3f} ns")
+            raise MeasureError(f"the record ends at {time[-1] * 1e9:.3f} ns, before the count is read "
+                               f"at {read_time * 1e9:.3f} ns")
         value = float(np.interp(read_time, time, count))
         if abs(value - round(value)) > COUNT_INTEGER_TOLERANCE:
             raise MeasureError(f"count {value:.4f} at {read_time * 1e9:.3f} ns is not an integer")
 
-        if time[-1] < time[0] + gate_stop:
-            raise MeasureError(f"the record ends before the gate closes at {gate_stop * 1e9:.3f} ns")
-        f_tank = frequency(time, tank, time[0] + gate_start, time[0] + gate_stop)
-    return round(value), f_tank
+        # gate window from the counter's timing
+        enable_time = _first_rise(time, enable, level, "tm_en")
+        opening, closing, expected_done = counter_gate(enable_time, crossings(time, tclk, level, "rise"),
+                                                       crossings(time, divclk, level, "rise"))
+        if abs(done_time - expected_done) > COUNT_DONE_TOLERANCE:
+            raise MeasureError(f"done rises at {done_time * 1e9:.3f} ns, but the gate from "
+                               f"{opening * 1e9:.3f} to {closing * 1e9:.3f} ns gives {expected_done * 1e9:.3f} ns")
+        f_tank = frequency(time, tank, opening, closing)
+    return round(value), f_tank, opening, done_time
 
 
-def count(folder, vdd, gate_start=COUNT_GATE_START, gate_stop=COUNT_GATE_STOP):
-    count_lo, f_lo = _count_band(folder / "count_lo.txt", vdd, gate_start, gate_stop)
-    count_hi, f_hi = _count_band(folder / "count_hi.txt", vdd, gate_start, gate_stop)
+def count(folder, vdd):
+    count_lo, f_lo, open_lo, done_lo = _count_band(folder / "count_lo.txt", vdd)
+    count_hi, f_hi, open_hi, done_hi = _count_band(folder / "count_hi.txt", vdd)
     return [
         ("error_lo_counts", count_error(count_lo, f_lo)),
         ("error_hi_counts", count_error(count_hi, f_hi)),
@@ -183,6 +210,10 @@ def count(folder, vdd, gate_start=COUNT_GATE_START, gate_stop=COUNT_GATE_STOP):
         ("count_hi",        count_hi),
         ("f_lo_GHz",        f_lo / 1e9),
         ("f_hi_GHz",        f_hi / 1e9),
+        ("gate_lo_ns",      open_lo * 1e9),
+        ("gate_hi_ns",      open_hi * 1e9),
+        ("done_lo_ns",      done_lo * 1e9),
+        ("done_hi_ns",      done_hi * 1e9),
     ]
 
 
@@ -200,11 +231,13 @@ def sim(folder, vdd):
 
 # ---------------------------------------------------------------- make tester
 def tester(folder, vdd):
-    value, f_tank = _count_band(folder / "count.txt", vdd, COUNT_GATE_START, COUNT_GATE_STOP)
+    value, f_tank, opening, done = _count_band(folder / "count.txt", vdd)
     return [
         ("count",        value),
         ("f_tank_GHz",   f_tank / 1e9),
         ("error_counts", count_error(value, f_tank)),
+        ("gate_ns",      opening * 1e9),
+        ("done_ns",      done * 1e9),
     ]
 
 
@@ -250,7 +283,7 @@ def pn(folder, vdd):
 # ---------------------------------------------------------------- main
 BENCHES       = {"dco": dco, "tune": tune, "startup": startup, "push": push, "count": count,
                  "sim": sim, "tester": tester, "pn": pn}
-NEEDS_SUPPLY  = {"dco", "startup", "count", "sim", "tester"}
+NEEDS_SUPPLY  = {"dco", "tune", "startup", "count", "sim", "tester"}
 
 
 def _supply(option):

@@ -13,6 +13,10 @@ simulator's irregular time steps cost little accuracy. Frequencies come from
 the rising crossings of a signal, counted over whole cycles between the first
 and the last crossing of a window.
 
+The amplitude ripple is the spread of the cycle amplitudes in a window, each
+half the peak-to-peak swing of one cycle between two rising crossings, over
+their mean, in percent. A sine amplitude-modulated by 1% reads 2%.
+
 The start-up time runs from the enable edge to the moment after which the
 envelope stays at or above a fraction of its final value and the frequency of
 every cycle stays within a tolerance of the final frequency. The final values
@@ -29,12 +33,13 @@ from pathlib import Path
 import numpy as np
 
 # ---------------------------------------------------------------- limits
-MINIMUM_ROWS         = 16
-MINIMUM_CYCLES       = 4
-AMPLITUDE_FRACTION   = 0.9
-FREQUENCY_TOLERANCE  = 0.02     # relative, per cycle
-FINAL_FRACTION       = 0.2      # of the record after enable
-MINIMUM_FINAL_CYCLES = 8
+MINIMUM_ROWS          = 16
+MINIMUM_CYCLES        = 4
+AMPLITUDE_FRACTION    = 0.9
+FREQUENCY_TOLERANCE   = 0.02     # relative, per cycle
+FINAL_FRACTION        = 0.2      # of the record after enable
+MINIMUM_FINAL_CYCLES  = 8
+MINIMUM_RIPPLE_CYCLES = 16
 
 
 class MeasureError(Exception):
@@ -141,7 +146,7 @@ def _vertex(time, signal, index):
     return time[index] + shift, signal[index] - linear * linear / (4 * curvature)
 
 
-def swing_pp(time, signal, start, stop, minimum_cycles=MINIMUM_CYCLES):
+def cycle_swings(time, signal, start, stop, minimum_cycles=MINIMUM_CYCLES):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     edges = cycle_edges(time, signal, start, stop, 0.0, minimum_cycles)
@@ -152,7 +157,19 @@ def swing_pp(time, signal, start, stop, minimum_cycles=MINIMUM_CYCLES):
         top    = low + int(np.argmax(signal[low:high]))
         bottom = low + int(np.argmin(signal[low:high]))
         swings.append(_vertex(time, signal, top)[1] - _vertex(time, signal, bottom)[1])
-    return float(np.mean(swings))
+    return np.array(swings)
+
+
+def swing_pp(time, signal, start, stop, minimum_cycles=MINIMUM_CYCLES):
+    return float(np.mean(cycle_swings(time, signal, start, stop, minimum_cycles)))
+
+
+def amplitude_ripple(time, signal, start, stop, minimum_cycles=MINIMUM_RIPPLE_CYCLES):
+    amplitudes = cycle_swings(time, signal, start, stop, minimum_cycles) / 2
+    average = float(np.mean(amplitudes))
+    if not average > 0:
+        raise MeasureError(f"mean cycle amplitude {average:.6f} V is not positive")
+    return 100 * float(np.max(amplitudes) - np.min(amplitudes)) / average
 
 
 def envelope(time, signal):

@@ -6,11 +6,12 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.figures import count_error, divider_error_ppm, pushing, slope
+from measure.figures import count_error, counter_gate, divider_error_ppm, pushing, slope
 from measure.waveform import MeasureError
 
 
@@ -46,6 +47,84 @@ def test_count_error_with_long_gate():
 def test_count_error_rejects_negative_tank():
     with pytest.raises(MeasureError, match="not positive"):
         count_error(13, -2.55e9)
+
+
+# ---------------------------------------------------------------- counter timing
+# Register-level replay of tm_counter on the merged edges of both clocks, with
+# RST_N high and TM_EN rising at enable. Every register takes the value its
+# inputs had before the edge, and the clear release acts only from the next edge.
+def replay_counter(enable, tclk_edges, divclk_edges, last=15):
+    events = sorted([(t, 1, "div") for t in divclk_edges if t > enable] +
+                    [(t, 0, "tclk") for t in tclk_edges if t > enable])
+    tclk_release = div_release = 0
+    gate_sync = running = gate_seen = stopped = cycles = 0
+    ready_sync = stopped_sync = started = gate = gate_count = done = 0
+    opening = closing = None
+    for moment, _, clock in events:
+        if clock == "div":
+            if div_release == 2:
+                gate_sync, running, old_sync = (gate_sync << 1 | gate) & 3, 1, gate_sync
+                if old_sync >> 1:
+                    gate_seen, cycles = 1, cycles + 1
+                elif gate_seen:
+                    stopped = 1
+            div_release = min(div_release + 1, 2)
+        else:
+            if tclk_release == 2:
+                old_ready, old_stopped, old_gate, old_count = ready_sync, stopped_sync, gate, gate_count
+                ready_sync = (ready_sync << 1 | running) & 3
+                stopped_sync = (stopped_sync << 1 | stopped) & 3
+                if not started and old_ready >> 1:
+                    started, gate, gate_count, opening = 1, 1, 0, moment
+                if old_gate:
+                    gate_count = old_count + 1
+                    if old_count == last:
+                        gate, closing = 0, moment
+                if old_stopped >> 1 and not done:
+                    return opening, closing, moment, cycles
+            tclk_release = min(tclk_release + 1, 2)
+    raise AssertionError("DONE never rises in the replay")
+
+
+TCLK_EDGES = np.arange(0, 400) * 10e-9 + 50e-12
+
+
+def test_counter_gate_slow_divided_clock():
+    # running at 40 ns, gate from the third TCLK edge after it, done three after 248 ns
+    divclk = 1e-9 + np.arange(0, 40) * 13e-9
+    opening, closing, done = counter_gate(2.5e-9, TCLK_EDGES, divclk)
+    assert opening == pytest.approx(60.05e-9, abs=1e-15)
+    assert closing == pytest.approx(220.05e-9, abs=1e-15)
+    assert done    == pytest.approx(270.05e-9, abs=1e-15)
+
+
+def test_counter_gate_waits_for_its_own_release():
+    # running at 15.3 ns, before the TCLK domain leaves its clear at 30.05 ns
+    divclk = 0.3e-9 + np.arange(0, 60) * 5e-9
+    opening, closing, done = counter_gate(2.5e-9, TCLK_EDGES, divclk)
+    assert opening == pytest.approx(50.05e-9, abs=1e-15)
+    assert closing == pytest.approx(210.05e-9, abs=1e-15)
+    assert done    == pytest.approx(250.05e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("seed", range(40))
+def test_counter_gate_matches_register_replay(seed):
+    random = np.random.default_rng(seed)
+    period = 32 / random.uniform(2.1e9, 6.6e9)
+    divclk = random.uniform(0, period) + np.arange(0, int(400e-9 / period)) * period
+    enable = random.uniform(0.5e-9, 20e-9)
+    opening, closing, done, cycles = replay_counter(enable, TCLK_EDGES, divclk)
+
+    assert counter_gate(enable, TCLK_EDGES, divclk) == pytest.approx((opening, closing, done), abs=1e-15)
+    assert closing - opening == pytest.approx(160e-9, rel=1e-9)
+    assert abs(cycles - 160e-9 / period) <= 1
+
+
+def test_counter_gate_needs_edges():
+    with pytest.raises(MeasureError, match="DIVCLK has 0 rising edges"):
+        counter_gate(2.5e-9, TCLK_EDGES, [])
+    with pytest.raises(MeasureError, match="TCLK has 2 rising edges"):
+        counter_gate(2.5e-9, TCLK_EDGES[:3], 1e-9 + np.arange(0, 40) * 13e-9)
 
 
 # ---------------------------------------------------------------- supply

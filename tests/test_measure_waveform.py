@@ -12,8 +12,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.waveform import (MeasureError, crossings, envelope, frequency, mean, read_table,
-                              settle_time, swing_pp)
+from measure.waveform import (MeasureError, amplitude_ripple, crossings, envelope, frequency, mean,
+                              read_table, settle_time, swing_pp)
 
 
 # ---------------------------------------------------------------- signals
@@ -128,6 +128,48 @@ def test_swing_needs_four_cycles():
     signal = 0.35 * np.sin(2 * math.pi * 2.5e9 * time)
     with pytest.raises(MeasureError, match="whole cycles"):
         swing_pp(time, signal, 1.1e-9, 2.5e-9)
+
+
+# ---------------------------------------------------------------- amplitude ripple
+def modulated_sine(time, rate, depth, beat=10.5e-9, amplitude=0.3):
+    return amplitude * (1 + depth * np.sin(2 * math.pi * time / beat)) * np.sin(2 * math.pi * rate * time)
+
+
+# The window holds four whole beats, so the crests and troughs of the envelope lie in it.
+@pytest.mark.parametrize("rate, depth, ripple", [
+    (5.05e9, 0.01, 2.0),
+    (2.45e9, 0.01, 2.0),
+    (5.05e9, 0.04, 8.0),
+    (2.45e9, 0.04, 8.0),
+])
+def test_ripple_of_modulated_sine(rate, depth, ripple):
+    time = irregular_time(60e-9, seed=5)
+    signal = modulated_sine(time, rate, depth)
+    assert amplitude_ripple(time, signal, 10e-9, 52e-9) == pytest.approx(ripple, rel=0.02)
+
+
+def test_ripple_of_steady_sine():
+    time = irregular_time(40e-9, seed=6)
+    signal = 0.3 * np.sin(2 * math.pi * 5.05e9 * time + 0.2) + 0.01
+    assert amplitude_ripple(time, signal, 5e-9, 40e-9) < 0.01
+
+
+# An amplitude step from 0.25 to 0.30 V halfway through the window reads 0.05 / 0.275.
+def test_ripple_of_amplitude_step():
+    time = irregular_time(40e-9, seed=7)
+    signal = np.where(time < 20e-9, 0.25, 0.30) * np.sin(2 * math.pi * 2.45e9 * time)
+    assert amplitude_ripple(time, signal, 10e-9, 30e-9) == pytest.approx(100 * 0.05 / 0.275, rel=0.02)
+    assert amplitude_ripple(time, signal, 21e-9, 40e-9) < 0.01
+
+
+def test_ripple_needs_sixteen_cycles():
+    time = irregular_time(10e-9, seed=8)
+    signal = modulated_sine(time, 2.45e9, 0.01)
+    assert amplitude_ripple(time, signal, 1e-9, 7.8e-9) > 0
+    with pytest.raises(MeasureError, match="15 whole cycles"):
+        amplitude_ripple(time, signal, 1e-9, 7.5e-9)
+    with pytest.raises(MeasureError, match="0 whole cycles"):
+        amplitude_ripple(time, signal + 1.0, 1e-9, 10e-9)
 
 
 def test_envelope_of_offset_sine():
