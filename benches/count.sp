@@ -11,10 +11,11 @@ Morsil count: test-mode count of the whole circuit, 16-cycle gate
 * reads COUNT 1 ns after DONE. Each run holds one band, and count.sh runs
 * both.
 *
-* The step of 10 ps is coarser than the 2 ps of the benches that judge an
-* absolute frequency. The row compares the count with the tank frequency of
-* the same run over the same gate, so the integration's frequency error
-* drops out.
+* The time step is coarser than in the benches that judge an absolute
+* frequency. The row compares the count with the tank frequency of the same
+* run over the same gate, so the integration's frequency error drops out.
+* The step follows the relative tolerance, not the largest step: at 1e-4 the
+* steps average 2.7 ps whatever the largest step, and at 1e-3 about 6.7 ps.
 .param vdd=1.2 band=0 code=128
 .include circuit.spice
 .include stimulus.spice
@@ -65,6 +66,9 @@ Astop   d_done  d_stop                                     stop_delay
 Astopa  [d_stop] [STOP]                                    stop_out
 .model stop_delay  d_buffer    rise_delay=2n fall_delay=10p
 .model stop_out    dac_bridge  out_low=0 out_high=1 t_rise=10p t_fall=10p
+
+* ---------------------------------------------------------------- time step
+.option reltol=1e-3
 
 .control
 set wr_singlescale

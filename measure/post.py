@@ -12,6 +12,11 @@ sim and tester for the make targets of the same names. Each reads the waveform f
 and prints one `name = value` line per figure, in natural units, once every
 figure of the bench has been measured. On any failure the script prints the
 reason on stderr and exits with status 1, and no figure is printed.
+
+The count bench's record ends soon after DONE. Its gate is replayed from the
+counter's timing between the rising TM_EN and DONE (figures.counter_gate),
+and the tank frequency is measured over that gate. A replayed DONE that
+misses the recorded one is an error, since the window would then be wrong.
 """
 
 import argparse
