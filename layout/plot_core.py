@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plot_core.py : renders a drawn block's layers into a PNG
+# ----------------------------------------------------------------------------
+"""Renders the top cell of a GDS file, flattened, with matplotlib.
+
+Generates doc/plots/core_bank.png from build/layout/cap_bank.gds by default.
+
+    $PYTHON_EXE layout/plot_core.py [GDS] [PNG] [--box X1 Y1 X2 Y2] [--width INCHES]
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt                        # noqa: E402
+from matplotlib.collections import PolyCollection      # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---------------------------------------------------------------- layers
+# name, (layer, datatype), colour, opacity; drawn in this order
+LAYERS = [
+    ("NWell",     (31,  0), "#c8c8c8", 0.35),
+    ("Activ",     (1,   0), "#3fa34d", 0.55),
+    ("GatPoly",   (5,   0), "#d62728", 0.70),
+    ("Metal1",    (8,   0), "#1f4fd8", 0.45),
+    ("Metal2",    (10,  0), "#9467bd", 0.45),
+    ("Metal3",    (30,  0), "#17becf", 0.40),
+    ("Metal5",    (67,  0), "#ff7f0e", 0.30),
+    ("MIM",       (36,  0), "#8c564b", 0.35),
+    ("TopMetal1", (126, 0), "#e6b800", 0.35),
+]
+
+
+# ---------------------------------------------------------------- render
+def polygons(layout, cell, pair, window):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
+    if window is not None:
+        region &= db.Region(window.to_itype(layout.dbu))
+    scale = layout.dbu
+    return [[(point.x * scale, point.y * scale) for point in polygon.resolved_holes().each_point_hull()]
+            for polygon in region.each()]
+
+
+def render(gds, png, window=None, width=7.0):
+    if not Path(gds).is_file():
+        raise SystemExit(f"plot_core: no layout {gds}")
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise SystemExit(f"plot_core: {gds} has {len(tops)} top cells, not one")
+    cell = tops[0]
+    frame = window or cell.dbbox()
+    height = width * frame.height() / frame.width() + 0.6
+
+    figure, axes = plt.subplots(figsize=(width, max(height, 1.5)), dpi=110)
+    for name, pair, colour, alpha in LAYERS:
+        shapes = polygons(layout, cell, pair, window)
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors=colour, linewidths=0.2,
+                                               alpha=alpha, label=name))
+    axes.set_xlim(frame.left, frame.right)
+    axes.set_ylim(frame.bottom, frame.top)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(f"{cell.name}, {frame.width():.1f} x {frame.height():.1f} um")
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.18), ncol=5, fontsize=7, frameon=False)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("gds", nargs="?", default=str(ROOT / "build" / "layout" / "cap_bank.gds"))
+    parser.add_argument("png", nargs="?", default=str(ROOT / "doc" / "plots" / "core_bank.png"))
+    parser.add_argument("--box", nargs=4, type=float, metavar=("X1", "Y1", "X2", "Y2"))
+    parser.add_argument("--width", type=float, default=7.0)
+    options = parser.parse_args(argv)
+    window = db.DBox(*options.box) if options.box else None
+    render(options.gds, options.png, window, options.width)
+    print(f"plot_core: {options.png}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
