@@ -36,6 +36,7 @@ LAYER = {
     "Via2":      (29,  0),
     "Metal3":    (30,  0),
     "NWell":     (31,  0),
+    "Metal4":    (50,  0),
     "Metal5":    (67,  0),
     "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
@@ -54,6 +55,14 @@ LOWER = {
 BIAS_W = 0.3     # X and Y bias devices, w and l
 BIAS_L = 2.0
 
+# bit driver: first PMOS, first NMOS, second PMOS, second NMOS widths
+DRIVER = (1.0, 0.5, 2.0, 1.0)
+
+# ---------------------------------------------------------------- bank floor plan
+# bits of the cells in the middle and, from the middle out, on either side
+CENTRE = [3, 1, 4, 0, 2]
+SIDE   = [7, 6, 7, 5, 7, 6, 7]
+
 # ---------------------------------------------------------------- bank frame
 # The cell's own axis is y = 0, with X, LP above and Y, LN below. Every bank
 # cell has the unit's frame, so that the lower cells carry the unit's wiring.
@@ -70,6 +79,9 @@ SUPPLY_Y   = 1.0     # VSS rail above the axis, VSW rail below, both Metal3
 SUPPLY_H   = 0.5     # half height of the supply rails
 TRACKS     = [2.0, 2.6, 3.2, 3.8, -2.0, -2.6, -3.2, -3.8]    # DG0 to DG7, Metal3
 TRACK_H    = 0.18
+DRIVER_STEP  = 1.6     # second inverter right of the first
+DRIVER_TAP   = 1.0     # source strips out to the tap lines
+DRIVER_Y     = 7.0     # lowest upper driver; DG leaves 2.26 below it
 
 
 # ---------------------------------------------------------------- drawing
@@ -250,11 +262,13 @@ def bank_cell(drawing, name, side, width, fingers):
 
     # capacitors, top plate on TopMetal1 up to the rail
     cap = drawing.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
-    plate = max(box.width() for box in drawing.boxes(cap, "TopMetal1"))
-    neck = max(plate, 1.64)
+    plate = drawing.boxes(cap, "TopMetal1")[0]
+    neck = max(plate.width(), 1.64)
     for sign in (1, -1):
-        drawing.place(cell, cap, grid(-side / 2), PLATE + 0.6 if sign > 0 else -PLATE - 0.6 - side)
-        drawing.box(cell, "TopMetal1", grid(-neck / 2), sign * (PLATE + 0.6 + side / 2), grid(neck / 2), sign * RAIL)
+        y = PLATE + 0.6 if sign > 0 else -PLATE - 0.6 - side
+        drawing.place(cell, cap, grid(-side / 2), y)
+        inner = y + (plate.bottom if sign > 0 else plate.top)
+        drawing.box(cell, "TopMetal1", grid(-neck / 2), inner, grid(neck / 2), sign * RAIL)
 
         # LP and LN rails on TopMetal1 over Metal5
         drawing.box(cell, "TopMetal1", -half, sign * RAIL, half, sign * (RAIL + RAIL_WIDTH))
@@ -267,11 +281,106 @@ def bank_cell(drawing, name, side, width, fingers):
     return cell
 
 
+# ---------------------------------------------------------------- driver
+def driver(drawing, sizes):
+    """Two inverters on VSW, D to DB to DG, drawn with sources down (VSS) and
+    up (VSW) and placed turned, so that the taps run beside the column.
+
+    Local frame: NMOS tops at y = n, PMOS bottoms at y = n + 0.8, gates
+    contacted between them; inverter 1 at x = 0, inverter 2 at x = 1.6.
+    """
+    cell = drawing.layout.create_cell("bank_driver")
+    n = max(sizes[1], sizes[3])
+    p = max(sizes[0], sizes[2])
+    bottom, above = n + 0.8, n + 0.8 + p
+    contact = n + 0.4
+    for x, (wp, wn) in ((0.0, sizes[0:2]), (DRIVER_STEP, sizes[2:4])):
+        drawing.place(cell, mos(drawing, "nmos", wn, 0.13, 1), x, n - wn)
+        drawing.place(cell, mos(drawing, "pmos", wp, 0.13, 1), x, bottom)
+        drawing.box(cell, "GatPoly", x + 0.34, n + 0.18, x + 0.47, bottom - 0.18)
+        drawing.box(cell, "GatPoly", x - 0.15, contact - 0.15, x + 0.47, contact + 0.15)
+        gate_contact(drawing, cell, x, contact)
+
+        # sources to the tap lines, drains joined
+        drawing.box(cell, "Metal1", x + 0.07, -DRIVER_TAP, x + 0.23, n - wn)
+        drawing.box(cell, "Metal1", x + 0.07, bottom + wp, x + 0.23, above + DRIVER_TAP)
+        drawing.box(cell, "Metal1", x + 0.58, n, x + 0.74, bottom)
+    drawing.box(cell, "NWell", -0.31, bottom - 0.31, DRIVER_STEP + 0.81 + 0.31, above + DRIVER_TAP)
+
+    # DB to the second gate, DG out on Metal2
+    drawing.box(cell, "Metal1", 0.58, contact - 0.18, DRIVER_STEP + 0.18, contact + 0.18)
+    out = DRIVER_STEP + 0.66
+    drawing.box(cell, "Metal1", out - 0.2, contact - 0.2, out + 0.2, contact + 0.2)
+    drawing.via(cell, "Metal1", "Metal2", out, contact)
+    return cell, contact, above
+
+
 # ---------------------------------------------------------------- bank
 def cap_bank(drawing):
+    """The bank: one row of cells, lower cells and bit 4 in the middle.
+
+    Bits 5 to 7 sit in mirrored columns, one half of each bit on either side,
+    so that every bit's centroid is on the middle. The drivers sit in a column
+    left of the row, and each DG runs to its cells on its own Metal3 track.
+    """
     top = drawing.layout.create_cell("cap_bank")
     unit = bank_cell(drawing, "bank_cell", *UNIT)
-    drawing.place(top, unit)
+    lower = {bit: bank_cell(drawing, name, *sizes) for bit, (name, sizes) in enumerate(LOWER.items())}
+
+    # row
+    slots = list(reversed(SIDE)) + CENTRE + SIDE
+    first = -(len(slots) - 1) / 2 * PITCH
+    for at, bit in enumerate(slots):
+        x = first + at * PITCH
+        drawing.place(top, lower[bit] if bit < 4 else unit, x, 0.0)
+        drawing.via(top, "Metal2", "Metal3", x + GATE_X, TRACKS[bit])
+    left, right = first - PITCH / 2, -first + PITCH / 2
+
+    # rail ends, so that the last TopVia1 columns keep their enclosure
+    for sign in (1, -1):
+        for layer in ("TopMetal1", "Metal5"):
+            drawing.box(top, layer, left - 0.5, sign * RAIL, right + 0.5, sign * (RAIL + RAIL_WIDTH))
+
+    # driver column, turned so that its tap lines run upright
+    cell, contact, above = driver(drawing, DRIVER)
+    channel = [left - 1.0 - 0.6 * bit for bit in range(8)]
+    column = channel[-1] - 1.5 - DRIVER_TAP - 1.0 - above - DRIVER_TAP
+    rows = [DRIVER_Y + 3.6 * row for row in range(4)] + [-DRIVER_Y + 4.5 - 3.6 * row for row in range(4)]
+    low, high = min(rows) - 3.2, max(rows) + 0.8
+    for bit, y in enumerate(rows):
+        drawing.place(top, cell, column, y, rotation=270)
+        drawing.label(top, "Metal1", f"D{bit}", column + contact, y)
+
+        # DG: Metal2 out, Metal4 down the channel, Metal3 track
+        out_x, out_y = column + contact, y - DRIVER_STEP - 0.66
+        x = channel[bit]
+        drawing.box(top, "Metal2", out_x - 0.15, out_y - 0.15, x + 0.15, out_y + 0.15)
+        drawing.via(top, "Metal2", "Metal4", x, out_y)
+        drawing.box(top, "Metal3", x - 0.2, out_y - 0.2, x + 0.2, out_y + 0.2)
+        drawing.box(top, "Metal4", x - 0.15, min(out_y, TRACKS[bit]) - 0.15, x + 0.15, max(out_y, TRACKS[bit]) + 0.15)
+        drawing.via(top, "Metal3", "Metal4", x, TRACKS[bit])
+        drawing.box(top, "Metal3", x - 0.2, TRACKS[bit] - TRACK_H, right, TRACKS[bit] + TRACK_H)
+
+    # tap lines, VSS left and VSW right, with their NWell
+    ptap = drawing.pcell("ptap1", w="0.78u", l=f"{high - low:g}u")
+    ntap = drawing.pcell("ntap1", w="1u", l=f"{high - low:g}u")
+    vss_x = column - DRIVER_TAP - 0.64 + 0.05
+    vsw_x = column + above + DRIVER_TAP - 0.13
+    drawing.place(top, ptap, vss_x, low)
+    drawing.place(top, ntap, vsw_x, low)
+    drawing.box(top, "NWell", column + contact + 0.09, low - 0.24, vsw_x + 1.24, high + 0.24)
+
+    # supplies on Metal3 from the tap lines to the row
+    for x, y in ((vss_x + 0.39, SUPPLY_Y), (vsw_x + 0.5, -SUPPLY_Y)):
+        drawing.via(top, "Metal1", "Metal3", x, y)
+        drawing.box(top, "Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        drawing.box(top, "Metal3", x - 0.3, y - SUPPLY_H, left, y + SUPPLY_H)
+
+    # ports
+    drawing.label(top, "Metal3", "VSS", left + 0.5 * PITCH, SUPPLY_Y)
+    drawing.label(top, "Metal3", "VSW", left + 0.5 * PITCH, -SUPPLY_Y)
+    drawing.label(top, "TopMetal1", "LP", 0.0, RAIL + RAIL_WIDTH / 2)
+    drawing.label(top, "TopMetal1", "LN", 0.0, -RAIL - RAIL_WIDTH / 2)
     return top
 
 
