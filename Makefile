@@ -10,7 +10,7 @@ RUNS    := build/runs
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup cosim sim tester test pytest signoff plots layout pex model clean
+.PHONY: all setup cosim sim tester test pytest signoff plots draw layout pex model clean
 
 all: cosim
 
@@ -49,7 +49,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
+signoff: setup cosim draw
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -61,9 +61,20 @@ signoff: setup cosim
 plots: setup
 	$(PYTHON) tools/plot_results.py build/signoff/morsil --corner $(CORNER)
 
+# ---------------------------------------------------------------- layout
+# The kit's PCells need the klayout module, which $(PYTHON_EXE) has.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+draw:
+	$(KLAYOUT_PYTHON) layout/draw_core.py
+
+layout: draw
+	$(KLAYOUT_PYTHON) layout/check_rules.py build/layout/*.gds
+	signoff run signoff/core.toml
+
 # ---------------------------------------------------------------- not built yet
-layout pex:
-	@echo "make $@: the tank core is not drawn yet; see signoff/pending" >&2
+pex:
+	@echo "make pex: the oscillator does not run on the extracted core yet; see signoff/pending" >&2
 	@exit 1
 
 model:
