@@ -52,11 +52,14 @@ LOWER = {
     "bank_cell_b2": (3.475, 10.0, 1),
     "bank_cell_b3": (4.720, 20.0, 2),
 }
-BIAS_W = 0.3     # X and Y bias devices, w and l
-BIAS_L = 2.0
+BIAS_W = 1.0     # X and Y bias devices: width, NMOS and PMOS lengths
+BIAS_L = {"nmos": 0.25, "pmos": 0.5}
 
-# bit driver: first PMOS, first NMOS, second PMOS, second NMOS widths
-DRIVER = (1.0, 0.5, 2.0, 1.0)
+# bit drivers: first PMOS and NMOS widths, second stage's per unit of size,
+# and each bit's size, the number of unit cells on its DG
+DRIVER_FIRST  = (1.0, 0.5)
+DRIVER_SECOND = (2.0, 1.0)
+DRIVER_SIZE   = [1, 1, 1, 1, 1, 2, 4, 8]
 
 # ---------------------------------------------------------------- bank floor plan
 # bits of the cells in the middle and, from the middle out, on either side
@@ -186,11 +189,12 @@ def bias(drawing, kind):
     the gate contacted on the right at half height.
     """
     cell = drawing.layout.create_cell(f"bank_bias_{kind}")
-    device = mos(drawing, kind, BIAS_W, BIAS_L, 1)
+    device = mos(drawing, kind, BIAS_W, BIAS_L[kind], 1)
     drawing.place(cell, device, 0.0, 0.0, rotation=90)
     span = max(box.top for box in drawing.boxes(cell, "Activ"))
-    drawing.box(cell, "GatPoly", 0.0, span / 2 - 0.15, 0.35, span / 2 + 0.15)
-    gate_contact(drawing, cell, 0.35, span / 2)
+    gate = drawing.boxes(device, "GatPoly")[0]
+    drawing.box(cell, "GatPoly", 0.0, gate.left, 0.45, gate.right)
+    gate_contact(drawing, cell, 0.45, span / 2)
     return cell, span
 
 
@@ -211,11 +215,12 @@ def bank_cell(drawing, name, side, width, fingers):
     drawing.place(cell, device)
     drawing.box(cell, "Metal1", min(GATE_X, column) - 0.18, -0.18, max(GATE_X, column) + 0.18, 0.18)
 
-    # bias devices
+    # bias devices, gate pads towards the switch
     pmos, span = bias(drawing, "pmos")
-    nmos, _ = bias(drawing, "nmos")
+    nmos, nspan = bias(drawing, "nmos")
     inner = BIAS_X - BIAS_W / 2
-    pad = BIAS_Y + span / 2
+    stub = inner - 0.45
+    pad, npad = BIAS_Y + span / 2, BIAS_Y + nspan / 2
     drawing.place(cell, pmos, -inner, BIAS_Y)
     drawing.place(cell, pmos, -inner, -BIAS_Y, mirror=True)
     drawing.place(cell, nmos, inner, BIAS_Y, rotation=180, mirror=True)
@@ -231,27 +236,28 @@ def bank_cell(drawing, name, side, width, fingers):
     for sign in (1, -1):
         # X and Y straps, drains of the bias devices
         drawing.box(cell, "Metal1", -BIAS_X - BIAS_W / 2, sign * BAR, BIAS_X + BIAS_W / 2, sign * (BAR + 0.3))
-        for x in (-BIAS_X, BIAS_X):
-            drawing.box(cell, "Metal1", x - BIAS_W / 2, sign * (BIAS_Y + span - 0.23), x + BIAS_W / 2, sign * (BAR + 0.3))
+        for x, length in ((-BIAS_X, span), (BIAS_X, nspan)):
+            drawing.box(cell, "Metal1", x - 0.15, sign * (BIAS_Y + length - 0.23), x + 0.15, sign * (BAR + 0.3))
 
         # sources to the taps
         for x, tap in ((-BIAS_X, -BIAS_X - 1.15 + 0.08), (BIAS_X, BIAS_X + 0.26 + 0.64)):
-            drawing.box(cell, "Metal1", x - BIAS_W / 2, sign * (TAP_Y - 0.3), x + BIAS_W / 2, sign * (BIAS_Y + 0.23))
-            drawing.box(cell, "Metal1", min(x - BIAS_W / 2, tap), sign * (TAP_Y - 0.3), max(x + BIAS_W / 2, tap), sign * TAP_Y)
+            drawing.box(cell, "Metal1", x - 0.15, sign * (TAP_Y - 0.3), x + 0.15, sign * (BIAS_Y + 0.23))
+            drawing.box(cell, "Metal1", min(x - 0.15, tap), sign * (TAP_Y - 0.3), max(x + 0.15, tap), sign * TAP_Y)
 
         # bias gates to DG
-        drawing.box(cell, "Metal1", -inner + 0.17, sign * pad - 0.18, GATE_X + 0.18, sign * pad + 0.18)
+        drawing.box(cell, "Metal1", -stub - 0.18, sign * pad - 0.18, GATE_X + 0.18, sign * pad + 0.18)
         drawing.via(cell, "Metal1", "Metal2", GATE_X, sign * pad)
-        drawing.via(cell, "Metal1", "Metal2", inner - 0.35, sign * pad)
+        drawing.via(cell, "Metal1", "Metal2", stub, sign * npad)
 
         # X and Y to the capacitors' bottom plates
         drawing.via(cell, "Metal1", "Metal5", 0.0, sign * (BAR + 0.6), 2, 2)
 
     # DG on Metal2: the stub that the tracks reach, the right column, the link
     drawing.via(cell, "Metal1", "Metal2", GATE_X, 0.0)
-    drawing.box(cell, "Metal2", GATE_X - 0.15, -pad - 0.1, GATE_X + 0.15, pad + 0.1)
-    drawing.box(cell, "Metal2", inner - 0.5, -pad - 0.1, inner - 0.2, pad + 0.1)
-    drawing.box(cell, "Metal2", GATE_X - 0.15, -0.15, inner - 0.2, 0.15)
+    reach = max(pad, max(TRACKS)) + 0.25
+    drawing.box(cell, "Metal2", GATE_X - 0.15, -reach, GATE_X + 0.15, reach)
+    drawing.box(cell, "Metal2", stub - 0.15, -npad - 0.1, stub + 0.15, npad + 0.1)
+    drawing.box(cell, "Metal2", GATE_X - 0.15, -0.15, stub + 0.15, 0.15)
 
     # supply rails on Metal3, VSS above the axis and VSW below
     drawing.box(cell, "Metal3", -half, SUPPLY_Y - SUPPLY_H, half, SUPPLY_Y + SUPPLY_H)
@@ -282,16 +288,19 @@ def bank_cell(drawing, name, side, width, fingers):
 
 
 # ---------------------------------------------------------------- driver
-def driver(drawing, sizes):
+def driver(drawing, size):
     """Two inverters on VSW, D to DB to DG, drawn with sources down (VSS) and
     up (VSW) and placed turned, so that the taps run beside the column.
 
-    Local frame: NMOS tops at y = n, PMOS bottoms at y = n + 0.8, gates
-    contacted between them; inverter 1 at x = 0, inverter 2 at x = 1.6.
+    Local frame, the same for every size: NMOS tops at y = n, PMOS bottoms at
+    y = n + 0.8, gates contacted between them; inverter 1 at x = 0, inverter
+    2 at x = 1.6.
     """
-    cell = drawing.layout.create_cell("bank_driver")
-    n = max(sizes[1], sizes[3])
-    p = max(sizes[0], sizes[2])
+    cell = drawing.layout.create_cell(f"bank_driver_{size}")
+    largest = max(DRIVER_SIZE)
+    n = max(DRIVER_FIRST[1], DRIVER_SECOND[1] * largest)
+    p = max(DRIVER_FIRST[0], DRIVER_SECOND[0] * largest)
+    sizes = (*DRIVER_FIRST, DRIVER_SECOND[0] * size, DRIVER_SECOND[1] * size)
     bottom, above = n + 0.8, n + 0.8 + p
     contact = n + 0.4
     for x, (wp, wn) in ((0.0, sizes[0:2]), (DRIVER_STEP, sizes[2:4])):
@@ -342,13 +351,14 @@ def cap_bank(drawing):
             drawing.box(top, layer, left - 0.5, sign * RAIL, right + 0.5, sign * (RAIL + RAIL_WIDTH))
 
     # driver column, turned so that its tap lines run upright
-    cell, contact, above = driver(drawing, DRIVER)
+    drivers = {size: driver(drawing, size) for size in sorted(set(DRIVER_SIZE))}
+    _, contact, above = drivers[1]
     channel = [left - 1.0 - 0.6 * bit for bit in range(8)]
     column = channel[-1] - 1.5 - DRIVER_TAP - 1.0 - above - DRIVER_TAP
     rows = [DRIVER_Y + 3.6 * row for row in range(4)] + [-DRIVER_Y + 4.5 - 3.6 * row for row in range(4)]
     low, high = min(rows) - 3.2, max(rows) + 0.8
     for bit, y in enumerate(rows):
-        drawing.place(top, cell, column, y, rotation=270)
+        drawing.place(top, drivers[DRIVER_SIZE[bit]][0], column, y, rotation=270)
         drawing.label(top, "Metal1", f"D{bit}", column + contact, y)
 
         # DG: Metal2 out, Metal4 down the channel, Metal3 track
