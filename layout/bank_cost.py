@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------------
 """Counts the devices of the bank's schematic and extracted netlists and
 times the same 5 ns transient on each (layout/bank_cost.sp), one thread, at
-the typical corner.
+the typical corner. Each run is repeated and the shortest time kept, since
+the machine is shared.
 
     signoff extract signoff/core.toml cap_bank
     python3 layout/bank_cost.py
@@ -19,6 +20,7 @@ from pathlib import Path
 ROOT   = Path(__file__).resolve().parent.parent
 DECK   = ROOT / "layout" / "bank_cost.sp"
 RUNS   = ROOT / "build" / "runs"
+REPEAT = 3
 SOURCES = {
     "schematic": ROOT / "circuits" / "cap_bank.spice",
     "extracted": ROOT / "build" / "extracted" / "cap_bank.spice",
@@ -93,7 +95,7 @@ def main():
     print(f"{'netlist':10s} {'transistors':>11s} {'MIM':>5s} {'wiring C':>9s} {'tran s':>8s} {'points':>7s} {'wall s':>7s}")
     for kind, source in SOURCES.items():
         count = devices(source)
-        seconds, points, wall = timed(kind, source)
+        seconds, points, wall = min(timed(kind, source) for _ in range(REPEAT))
         print(f"{kind:10s} {count['transistors']:11d} {count['capacitors']:5d} {count['wiring']:9d} "
               f"{seconds:8.2f} {points:7d} {wall:7.2f}")
 
