@@ -2,7 +2,8 @@
 # ----------------------------------------------------------------------------
 # draw_core.py : draws the tank core's leaf blocks with the kit's PCells
 # ----------------------------------------------------------------------------
-"""Draws each block of the tank core as its own top cell in build/layout/.
+"""Draws each block of the tank core as its own top cell in build/layout/:
+cap_bank and dco_core; ind_switch is not drawn yet.
 
 Run by $PYTHON_EXE, which has the klayout module. Devices, capacitors, taps and
 via stacks are the kit's PCells (library SG13_dev); the wires are drawn here.
@@ -122,6 +123,21 @@ class Drawing:
         scale = self.layout.dbu
         return sorted((box.to_dtype(scale) for box in (p.bbox() for p in self.region(cell, layer).each())),
                       key=lambda box: (box.left, box.bottom))
+
+
+# ---------------------------------------------------------------- wires
+def stack(drawing, cell, bottom, top, x, y):
+    """A via stack with its middle pads grown to the kit's least area."""
+    drawing.via(cell, bottom, top, x, y)
+    order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    for layer in order[order.index(bottom) + 1:order.index(top) if top in order else len(order)]:
+        drawing.box(cell, layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def wire(drawing, cell, layer, x1, y1, x2, y2, width=0.3):
+    """A straight wire of the given width between two points on one axis."""
+    h = width / 2
+    drawing.box(cell, layer, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
 
 
 # ---------------------------------------------------------------- devices
@@ -394,8 +410,288 @@ def cap_bank(drawing):
     return top
 
 
+# ---------------------------------------------------------------- finger rows
+class Terminals:
+    """Where a row device's nets come out: the Metal1 bars above and below
+    its active and the Metal2 bar that joins its gate contacts."""
+
+    def __init__(self, top, bottom, gate):
+        self.top, self.bottom, self.gate = top, bottom, gate
+
+
+def fingers(drawing, cell, kind, width, length, count, x, y, up_even, top_bar, bottom_bar, dummies=False):
+    """A multi-finger device with its active's lower left at (x, y).
+
+    Strips of one parity reach up to a Metal1 bar at top_bar, the others down
+    to one at bottom_bar. The gates are joined below the active by a poly bar,
+    contacted under every upward strip and joined again on Metal2. Dummy
+    fingers at both ends are tied to the upward net at the top.
+    """
+    total = count + 2 if dummies else count
+    device = mos(drawing, kind, width / count * total, length, total)
+    active = db.DBox()
+    for box in drawing.boxes(device, "Activ"):
+        active = active + box
+    dx, dy = x - active.left, y - active.bottom
+    drawing.place(cell, device, dx, dy)
+    strips = [box.moved(dx, dy) for box in drawing.boxes(device, "Metal1")]
+    gates = [box.moved(dx, dy) for box in drawing.boxes(device, "GatPoly")]
+    top = y + active.height()
+
+    offset = 1 if dummies else 0
+    ups, downs = [], []
+    for index, strip in enumerate(strips):
+        real = index - offset
+        upward = (real % 2 == 0) == up_even
+        if dummies and index in (0, len(strips) - 1):
+            upward = True
+        (ups if upward else downs).append(strip)
+    for strip in ups:
+        drawing.box(cell, "Metal1", strip.left, top, strip.right, top_bar + 0.3)
+    for strip in downs:
+        drawing.box(cell, "Metal1", strip.left, bottom_bar, strip.right, y)
+    if ups:
+        drawing.box(cell, "Metal1", ups[0].left, top_bar, ups[-1].right, top_bar + 0.3)
+    if downs:
+        drawing.box(cell, "Metal1", downs[0].left, bottom_bar, downs[-1].right, bottom_bar + 0.3)
+
+    # gates, contacted below under the upward strips
+    real_gates = gates[1:-1] if dummies else gates
+    contacts = [strip.center().x for strip in (ups[2:-2] if dummies else ups)]
+    left = min([real_gates[0].left] + [c - 0.15 for c in contacts])
+    right = max([real_gates[-1].right] + [c + 0.15 for c in contacts])
+    drawing.box(cell, "GatPoly", left, y - 0.6, right, y - 0.18)
+    for c in contacts:
+        gate_contact(drawing, cell, c, y - 0.45)
+        drawing.via(cell, "Metal1", "Metal2", c, y - 0.45)
+    drawing.box(cell, "Metal2", min(contacts) - 0.15, y - 0.6, max(contacts) + 0.15, y - 0.3)
+
+    # dummies, gate to the upward net above the active
+    if dummies:
+        for gate, pair in ((gates[0], strips[0:2]), (gates[-1], strips[-2:])):
+            c = gate.center().x
+            drawing.box(cell, "GatPoly", c - 0.15, top + 0.18, c + 0.15, top + 0.48)
+            drawing.box(cell, "Cont", c - 0.08, top + 0.25, c + 0.08, top + 0.41)
+            drawing.box(cell, "Metal1", pair[0].left, top + 0.15, pair[1].right, top_bar + 0.3)
+
+    return Terminals(db.DBox(ups[0].left, top_bar, ups[-1].right, top_bar + 0.3) if ups else None,
+                     db.DBox(downs[0].left, bottom_bar, downs[-1].right, bottom_bar + 0.3) if downs else None,
+                     db.DBox(min(contacts) - 0.15, y - 0.6, max(contacts) + 0.15, y - 0.3))
+
+
+# ---------------------------------------------------------------- pair
+PAIR_UNITS = "ABBAABBAABBAABBA"     # A is XM1 (drain LP, gate LN), B is XM2
+
+
+def pair(drawing, cell, y0):
+    """The cross-coupled pair, centred on x = 0, active from y0 to y0 + 3.
+
+    One row of 34 fingers of 3 um: a dummy at each end and sixteen units of
+    two fingers around a drain, in the order ABBA four times. LP comes out on
+    the left, LN on the right, VSS below.
+    """
+    device = mos(drawing, "nmos", 3.0 * 34, 0.15, 34)
+    active = drawing.boxes(device, "Activ")[0]
+    dx, dy = -active.width() / 2 - active.left, y0 - active.bottom
+    drawing.place(cell, device, dx, dy)
+    strips = [box.moved(dx, dy) for box in drawing.boxes(device, "Metal1")]
+    gates = [box.moved(dx, dy) for box in drawing.boxes(device, "GatPoly")]
+    top, half = y0 + active.height(), active.width() / 2
+    ln_y, lp_y, vss_y, a_y, b_y = top + 0.6, top + 1.2, y0 - 1.2, y0 - 1.8, y0 - 2.4
+    side = half + 1.0
+
+    # sources and dummies to VSS
+    for index in [0, *range(1, 34, 2), 34]:
+        drawing.box(cell, "Metal1", strips[index].left, vss_y, strips[index].right, y0)
+    drawing.box(cell, "Metal1", -half - 3.0, vss_y, half + 3.0, vss_y + 0.3)
+    for gate, ends in ((gates[0], strips[0:2]), (gates[-1], strips[-2:])):
+        c = gate.center().x
+        drawing.box(cell, "GatPoly", c - 0.15, y0 - 0.6, c + 0.15, y0 - 0.18)
+        drawing.box(cell, "Cont", c - 0.08, y0 - 0.53, c + 0.08, y0 - 0.37)
+        drawing.box(cell, "Metal1", ends[0].left, y0 - 0.63, ends[1].right, y0 - 0.27)
+
+    # units: drains up to their bars, gates down to theirs
+    for unit, kind in enumerate(PAIR_UNITS):
+        drain = strips[2 * unit + 2]
+        x = drain.center().x
+        bar = lp_y if kind == "A" else ln_y
+        drawing.box(cell, "Metal1", drain.left, top, drain.right, bar + 0.1)
+        drawing.via(cell, "Metal1", "Metal2", x, bar)
+        drawing.box(cell, "GatPoly", gates[2 * unit + 1].left, y0 - 0.6, gates[2 * unit + 2].right, y0 - 0.18)
+        gate_contact(drawing, cell, x, y0 - 0.45)
+        if kind == "A":
+            drawing.via(cell, "Metal1", "Metal2", x, y0 - 0.45)
+            drawing.box(cell, "Metal2", x - 0.15, a_y - 0.15, x + 0.15, y0 - 0.3)
+        else:
+            drawing.via(cell, "Metal1", "Metal3", x, y0 - 0.45)
+            drawing.box(cell, "Metal2", x - 0.2, y0 - 0.65, x + 0.2, y0 - 0.25)
+            drawing.box(cell, "Metal3", x - 0.15, b_y - 0.15, x + 0.15, y0 - 0.3)
+    a_units = [strips[2 * u + 2].center().x for u, k in enumerate(PAIR_UNITS) if k == "A"]
+    b_units = [strips[2 * u + 2].center().x for u, k in enumerate(PAIR_UNITS) if k == "B"]
+
+    # LP: drains of A on Metal2 above, gates of B on Metal3 below, joined on the left
+    drawing.box(cell, "Metal2", -side - 0.15, lp_y - 0.15, max(a_units) + 0.15, lp_y + 0.15)
+    drawing.box(cell, "Metal3", -side - 0.15, b_y - 0.15, max(b_units) + 0.15, b_y + 0.15)
+    drawing.box(cell, "Metal2", -side - 0.15, b_y - 0.15, -side + 0.15, lp_y + 0.15)
+    drawing.via(cell, "Metal2", "Metal3", -side, b_y)
+
+    # LN: drains of B above, gates of A below, both Metal2, joined on the right
+    drawing.box(cell, "Metal2", min(b_units) - 0.15, ln_y - 0.15, side + 0.15, ln_y + 0.15)
+    drawing.box(cell, "Metal2", min(a_units) - 0.15, a_y - 0.15, side + 0.15, a_y + 0.15)
+    drawing.box(cell, "Metal2", side - 0.15, a_y - 0.15, side + 0.15, ln_y + 0.15)
+
+    # substrate ties beside the pair
+    tie = drawing.pcell("ptap1", w="0.78u", l=f"{top - vss_y:g}u")
+    for x in (-half - 2.9, half + 2.12):
+        drawing.place(cell, tie, x, vss_y)
+
+    drawing.label(cell, "Metal2", "LP", -side, y0 + 1.5)
+    drawing.label(cell, "Metal2", "LN", side, y0 + 1.5)
+    drawing.label(cell, "Metal1", "VSS", 0.0, vss_y + 0.15)
+    return vss_y + 0.15
+
+
+# ---------------------------------------------------------------- core
+# PMOS row: active bottoms at y = 0, bars at 15.6 and -1.2; NMOS row: active
+# tops at -9, bars at -8.4 and -22.2. Metal3 tracks run between the rows.
+TRACK = {"VDD": -2.0, "ENB": -2.8, "EN": -3.6, "HOLD": -4.4, "LCT": -5.2, "PB": -6.0}
+
+
+def dco_core(drawing):
+    """The core: pair on top, PMOS row in one NWell (tail with dummies, EN
+    switch, hold and enable PMOS), NMOS row below it, the two capacitors
+    at the bottom. Sizes as in dco_core.spice.
+    """
+    top = drawing.layout.create_cell("dco_core")
+    pair_vss = pair(drawing, top, 24.0)
+
+    # PMOS row
+    hi, lo = 15.6, -1.2
+    xmt  = fingers(drawing, top, "pmos", 300, 0.35, 20, 0.0,  0.0, True,  hi, lo, dummies=True)
+    xms  = fingers(drawing, top, "pmos", 360, 0.13, 24, 17.5, 0.0, False, hi, lo)
+    xmh5 = fingers(drawing, top, "pmos", 8,   0.13, 1,  31.2, 0.0, True,  hi, lo)
+    xmh2 = fingers(drawing, top, "pmos", 4,   0.13, 1,  32.9, 0.0, False, hi, lo)
+    xmh1 = fingers(drawing, top, "pmos", 20,  0.35, 2,  34.6, 0.0, False, hi, lo)
+    xmip = fingers(drawing, top, "pmos", 8,   0.13, 2,  37.3, 0.0, False, hi, lo)
+    drawing.box(top, "NWell", -0.31, -0.31, 38.93, 18.2)
+
+    # joints inside the PMOS row: TD, LCT, HOLD, HS, VDD
+    drawing.box(top, "Metal1", xmt.bottom.right, lo, xms.bottom.left, lo + 0.3)
+    drawing.box(top, "Metal1", xms.top.right, hi, xmh5.top.left, hi + 0.3)
+    drawing.box(top, "Metal1", xmh5.bottom.right, lo, xmh2.bottom.left, lo + 0.3)
+    drawing.box(top, "Metal1", xmh2.top.right, hi, xmh1.top.left, hi + 0.3)
+    drawing.box(top, "Metal1", xmh1.bottom.right, lo, xmip.bottom.left, lo + 0.3)
+    drawing.box(top, "Metal2", xmh5.gate.right, -0.6, xmh2.gate.left, -0.3)
+
+    # VDD tap above the tail
+    ntap = drawing.pcell("ntap1", w="1u", l="38.6u")
+    drawing.place(top, ntap, 38.8, 16.6, rotation=90)
+    drawing.box(top, "Metal1", xmt.top.left, hi, xmt.top.right, 16.8)
+
+    # NMOS row
+    nhi, nlo = -8.4, -22.2
+    xmin = fingers(drawing, top, "nmos", 4,  0.13, 1, 20.0, -13.0, True,  nhi, nlo)
+    xmh3 = fingers(drawing, top, "nmos", 24, 0.15, 2, 30.0, -21.0, False, nhi, nlo)
+    xmh4 = fingers(drawing, top, "nmos", 4,  0.13, 1, 32.5, -13.0, True,  nhi, nlo)
+    drawing.box(top, "Metal1", xmh3.top.right, nhi, xmh4.top.left, nhi + 0.3)
+    drawing.box(top, "Metal1", xmin.bottom.left, nlo, xmh3.bottom.right, nlo + 0.3)
+    ptap = drawing.pcell("ptap1", w="0.78u", l="16u")
+    drawing.place(top, ptap, 34.8, -24.0, rotation=90)
+    drawing.box(top, "Metal1", xmin.bottom.left, -23.5, xmh3.bottom.right, nlo + 0.3)
+
+    # tracks
+    span = {"VDD": (-10.0, 34.75), "ENB": (18.0, 39.6), "EN": (19.2, 37.95), "HOLD": (30.68, 31.86),
+            "LCT": (30.6, 58.0), "PB": (-2.75, 35.5)}
+    for net, (x1, x2) in span.items():
+        wire(drawing, top, "Metal3", x1, TRACK[net], x2, TRACK[net], 0.4)
+    for net in ("VDD", "EN", "LCT", "PB"):
+        drawing.label(top, "Metal3", net, sum(span[net]) / 2, TRACK[net])
+
+    # VDD: tail sources by Metal4 on the left, XMH1 and XMIP sources from below
+    drawing.box(top, "Metal1", -1.2, hi, xmt.top.left, hi + 0.3)
+    stack(drawing, top, "Metal1", "Metal4", -1.0, hi + 0.15)
+    wire(drawing, top, "Metal4", -1.0, hi + 0.15, -1.0, TRACK["VDD"])
+    stack(drawing, top, "Metal3", "Metal4", -1.0, TRACK["VDD"])
+    stack(drawing, top, "Metal1", "Metal3", 34.75, lo + 0.15)
+    wire(drawing, top, "Metal3", 34.75, lo + 0.15, 34.75, TRACK["VDD"])
+
+    # ENB: XMIP drains from above, XMS gates, XMIN drains, XMH4 gate
+    drawing.box(top, "Metal1", xmip.top.right, hi, 39.75, hi + 0.3)
+    stack(drawing, top, "Metal1", "Metal4", 39.6, hi + 0.15)
+    wire(drawing, top, "Metal4", 39.6, hi + 0.15, 39.6, TRACK["ENB"])
+    stack(drawing, top, "Metal3", "Metal4", 39.6, TRACK["ENB"])
+    for x, y in ((18.0, -0.45), (20.15, nhi + 0.15), (xmh4.gate.center().x, -13.45)):
+        wire(drawing, top, "Metal2", x, y, x, TRACK["ENB"])
+        stack(drawing, top, "Metal2", "Metal3", x, TRACK["ENB"])
+    drawing.via(top, "Metal1", "Metal2", 20.15, nhi + 0.15)
+
+    # EN: XMH5 and XMH2 gates, XMIP gates, XMIN gate
+    wire(drawing, top, "Metal2", 19.2, -13.45, xmin.gate.right, -13.45)
+    for x, y in ((33.56, -0.45), (37.95, -0.45), (19.2, -13.45)):
+        wire(drawing, top, "Metal2", x, y, x, TRACK["EN"])
+        stack(drawing, top, "Metal2", "Metal3", x, TRACK["EN"])
+
+    # HOLD: XMH5 and XMH2 drains, XMH3 drains and gates, XMH4
+    for x, y in ((31.86, lo + 0.15), (30.68, nhi + 0.15)):
+        drawing.via(top, "Metal1", "Metal2", x, y)
+        wire(drawing, top, "Metal2", x, y, x, TRACK["HOLD"])
+        stack(drawing, top, "Metal2", "Metal3", x, TRACK["HOLD"])
+    wire(drawing, top, "Metal2", 30.68, -21.45, 30.68, nhi + 0.15)
+
+    # LCT: XMS and XMH5 sources from above, XMH4 from below
+    stack(drawing, top, "Metal1", "Metal4", 30.6, hi + 0.15)
+    wire(drawing, top, "Metal4", 30.6, hi + 0.15, 30.6, TRACK["LCT"])
+    stack(drawing, top, "Metal3", "Metal4", 30.6, TRACK["LCT"])
+    stack(drawing, top, "Metal1", "Metal4", 33.16, nlo + 0.15)
+    wire(drawing, top, "Metal4", 33.16, nlo + 0.15, 33.16, TRACK["LCT"])
+    stack(drawing, top, "Metal3", "Metal4", 33.16, TRACK["LCT"])
+
+    # PB: XMH1 gates
+    wire(drawing, top, "Metal2", 35.5, -0.45, 35.5, TRACK["PB"])
+    stack(drawing, top, "Metal2", "Metal3", 35.5, TRACK["PB"])
+
+    # gate filter resistor, PBF above and PB below
+    resistor = drawing.pcell("rppd", w="0.5u", l="9.4u")
+    drawing.place(top, resistor, -3.0, -10.6)
+    wire(drawing, top, "Metal2", -5.0, -0.45, xmt.gate.left, -0.45)
+    wire(drawing, top, "Metal2", -2.75, -0.45, -2.75, -0.92)
+    drawing.via(top, "Metal1", "Metal2", -2.75, -0.92)
+    stack(drawing, top, "Metal1", "Metal3", -2.75, -10.88)
+    wire(drawing, top, "Metal3", -2.75, -10.88, -2.75, TRACK["PB"])
+
+    # tail gate filter capacitor: PBF on its Metal5 plate, VDD on TopMetal1
+    filter_cap = drawing.pcell("cmim", w="36u", l="37u")
+    drawing.place(top, filter_cap, -8.0, -63.0)
+    drawing.box(top, "Metal5", -5.4, -25.4, -4.6, -24.6)
+    stack(drawing, top, "Metal4", "Metal5", -5.0, -24.95)
+    wire(drawing, top, "Metal4", -5.0, -24.95, -5.0, -0.45)
+    stack(drawing, top, "Metal2", "Metal4", -5.0, -0.45)
+    drawing.box(top, "TopMetal1", -11.0, -45.0, -7.5, -43.0)
+    stack(drawing, top, "Metal4", "TopMetal1", -10.0, -44.0)
+    wire(drawing, top, "Metal4", -10.0, -44.0, -10.0, TRACK["VDD"])
+    stack(drawing, top, "Metal3", "Metal4", -10.0, TRACK["VDD"])
+
+    # centre-tap capacitor: VSS on its Metal5 plate, LCT on TopMetal1
+    tap_cap = drawing.pcell("cmim", w="26u", l="26u")
+    drawing.place(top, tap_cap, 30.0, -52.0)
+    drawing.box(top, "Metal5", 32.6, -25.4, 33.4, -24.3)
+    stack(drawing, top, "Metal1", "Metal5", 33.0, -24.6)
+    drawing.box(top, "Metal1", 32.6, -24.9, 33.4, -23.4)
+    drawing.box(top, "TopMetal1", 55.5, -40.0, 59.0, -38.0)
+    stack(drawing, top, "Metal4", "TopMetal1", 58.0, -39.0)
+    wire(drawing, top, "Metal4", 58.0, -39.0, 58.0, TRACK["LCT"])
+    stack(drawing, top, "Metal3", "Metal4", 58.0, TRACK["LCT"])
+
+    # pair's VSS to the NMOS row's
+    stack(drawing, top, "Metal1", "Metal4", 11.7, pair_vss)
+    wire(drawing, top, "Metal4", 11.7, pair_vss, 11.7, -23.35)
+    stack(drawing, top, "Metal1", "Metal4", 11.7, -23.35)
+    drawing.box(top, "Metal1", 11.3, -23.5, 19.0, -23.2)
+    return top
+
+
 # ---------------------------------------------------------------- main
-BLOCKS = {"cap_bank": cap_bank}
+BLOCKS = {"cap_bank": cap_bank, "dco_core": dco_core}
 
 
 def main(names):
