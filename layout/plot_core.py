@@ -72,7 +72,7 @@ def render(gds, png, window=None, width=7.0):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{cell.name}, {frame.width():.1f} x {frame.height():.1f} um")
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.18), ncol=5, fontsize=7, frameon=False)
+    axes.legend(loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
