@@ -10,7 +10,7 @@ RUNS    := build/runs
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup cosim sim tester test pytest signoff plots draw layout pex model clean
+.PHONY: all setup cosim sim tester test pytest signoff plots draw rules layout pex model clean
 
 all: cosim
 
@@ -49,7 +49,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim draw
+signoff: setup cosim draw rules
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -68,8 +68,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 draw:
 	$(KLAYOUT_PYTHON) layout/draw_core.py
 
-layout: draw
+rules: draw
 	$(KLAYOUT_PYTHON) layout/check_rules.py build/layout/*.gds
+
+layout: rules
 	signoff run signoff/core.toml
 
 # ---------------------------------------------------------------- not built yet

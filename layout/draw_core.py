@@ -3,7 +3,7 @@
 # draw_core.py : draws the tank core's leaf blocks with the kit's PCells
 # ----------------------------------------------------------------------------
 """Draws each block of the tank core as its own top cell in build/layout/:
-cap_bank and dco_core; ind_switch is not drawn yet.
+cap_bank, dco_core and ind_switch.
 
 Run by $PYTHON_EXE, which has the klayout module. Devices, capacitors, taps and
 via stacks are the kit's PCells (library SG13_dev); the wires are drawn here.
@@ -690,8 +690,162 @@ def dco_core(drawing):
     return top
 
 
+# ---------------------------------------------------------------- band switch
+# Switch on the axis, its DC blocks in mirrored columns either side, its bias
+# resistors and driver below it. Rows: VSW PMOS at y = -20, NMOS tops at -28,
+# VDD PMOS at -43, with Metal3 tracks between them.
+BLOCK_SIDE = 67.0
+CHANNEL    = {"BANDB": -22.6, "GSW": -23.4, "BAND": -24.2, "SBIAS": -25.0,
+              "BANDV": -35.4, "LCT": -36.2, "BAND2": -37.0}
+
+
+def ind_switch(drawing):
+    """The band switch: NMOS of 20 um fingers on the axis with SA left and SB
+    right, three 6.7 pF blocks a side, bias resistors and driver below."""
+    top = drawing.layout.create_cell("ind_switch")
+
+    # switch, drawn upright and turned so that SA faces left and SB right
+    body = drawing.layout.create_cell("band_switch")
+    fingers(drawing, body, "nmos", 400, 0.13, 20, 0.0, 0.0, True, 20.6, -1.2)
+    drawing.place(top, body, 10.0, 0.0, rotation=90)
+    tie = drawing.pcell("ptap1", w="0.78u", l="20u")
+    drawing.place(top, tie, 10.0, 11.6, rotation=90)
+
+    # DC blocks: Metal5 plates SA and SB, TopMetal1 plates SWA and SWB
+    block = drawing.pcell("cmim", w=f"{BLOCK_SIDE:g}u", l=f"{BLOCK_SIDE:g}u")
+    rows = [15.0 - BLOCK_SIDE - 68.4 * k for k in range(3)]
+    for sign, port in ((-1, "SWA"), (1, "SWB")):
+        inner, outer = sign * 13.0, sign * (13.0 + BLOCK_SIDE)
+        for y in rows:
+            drawing.place(top, block, min(inner, outer), y)
+        drawing.box(top, "Metal5", inner - sign * 0.6, rows[-1] - 0.6, outer + sign * 0.6, rows[0] + BLOCK_SIDE + 0.6)
+        drawing.box(top, "TopMetal1", inner + sign * 0.11, rows[-1] + 0.11, outer - sign * 0.11, rows[0] + BLOCK_SIDE - 0.11)
+        drawing.label(top, "TopMetal1", port, (inner + outer) / 2, rows[1] + BLOCK_SIDE / 2)
+
+        # plate to the switch's bar
+        stack(drawing, top, "Metal1", "Metal5", sign * 11.6, 5.25)
+        drawing.box(top, "Metal5", sign * 11.25, 4.9, sign * 12.45, 5.6)
+        drawing.box(top, "Metal1", sign * 11.95, 4.94, sign * 10.75 if sign < 0 else 10.9, 5.56)
+
+    # bias resistors, SA and SB above, SBIAS below
+    resistor = drawing.pcell("rppd", w="0.5u", l="9.4u")
+    for sign in (-1, 1):
+        drawing.place(top, resistor, sign * 3.0 - 0.25, -12.5)
+        drawing.box(top, "Metal1", sign * 3.0, -2.97, sign * 10.75 if sign < 0 else 11.05, -2.67)
+        drawing.box(top, "Metal1", sign * 10.6 if sign < 0 else 10.9, -2.97, sign * 10.9 if sign < 0 else 11.2, 0.8)
+    drawing.box(top, "Metal1", -3.23, -12.93, 3.23, -12.63)
+
+    # driver rows
+    d1p = fingers(drawing, top, "pmos", 2,   0.13, 1, -8.0, -20.0, False, -15.4, -21.2)
+    d2p = fingers(drawing, top, "pmos", 16,  0.13, 4, -5.5, -20.0, False, -15.4, -21.2)
+    d1n = fingers(drawing, top, "nmos", 1,   0.13, 1, -8.0, -29.0, False, -27.4, -33.2)
+    d2n = fingers(drawing, top, "nmos", 8,   0.13, 2, -6.2, -32.0, False, -27.4, -33.2)
+    d4n = fingers(drawing, top, "nmos", 0.5, 0.13, 1, -4.0, -28.5, False, -27.4, -33.2)
+    d5n = fingers(drawing, top, "nmos", 2,   0.13, 1, -2.0, -30.0, False, -27.4, -33.2)
+    d3n = fingers(drawing, top, "nmos", 2,   0.13, 1, -0.3, -30.0, False, -27.4, -33.2)
+    d4p = fingers(drawing, top, "pmos", 1,   0.13, 1, -4.0, -43.0, False, -38.4, -44.2)
+    d3p = fingers(drawing, top, "pmos", 4,   0.13, 1, -0.3, -43.0, False, -38.4, -44.2)
+
+    # VSW well and tap
+    drawing.box(top, "Metal1", d1p.bottom.right, -21.2, d2p.bottom.left, -20.9)
+    drawing.box(top, "Metal1", -8.75, -21.2, d1p.bottom.left, -20.9)
+    drawing.box(top, "Metal1", -8.75, -21.2, -8.45, -13.7)
+    well_tap = drawing.pcell("ntap1", w="1u", l="4.5u")
+    drawing.place(top, well_tap, -3.5, -14.4, rotation=90)
+    drawing.box(top, "Metal1", -8.75, -14.2, -7.9, -13.7)
+    drawing.box(top, "NWell", -8.9, -20.31, -2.85, -12.9)
+    drawing.label(top, "Metal1", "VSW", -8.6, -17.0)
+
+    # VSS: NMOS sources, their tap, the switch's tap
+    drawing.box(top, "Metal1", d1n.bottom.left, -33.2, d5n.bottom.right, -32.9)
+    ground_tap = drawing.pcell("ptap1", w="0.78u", l="8u")
+    drawing.place(top, ground_tap, -0.5, -34.6, rotation=90)
+    drawing.box(top, "Metal1", d1n.bottom.left, -34.2, d5n.bottom.right, -32.9)
+    stack(drawing, top, "Metal1", "Metal4", -6.4, 11.99)
+    wire(drawing, top, "Metal4", -6.4, 11.99, -6.4, -34.21)
+    stack(drawing, top, "Metal1", "Metal4", -6.4, -34.21)
+    drawing.label(top, "Metal1", "VSS", -4.0, -34.21)
+
+    # VDD well and tap
+    vdd_tap = drawing.pcell("ntap1", w="1u", l="4u")
+    drawing.place(top, vdd_tap, -0.5, -46.0, rotation=90)
+    drawing.box(top, "Metal1", -3.93, -45.1, -3.77, -43.9)
+    drawing.box(top, "NWell", -4.74, -46.24, 0.82, -38.69)
+    drawing.label(top, "Metal1", "VDD", -2.5, -45.5)
+
+    # tracks
+    extent = {"BANDB": (-7.34, -4.84), "GSW": (-4.6, 10.45), "BAND": (-9.4, -8.4), "SBIAS": (-0.5, 1.8),
+              "BANDV": (-2.6, 0.9), "LCT": (-0.15, 3.0), "BAND2": (-9.4, 0.9)}
+    for net, (x1, x2) in extent.items():
+        wire(drawing, top, "Metal3", x1, CHANNEL[net], x2, CHANNEL[net], 0.4)
+    drawing.label(top, "Metal3", "BAND", -8.9, CHANNEL["BAND"])
+    drawing.label(top, "Metal3", "LCT", 2.5, CHANNEL["LCT"])
+
+    # BAND: first-stage gates, D4N, D4P, D3P
+    wire(drawing, top, "Metal2", -8.4, -20.45, d1p.gate.right, -20.45)
+    wire(drawing, top, "Metal2", -8.4, -29.45, d1n.gate.right, -29.45)
+    wire(drawing, top, "Metal2", -8.4, -20.45, -8.4, -29.45)
+    stack(drawing, top, "Metal2", "Metal3", -8.4, CHANNEL["BAND"])
+    for y in (CHANNEL["BAND"], CHANNEL["BAND2"]):
+        stack(drawing, top, "Metal3", "Metal4", -9.4, y)
+    wire(drawing, top, "Metal4", -9.4, CHANNEL["BAND"], -9.4, CHANNEL["BAND2"])
+    wire(drawing, top, "Metal2", -3.34, -28.95, -3.34, -43.45)
+    stack(drawing, top, "Metal2", "Metal3", -3.34, CHANNEL["BAND2"])
+    wire(drawing, top, "Metal2", d3p.gate.center().x, -43.45, 0.9, -43.45)
+    wire(drawing, top, "Metal2", 0.9, -43.45, 0.9, CHANNEL["BAND2"])
+    stack(drawing, top, "Metal2", "Metal3", 0.9, CHANNEL["BAND2"])
+
+    # BANDB: first-stage drains, second-stage gates
+    for y in (-15.25, -27.25):
+        stack(drawing, top, "Metal1", "Metal4", -7.34, y)
+    wire(drawing, top, "Metal4", -7.34, -15.25, -7.34, -27.25)
+    stack(drawing, top, "Metal3", "Metal4", -7.34, CHANNEL["BANDB"])
+    for x, y in ((-4.84, -20.45), (-5.54, -32.45)):
+        wire(drawing, top, "Metal2", x, y, x, CHANNEL["BANDB"])
+        stack(drawing, top, "Metal2", "Metal3", x, CHANNEL["BANDB"])
+
+    # GSW: second-stage drains, the switch's gate, D5N's gate
+    drawing.box(top, "Metal1", d2n.top.right, -27.4, -4.45, -27.1)
+    for x, y in ((-4.6, -27.25), (-3.82, -15.25)):
+        stack(drawing, top, "Metal1", "Metal4", x, y)
+        wire(drawing, top, "Metal4", x, y, x, CHANNEL["GSW"])
+        stack(drawing, top, "Metal3", "Metal4", x, CHANNEL["GSW"])
+    for x, y in ((-1.34, -30.45), (10.45, 0.2)):
+        wire(drawing, top, "Metal2", x, y, x, CHANNEL["GSW"])
+        stack(drawing, top, "Metal2", "Metal3", x, CHANNEL["GSW"])
+
+    # BANDV: D4N and D4P drains, D3N's gate
+    drawing.box(top, "Metal1", d4n.top.right, -27.4, -2.45, -27.1)
+    drawing.box(top, "Metal1", d4p.top.right, -38.4, -2.45, -38.1)
+    for y in (-27.25, -38.25):
+        stack(drawing, top, "Metal1", "Metal4", -2.6, y)
+    wire(drawing, top, "Metal4", -2.6, -27.25, -2.6, -38.25)
+    stack(drawing, top, "Metal3", "Metal4", -2.6, CHANNEL["BANDV"])
+    wire(drawing, top, "Metal2", d3n.gate.left, -30.45, 0.9, -30.45)
+    wire(drawing, top, "Metal2", 0.9, -30.45, 0.9, CHANNEL["BANDV"])
+    stack(drawing, top, "Metal2", "Metal3", 0.9, CHANNEL["BANDV"])
+
+    # SBIAS: resistors, D5N and D3N drains, D3P drain
+    drawing.box(top, "Metal1", d5n.top.left, -27.4, d3n.top.right, -27.1)
+    for x, y in ((-0.5, -27.25), (0.3, -12.78)):
+        drawing.via(top, "Metal1", "Metal2", x, y)
+        wire(drawing, top, "Metal2", x, y, x, CHANNEL["SBIAS"])
+        stack(drawing, top, "Metal2", "Metal3", x, CHANNEL["SBIAS"])
+    drawing.box(top, "Metal1", d3p.top.right, -38.4, 1.95, -38.1)
+    stack(drawing, top, "Metal1", "Metal4", 1.8, -38.25)
+    wire(drawing, top, "Metal4", 1.8, -38.25, 1.8, CHANNEL["SBIAS"])
+    stack(drawing, top, "Metal3", "Metal4", 1.8, CHANNEL["SBIAS"])
+
+    # LCT: D3N and D3P sources
+    for y in (-33.05, -44.05):
+        drawing.via(top, "Metal1", "Metal2", -0.15, y)
+    wire(drawing, top, "Metal2", -0.15, -33.05, -0.15, -44.05)
+    stack(drawing, top, "Metal2", "Metal3", -0.15, CHANNEL["LCT"])
+    return top
+
+
 # ---------------------------------------------------------------- main
-BLOCKS = {"cap_bank": cap_bank, "dco_core": dco_core}
+BLOCKS = {"cap_bank": cap_bank, "dco_core": dco_core, "ind_switch": ind_switch}
 
 
 def main(names):
