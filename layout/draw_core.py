@@ -8,7 +8,7 @@ cap_bank, dco_core and ind_switch.
 Run by $PYTHON_EXE, which has the klayout module. Devices, capacitors, taps and
 via stacks are the kit's PCells (library SG13_dev); the wires are drawn here.
 Lengths are in um. Every block is drawn from the subcircuit of the same name in
-circuits/, whose sizes are repeated in the tables below; LVS compares the two.
+circuits/, whose sizes are repeated here; LVS compares the two.
 
     $PYTHON_EXE layout/draw_core.py [cap_bank ...]
 """
@@ -70,22 +70,22 @@ SIDE   = [7, 6, 7, 5, 7, 6, 7]
 # ---------------------------------------------------------------- bank frame
 # The cell's own axis is y = 0, with X, LP above and Y, LN below. Every bank
 # cell has the unit's frame, so that the lower cells carry the unit's wiring.
-PITCH      = 10.0    # cell width
-BAR        = 5.6     # lower edge of the X strap, above the unit's 10 um fingers
-PLATE      = 6.3     # lower edge of the capacitor's Metal5 plate
-RAIL       = 14.5    # lower edge of the LP rail
-RAIL_WIDTH = 3.0
-GATE_X     = -1.62   # switch gate contact and DG stub
-BIAS_X     = 3.15    # bias devices, left (PMOS) and right (NMOS)
-BIAS_Y     = 2.6     # lower end of the upper bias devices' active
-TAP_Y      = 1.2     # taps span -TAP_Y to TAP_Y
-SUPPLY_Y   = 1.0     # VSS rail above the axis, VSW rail below, both Metal3
-SUPPLY_H   = 0.5     # half height of the supply rails
-TRACKS     = [2.0, 2.6, 3.2, 3.8, -2.0, -2.6, -3.2, -3.8]    # DG0 to DG7, Metal3
-TRACK_H    = 0.18
-DRIVER_STEP  = 1.6     # second inverter right of the first
-DRIVER_TAP   = 1.0     # source strips out to the tap lines
-DRIVER_Y     = 7.0     # lowest upper driver; DG leaves 2.26 below it
+PITCH       = 10.0    # cell width
+BAR         = 5.6     # lower edge of the X strap, above the unit's 10 um fingers
+PLATE       = 6.3     # lower edge of the capacitor's Metal5 plate
+RAIL        = 14.5    # lower edge of the LP rail
+RAIL_WIDTH  = 3.0
+GATE_X      = -1.62   # switch gate contact and DG stub
+BIAS_X      = 3.15    # bias devices, left (PMOS) and right (NMOS)
+BIAS_Y      = 2.6     # lower end of the upper bias devices' active
+TAP_Y       = 1.2     # taps span -TAP_Y to TAP_Y
+SUPPLY_Y    = 1.0     # VSS rail above the axis, VSW rail below, both Metal3
+SUPPLY_H    = 0.5     # half height of the supply rails
+TRACKS      = [2.0, 2.6, 3.2, 3.8, -2.0, -2.6, -3.2, -3.8]    # DG0 to DG7, Metal3
+TRACK_H     = 0.18
+DRIVER_STEP = 1.6     # second inverter right of the first
+DRIVER_TAP  = 1.0     # source strips out to the tap lines
+DRIVER_Y    = 7.0     # lowest upper driver; DG leaves 2.26 below it
 
 
 # ---------------------------------------------------------------- drawing
@@ -118,6 +118,9 @@ class Drawing:
 
     def region(self, cell, layer):
         return db.Region(cell.begin_shapes_rec(self.index[layer])).merged()
+
+    def extent(self, cell, layer):
+        return self.region(cell, layer).bbox().to_dtype(self.layout.dbu)
 
     def boxes(self, cell, layer):
         scale = self.layout.dbu
@@ -167,17 +170,12 @@ def switch(drawing, width, fingers):
     name = f"bank_switch_{width:g}_{fingers}"
     cell = drawing.layout.create_cell(name)
     device = mos(drawing, "nmos", width, 0.13, fingers)
-    active = drawing.boxes(device, "Activ")[-1]
-    for box in drawing.boxes(device, "Activ"):
-        active = active + box
+    active = drawing.extent(device, "Activ")
     left, half = -active.width() / 2, active.height() / 2
-    drawing.place(cell, device, left - active.left, -half - active.bottom)
-
-    shift = left - active.left
-    strips = [db.DBox(b.left + shift, b.bottom - half, b.right + shift, b.top - half)
-              for b in drawing.boxes(device, "Metal1")]
-    gates = [db.DBox(b.left + shift, b.bottom - half, b.right + shift, b.top - half)
-             for b in drawing.boxes(device, "GatPoly")]
+    dx, dy = left - active.left, -half - active.bottom
+    drawing.place(cell, device, dx, dy)
+    strips = [box.moved(dx, dy) for box in drawing.boxes(device, "Metal1")]
+    gates = [box.moved(dx, dy) for box in drawing.boxes(device, "GatPoly")]
 
     # strips to straps
     for n, strip in enumerate(strips):
@@ -207,7 +205,7 @@ def bias(drawing, kind):
     cell = drawing.layout.create_cell(f"bank_bias_{kind}")
     device = mos(drawing, kind, BIAS_W, BIAS_L[kind], 1)
     drawing.place(cell, device, 0.0, 0.0, rotation=90)
-    span = max(box.top for box in drawing.boxes(cell, "Activ"))
+    span = drawing.extent(cell, "Activ").top
     gate = drawing.boxes(device, "GatPoly")[0]
     drawing.box(cell, "GatPoly", 0.0, gate.left, 0.45, gate.right)
     gate_contact(drawing, cell, 0.45, span / 2)
@@ -218,10 +216,11 @@ def bias(drawing, kind):
 def bank_cell(drawing, name, side, width, fingers):
     """One differential cell: LP - cap - X - switch - Y - cap - LN.
 
-    The lower half is the mirror image of the upper half about the cell's
-    axis, with Y for X and LN for LP. PMOS bias devices sit left of the
-    switch in one NWell with the VSW tap, NMOS ones right of it beside the
-    VSS tap.
+    The lower half mirrors the upper half about the cell's axis, with Y for
+    X and LN for LP, but for the supply rails and the switch's odd strip
+    count, which gives X three strips to Y's two. PMOS bias devices sit left
+    of the switch in one NWell with the VSW tap, NMOS ones right of it beside
+    the VSS tap.
     """
     cell = drawing.layout.create_cell(name)
     half = PITCH / 2
@@ -429,9 +428,7 @@ def fingers(drawing, cell, kind, width, length, count, x, y, up_even, top_bar, b
     """
     total = count + 2 if dummies else count
     device = mos(drawing, kind, width / count * total, length, total)
-    active = db.DBox()
-    for box in drawing.boxes(device, "Activ"):
-        active = active + box
+    active = drawing.extent(device, "Activ")
     dx, dy = x - active.left, y - active.bottom
     drawing.place(cell, device, dx, dy)
     strips = [box.moved(dx, dy) for box in drawing.boxes(device, "Metal1")]
@@ -491,7 +488,7 @@ def pair(drawing, cell, y0):
     the left, LN on the right, VSS below.
     """
     device = mos(drawing, "nmos", 3.0 * 34, 0.15, 34)
-    active = drawing.boxes(device, "Activ")[0]
+    active = drawing.extent(device, "Activ")
     dx, dy = -active.width() / 2 - active.left, y0 - active.bottom
     drawing.place(cell, device, dx, dy)
     strips = [box.moved(dx, dy) for box in drawing.boxes(device, "Metal1")]
