@@ -28,8 +28,6 @@ XBNX    X     DG    VSS   VSS   sg13_lv_nmos  w=1u     l=0.25u  ng=1
 XBNY    Y     DG    VSS   VSS   sg13_lv_nmos  w=1u     l=0.25u  ng=1
 XBPX    X     DG    VSW   VSW   sg13_lv_pmos  w=1u     l=0.5u   ng=1
 XBPY    Y     DG    VSW   VSW   sg13_lv_pmos  w=1u     l=0.5u   ng=1
-XWX     X     VSS               cparasitic    c=2f
-XWY     Y     VSS               cparasitic    c=2f
 .ends bank_cell
 
 * ---------------------------------------------------------------- one driver a bit
@@ -40,7 +38,6 @@ XD1P    DB    D     VSW   VSW   sg13_lv_pmos  w=1u          l=0.13u  ng=1
 XD1N    DB    D     VSS   VSS   sg13_lv_nmos  w=0.5u        l=0.13u  ng=1
 XD2P    DG    DB    VSW   VSW   sg13_lv_pmos  w={2e-6*size} l=0.13u  ng=1
 XD2N    DG    DB    VSS   VSS   sg13_lv_nmos  w={1e-6*size} l=0.13u  ng=1
-XWG     DG    VSS               cparasitic    c=2f
 .ends bank_driver
 
 * ---------------------------------------------------------------- bank
@@ -60,10 +57,10 @@ XR7     D7 G7 VSS VSW  bank_driver  size=8
 * swing = C^2 / (2 (C + Cp)) for its share of the unit's 22.0 fF swing, with
 * the Cp of each cell taken from the model bench's per-bit capacitance at
 * typical, about 8.3 fF plus 0.6 fF/um of switch
-XB0     LP LN VSS VSW G0  bank_cell  side=2.055u  wsw=2.5u  ng=1
-XB1     LP LN VSS VSW G1  bank_cell  side=2.665u  wsw=5u    ng=1
-XB2     LP LN VSS VSW G2  bank_cell  side=3.560u  wsw=10u   ng=1
-XB3     LP LN VSS VSW G3  bank_cell  side=4.765u  wsw=20u   ng=2
+XB0     LP LN VSS VSW G0  bank_cell  side=1.945u  wsw=2.5u  ng=1
+XB1     LP LN VSS VSW G1  bank_cell  side=2.545u  wsw=5u    ng=1
+XB2     LP LN VSS VSW G2  bank_cell  side=3.460u  wsw=10u   ng=1
+XB3     LP LN VSS VSW G3  bank_cell  side=4.720u  wsw=20u   ng=2
 
 * bit 4, one unit
 XB4     LP LN VSS VSW G4  bank_cell
@@ -87,9 +84,5 @@ XB7E    LP LN VSS VSW G7  bank_cell
 XB7F    LP LN VSS VSW G7  bank_cell
 XB7G    LP LN VSS VSW G7  bank_cell
 XB7H    LP LN VSS VSW G7  bank_cell
-
-* bank wiring on LP and LN
-XWP     LP    VSS               cparasitic    c=15f
-XWN     LN    VSS               cparasitic    c=15f
 
 .ends cap_bank

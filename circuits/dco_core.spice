@@ -54,9 +54,4 @@ XMH5    HOLD  EN    LCT   VDD   sg13_lv_pmos  w=8u    l=0.13u  ng=1
 * 1 pF shorts the second harmonic at LCT without slowing the tail's start
 XCT     LCT   VSS               cap_cmim      w=26u   l=26u
 
-* ---------------------------------------------------------------- wire loads
-XWP     LP    VSS               cparasitic    c=20f
-XWN     LN    VSS               cparasitic    c=20f
-XWT     TD    VSS               cparasitic    c=20f
-
 .ends dco_core

@@ -49,9 +49,4 @@ XD4P    BANDV BAND  VDD   VDD   sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XD4N    BANDV BAND  VSS   VSS   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XD5N    SBIAS GSW   VSS   VSS   sg13_lv_nmos  w=2u    l=0.13u  ng=1
 
-* ---------------------------------------------------------------- wire loads
-XWA     SA    VSS               cparasitic    c=15f
-XWB     SB    VSS               cparasitic    c=15f
-XWG     GSW   VSS               cparasitic    c=10f
-
 .ends ind_switch

@@ -48,9 +48,9 @@ LABEL_TYPE = 25
 # name: (capacitor side, switch width, switch fingers), as in cap_bank.spice
 UNIT  = (6.525, 40.0, 4)
 LOWER = {
-    "bank_cell_b0": (2.015, 2.5,  1),
-    "bank_cell_b1": (2.615, 5.0,  1),
-    "bank_cell_b2": (3.475, 10.0, 1),
+    "bank_cell_b0": (1.945, 2.5,  1),
+    "bank_cell_b1": (2.545, 5.0,  1),
+    "bank_cell_b2": (3.460, 10.0, 1),
     "bank_cell_b3": (4.720, 20.0, 2),
 }
 BIAS_W = 1.0     # X and Y bias devices: width, NMOS and PMOS lengths
@@ -648,17 +648,22 @@ def dco_core(drawing):
     stack(drawing, top, "Metal2", "Metal3", 35.5, TRACK["PB"])
 
     # gate filter resistor, PBF above and PB below
-    resistor = drawing.pcell("rppd", w="0.5u", l="9.4u")
+    resistor = drawing.pcell("rppd", w="0.5u", l="2.35u")
     drawing.place(top, resistor, -3.0, -10.6)
     wire(drawing, top, "Metal2", -5.0, -0.45, xmt.gate.left, -0.45)
-    wire(drawing, top, "Metal2", -2.75, -0.45, -2.75, -0.92)
-    drawing.via(top, "Metal1", "Metal2", -2.75, -0.92)
+    wire(drawing, top, "Metal2", -2.75, -0.45, -2.75, -7.97)
+    drawing.via(top, "Metal1", "Metal2", -2.75, -7.97)
     stack(drawing, top, "Metal1", "Metal3", -2.75, -10.88)
     wire(drawing, top, "Metal3", -2.75, -10.88, -2.75, TRACK["PB"])
 
-    # tail gate filter capacitor: PBF on its Metal5 plate, VDD on TopMetal1
+    # tail gate filter capacitors, a column of four: PBF on their joined
+    # Metal5 plates, VDD on TopMetal1
     filter_cap = drawing.pcell("cmim", w="36u", l="37u")
-    drawing.place(top, filter_cap, -8.0, -63.0)
+    rows = [-63.0 - 38.4 * k for k in range(4)]
+    for y in rows:
+        drawing.place(top, filter_cap, -8.0, y)
+    drawing.box(top, "Metal5", -8.6, rows[-1] - 0.6, 28.6, rows[0] + 37.6)
+    drawing.box(top, "TopMetal1", -7.64, rows[-1] + 0.23, 27.64, rows[0] + 36.77)
     drawing.box(top, "Metal5", -5.4, -25.4, -4.6, -24.6)
     stack(drawing, top, "Metal4", "Metal5", -5.0, -24.95)
     wire(drawing, top, "Metal4", -5.0, -24.95, -5.0, -0.45)
@@ -731,6 +736,17 @@ def ind_switch(drawing):
         drawing.box(top, "Metal1", sign * 3.0, -2.97, sign * 10.75 if sign < 0 else 11.05, -2.67)
         drawing.box(top, "Metal1", sign * 10.6 if sign < 0 else 10.9, -2.97, sign * 10.9 if sign < 0 else 11.2, 0.8)
     drawing.box(top, "Metal1", -3.23, -12.93, 3.23, -12.63)
+
+    # soft clamps either side of the axis, drains on the bias lines of SA
+    # and SB, sources joined to VSS
+    clamp_a = fingers(drawing, top, "nmos", 4, 0.13, 1, -1.9, -8.0, True,  -2.97, -10.0)
+    clamp_b = fingers(drawing, top, "nmos", 4, 0.13, 1,  1.1, -8.0, False, -2.97, -10.0)
+    drawing.box(top, "Metal1", -3.0, -2.97, clamp_a.top.right, -2.67)
+    drawing.box(top, "Metal1", clamp_b.top.left, -2.97, 3.0, -2.67)
+    drawing.box(top, "Metal1", clamp_a.bottom.left, -10.0, clamp_b.bottom.right, -9.7)
+    stack(drawing, top, "Metal1", "Metal4", 0.4, -9.85)
+    wire(drawing, top, "Metal4", -6.4, -9.85, 0.4, -9.85)
+    drawing.box(top, "Metal2", clamp_a.gate.left, -8.6, clamp_b.gate.right, -8.3)
 
     # driver rows
     d1p = fingers(drawing, top, "pmos", 2,   0.13, 1, -8.0, -20.0, False, -15.4, -21.2)
@@ -807,7 +823,7 @@ def ind_switch(drawing):
         stack(drawing, top, "Metal1", "Metal4", x, y)
         wire(drawing, top, "Metal4", x, y, x, CHANNEL["GSW"])
         stack(drawing, top, "Metal3", "Metal4", x, CHANNEL["GSW"])
-    for x, y in ((-1.34, -30.45), (10.45, 0.2)):
+    for x, y in ((-1.34, -30.45), (10.45, 0.2), (-0.6, -8.45)):
         wire(drawing, top, "Metal2", x, y, x, CHANNEL["GSW"])
         stack(drawing, top, "Metal2", "Metal3", x, CHANNEL["GSW"])
 
