@@ -84,11 +84,18 @@ rules: draw
 layout: rules
 	signoff run signoff/core.toml
 
-# ---------------------------------------------------------------- not built yet
-pex:
-	@echo "make pex: the oscillator does not run on the extracted core yet; see signoff/pending" >&2
-	@exit 1
+# ---------------------------------------------------------------- extracted core
+# The oscillator at one corner, band and code with the three drawn blocks as
+# extracted by the core sign-off run and the other blocks as schematics.
+pex: setup layout
+	$(PYTHON) tools/spice_run.py benches/sim.sp --quiet --corner $(CORNER) \
+	    --extracted build/signoff/core/netlists \
+	    --dir $(RUNS)/pex_$(CORNER)_b$(BAND)_$(CODE) \
+	    --param band=$(BAND) --param code=$$(( $(CODE) ))
+	SIGNOFF_DIR=$(RUNS)/pex_$(CORNER)_b$(BAND)_$(CODE) $(PYTHON) -m measure.post sim \
+	    --vdd $$($(PYTHON) tools/spice_run.py --show-vdd --corner $(CORNER))
 
+# ---------------------------------------------------------------- not built yet
 model:
 	@echo "make model: the real-number model is not built yet; see signoff/pending" >&2
 	@exit 1

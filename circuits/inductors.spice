@@ -18,14 +18,14 @@ Xca A  VSS    cparasitic c=15f
 Xcb B  VSS    cparasitic c=15f
 .ends inductor_half
 
-* ---------------------------------------------------------------- L2, 6.5 nH with centre tap
+* ---------------------------------------------------------------- L2, 4.7 nH with centre tap
 .subckt inductor_l2 LP LN LCT VSS
-Xp LP  LCT VSS inductor_half l=3.25n
-Xn LCT LN  VSS inductor_half l=3.25n
+Xp LP  LCT VSS inductor_half l=2.35n
+Xn LCT LN  VSS inductor_half l=2.35n
 .ends inductor_l2
 
-* ---------------------------------------------------------------- L1, 3.5 nH split by the switch
+* ---------------------------------------------------------------- L1, 3.7 nH split by the switch
 .subckt inductor_l1 LP SWA SWB LN VSS
-Xp LP  SWA VSS inductor_half l=1.75n
-Xn SWB LN  VSS inductor_half l=1.75n
+Xp LP  SWA VSS inductor_half l=1.85n
+Xn SWB LN  VSS inductor_half l=1.85n
 .ends inductor_l1

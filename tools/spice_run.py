@@ -80,7 +80,29 @@ def cosim_links(body, folder):
     return re.sub(r'(?im)^(\+?.*sim_args\s*=\s*\[\s*")([^"]+)', link, body)
 
 
-def build(deck, head_lines, corner_params, params, folder):
+def extracted_circuit(cells, folder):
+    """A copy of circuit.spice that takes each block found in cells from there, as extracted."""
+    found = sorted(path.stem for path in cells.glob("*.spice"))
+    if not found:
+        raise SystemExit(f"spice_run: no extracted netlist in {cells}")
+
+    lines = []
+    for line in (ROOT / "benches" / "circuit.spice").read_text().splitlines():
+        match = re.match(r"(?i)^\.include\s+\S*/(\w+)\.spice\s*$", line)
+        if match:
+            name = match[1]
+            line = f".include {(cells / f'{name}.spice').resolve() if name in found else (ROOT / 'circuits' / f'{name}.spice')}"
+            found = [cell for cell in found if cell != name]
+        lines.append(line)
+    if found:
+        raise SystemExit(f"spice_run: {', '.join(found)} extracted but not in circuit.spice")
+
+    copy = folder / "circuit.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
+def build(deck, head_lines, corner_params, params, folder, cells=None):
     text = deck.read_text().replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
     head = [title, *head_lines]
@@ -89,9 +111,14 @@ def build(deck, head_lines, corner_params, params, folder):
     tail = [*corner_params, *(f".param {name}={value}" for name, value in params), ".end"]
 
     # Relative includes are taken from the deck's own folder.
+    circuit = extracted_circuit(cells, folder) if cells else None
+
     def absolute(match):
         path = Path(match[2])
-        return match[1] + str(path if path.is_absolute() else (deck.parent / path).resolve())
+        path = path if path.is_absolute() else (deck.parent / path).resolve()
+        if circuit and path == ROOT / "benches" / "circuit.spice":
+            path = circuit.resolve()
+        return match[1] + str(path)
 
     body = re.sub(r"(?im)^(\.include\s+['\"]?)([^'\"\s]+)", absolute, body)
     body = re.sub(r"(?im)^\.end\s*\Z", "", body.rstrip())
@@ -116,6 +143,7 @@ def main():
     parser.add_argument("--seed", type=int, help="mismatch sample; none for the nominal models")
     parser.add_argument("--header", type=Path, help="signoff's header, in place of --corner and --seed")
     parser.add_argument("--netlist", type=Path, help="signoff's cells, ahead of the deck's own")
+    parser.add_argument("--extracted", type=Path, help="folder of extracted blocks, in place of their schematics")
     parser.add_argument("--quiet", action="store_true", help="print nothing of the log")
     parser.add_argument("--show-vdd", action="store_true", help="print the corner's supply and stop")
     args = parser.parse_args()
@@ -136,7 +164,7 @@ def main():
         head, corner_params = given_lines(args.header, args.netlist)
     else:
         head, corner_params = corner_lines(corner(args.corner), args.seed)
-    (args.dir / "run.sp").write_text(build(args.deck, head, corner_params, params, args.dir))
+    (args.dir / "run.sp").write_text(build(args.deck, head, corner_params, params, args.dir, args.extracted))
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(args.dir.resolve()), PDK="ihp-sg13g2", SIGNOFF_DIR=str(args.dir.resolve()))
     with open(args.dir / "run.log", "w") as log:
