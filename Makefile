@@ -10,7 +10,7 @@ RUNS    := build/runs
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup cosim sim tester test pytest signoff plots crossings band-toggle draw rules layout pex model clean
+.PHONY: all setup cosim sim tester test pytest signoff plots crossings band-toggle draw rules layout merge pex model clean
 
 all: cosim
 
@@ -49,7 +49,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim draw rules
+signoff: setup cosim draw rules merge
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -58,12 +58,14 @@ signoff: setup cosim draw rules
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # ---------------------------------------------------------------- runs outside CI
-# The corner crossings run the tune and startup benches, four at a time.
-crossings: setup
+# Both run on the extracted core of the last core sign-off run. The corner
+# crossings run the tune and startup benches, four at a time.
+crossings: setup layout
 	bash tools/crossings.sh
 
-band-toggle: setup
+band-toggle: setup layout
 	$(PYTHON) tools/spice_run.py benches/blocks/band_toggle.sp --quiet --corner $(CORNER) \
+	    --extracted build/signoff/core/netlists \
 	    --dir $(RUNS)/band_toggle_$(CORNER)
 	SIGNOFF_DIR=$(RUNS)/band_toggle_$(CORNER) $(PYTHON) -m measure.settling band_toggle
 
@@ -83,6 +85,13 @@ rules: draw
 
 layout: rules
 	signoff run signoff/core.toml
+
+# Magic's extraction of the drawn blocks with parallel fingers merged, the
+# netlists that signoff/morsil.toml simulates.
+merge: draw
+	signoff extract signoff/core.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/cap_bank.spice \
+	    build/extracted/dco_core.spice build/extracted/ind_switch.spice --out build/layout
 
 # ---------------------------------------------------------------- extracted core
 # The oscillator at one corner, band and code with the three drawn blocks as

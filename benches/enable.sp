@@ -11,6 +11,7 @@ Morsil enable: frequency 200 ns after a rising EN against settled codes
 .param vdd=1.2 band=0 code=0 held=0 kick=4n
 .include circuit.spice
 .include stimulus.spice
+.include tank_top.spice
 
 * ---------------------------------------------------------------- supply and inputs
 Vdd     VDD   0     {vdd}
@@ -19,13 +20,13 @@ Xen     EN    0                                            enable_edge  ton=0.5n
 Xcode   D0 D1 D2 D3 D4 D5 D6 D7 BAND 0                     code_word    code={code} band={band} level={vdd}
 
 * ---------------------------------------------------------------- device under test
-XDUT    VDD 0 IREF EN BAND D0 D1 D2 D3 D4 D5 D6 D7 LP LN CKP CKN CKDIV  dco_top
+* Only the tank is judged, so the TSPC divider is left out (tank_top.spice).
+XDUT    VDD 0 IREF EN BAND D0 D1 D2 D3 D4 D5 D6 D7 LP LN CKP CKN        dco_tank
 Xkick   LP LN                                              tank_kick    ton={kick}
 
 * ---------------------------------------------------------------- loads
 Cckp    CKP   0     20f
 Cckn    CKN   0     20f
-Xwdiv   CKDIV 0     cparasitic c=5f
 
 .control
 set wr_singlescale

@@ -5,10 +5,11 @@ Morsil startup: enable to 90% of the final tank amplitude
 * EN is low at the operating point, so bias and band switch start from their
 * settled off state, and EN rises at 5 ns, once the tank noise has built up.
 * Only the tank noise source starts the oscillation, never an initial
-* condition or a kick.
+* condition or a kick. No absolute frequency is judged, so 5 ps steps do.
 .param vdd=1.2 band=0 code=255
 .include circuit.spice
 .include stimulus.spice
+.include tank_top.spice
 
 * ---------------------------------------------------------------- supply and inputs
 Vdd     VDD   0     {vdd}
@@ -17,13 +18,13 @@ Xen     EN    0                                            enable_edge  ton=5n l
 Xcode   D0 D1 D2 D3 D4 D5 D6 D7 BAND 0                     code_word    code={code} band={band} level={vdd}
 
 * ---------------------------------------------------------------- device under test
-XDUT    VDD 0 IREF EN BAND D0 D1 D2 D3 D4 D5 D6 D7 LP LN CKP CKN CKDIV  dco_top
+* Only the tank is judged, so the TSPC divider is left out (tank_top.spice).
+XDUT    VDD 0 IREF EN BAND D0 D1 D2 D3 D4 D5 D6 D7 LP LN CKP CKN        dco_tank
 Xnoise  LP LN                                              tank_noise
 
 * ---------------------------------------------------------------- loads
 Cckp    CKP   0     20f
 Cckn    CKN   0     20f
-Cdiv    CKDIV 0     5f
 
 .control
 set wr_singlescale
@@ -33,7 +34,7 @@ save lp ln en xdut.xtank.xband.sa
 * ---------------------------------------------------------------- low band
 alterparam band=0
 reset
-tran 2p 80n 0 2p
+tran 5p 80n 0 5p
 let tank = v(lp) - v(ln)
 let en = v(en)
 wrdata startup_lo.txt tank en
@@ -41,7 +42,7 @@ wrdata startup_lo.txt tank en
 * ---------------------------------------------------------------- high band
 alterparam band=1
 reset
-tran 2p 80n 0 2p
+tran 5p 80n 0 5p
 let tank = v(lp) - v(ln)
 let en = v(en)
 wrdata startup_hi.txt tank en

@@ -12,15 +12,17 @@
 .subckt bias VDD VSS IREF EN PB NB VSW
 
 * ---------------------------------------------------------------- tail reference
-* unit of the core's tail, 20/0.35 um at 100 uA; 260 Ohm joins the diode to
-* the IREF pin, so that PB can leave as a port of its own
-XP0     PB    PB    VDD   VDD   sg13_lv_pmos  w=20u   l=0.35u  ng=4
+* 16.8/0.35 um at 100 uA, so that the core's 300 um tail carries 1.79 mA;
+* 260 Ohm joins the diode to the IREF pin, so that PB can leave as a port of
+* its own. At 1.5 mA the high band at fast, code 0xFF, started from noise
+* only after its switch S/D had settled and was still settling 75 ns after EN.
+XP0     PB    PB    VDD   VDD   sg13_lv_pmos  w=16.8u l=0.35u  ng=4
 XRPB    PB    IREF  VSS         rppd          w=1u    l=1u
 XCPB    VDD   PB                cap_cmim      w=10u   l=10u
 
 * ---------------------------------------------------------------- NB
-* half a unit, 50 uA, into the NB diode of 4/0.5 um
-XP1     NB    PB    VDD   VDD   sg13_lv_pmos  w=10u   l=0.35u  ng=2
+* half the diode, 50 uA, into the NB diode of 4/0.5 um
+XP1     NB    PB    VDD   VDD   sg13_lv_pmos  w=8.4u  l=0.35u  ng=2
 XN0     NB    NB    VSS   VSS   sg13_lv_nmos  w=4u    l=0.5u   ng=1
 * While EN is low, XNOFF sinks the 50 uA at about 30 mV, so the CML tails are
 * off. A series switch in the diode's path starved it at slow.

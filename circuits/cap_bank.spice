@@ -54,9 +54,9 @@ XR6     D6 G6 VSS VSW  bank_driver  size=4
 XR7     D7 G7 VSS VSW  bank_driver  size=8
 
 * lower bits, own cells, 1, 2, 4 and 8 LSB; each capacitor solves
-* swing = C^2 / (2 (C + Cp)) for its share of the unit's 22.0 fF swing, with
-* the Cp of each cell taken from the model bench's per-bit capacitance at
-* typical, about 8.3 fF plus 0.6 fF/um of switch
+* swing = C^2 / (2 (C + Cp)) for its share of the unit's swing, with the Cp
+* of each cell taken from the model bench's per-bit capacitance on the
+* extracted bank at typical, mean of both bands
 XB0     LP LN VSS VSW G0  bank_cell  side=1.945u  wsw=2.5u  ng=1
 XB1     LP LN VSS VSW G1  bank_cell  side=2.545u  wsw=5u    ng=1
 XB2     LP LN VSS VSW G2  bank_cell  side=3.460u  wsw=10u   ng=1

@@ -11,16 +11,17 @@
 .subckt dco_core VDD VSS LP LN LCT PB EN
 
 * ---------------------------------------------------------------- pair
-* 48/0.15 um gives gm of about 8 mS per device at 0.75 mA, a pair of
-* -255 Ohm against a high-band tank near 500 Ohm; 3 um fingers keep the
+* 48/0.15 um gives gm of about 9 mS per device at 0.9 mA, a pair of
+* -222 Ohm against a high-band tank near 500 Ohm; 3 um fingers keep the
 * gate resistance low
 XM1     LP    LN    VSS   VSS   sg13_lv_nmos  w=48u   l=0.15u  ng=16
 XM2     LN    LP    VSS   VSS   sg13_lv_nmos  w=48u   l=0.15u  ng=16
 
 * ---------------------------------------------------------------- tail
-* 15 times the 20/0.35 um bias diode for 1.5 mA; l of 0.35 um for output
-* resistance, width for at least 0.25 V of headroom at slow. A larger current
-* only lifts the tank common mode into the tail's headroom, which pushes.
+* 17.9 times the 16.8/0.35 um bias diode for 1.79 mA; l of 0.35 um for
+* output resistance, width for at least 0.25 V of headroom at slow. A much
+* larger current only lifts the tank common mode into the tail's headroom,
+* which pushes.
 XMT     TD    PBF   VDD   VDD   sg13_lv_pmos  w=300u  l=0.35u  ng=20
 * gate filter, 1.25 kOhm and 8 pF to VDD, pole near 16 MHz. A rising EN
 * pulls the tail drain down by 0.37 V, and its Cgd kicks the gate; the large
@@ -33,14 +34,14 @@ XCF3    VDD   PBF               cap_cmim      w=36u   l=37u
 XCF4    VDD   PBF               cap_cmim      w=36u   l=37u
 
 * ---------------------------------------------------------------- enable
-* under 20 mV at 1.5 mA, about 10 Ohm, so the switch is wide at minimum length
+* under 20 mV at 1.8 mA, about 10 Ohm, so the switch is wide at minimum length
 XMS     LCT   ENB   TD    VDD   sg13_lv_pmos  w=360u  l=0.13u  ng=24
 * the inverter only drives the switch gate, 0.5 pF, in about 100 ps
 XMIP    ENB   EN    VDD   VDD   sg13_lv_pmos  w=8u    l=0.13u  ng=2
 XMIN    ENB   EN    VSS   VSS   sg13_lv_nmos  w=4u    l=0.13u  ng=1
 
 * ---------------------------------------------------------------- common-mode hold
-* 100 uA from a tail unit into a replica at a quarter of the pair's current
+* 120 uA from a tail unit into a replica at a quarter of the pair's current
 * density, whose VGS lies near the tank common mode of the running core. The
 * transmission gate joins it to LCT only while EN is low, and the replica's
 * current stops while EN is high.

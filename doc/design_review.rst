@@ -179,7 +179,9 @@ design failures named are the numbered notes of ``doc/design_failures.md``.
    * - C4
      - The off band-switch branch is 156 fF at 2.88 GHz against 110 fF.
      - minor
-     - The bound becomes the margin it protects.
+     - The bound becomes the margin it protects. On the extracted core the
+       DC blocks' plates add about 210 fF more, and the inductors were
+       sized again for it (note 23).
      - own row band_lo_top_margin (tune), at least 3% above 2.65 GHz
    * - C5
      - The divider is judged only at 0x80, while the high band reaches
@@ -206,7 +208,9 @@ design failures named are the numbered notes of ``doc/design_failures.md``.
      - DC-gated devices have fingers of 10 to 20 um (tail, EN switch, band
        switch, bank switches), the pair alone keeps narrow fingers, and one
        bank driver serves each bit. The cost is measured on the drawn bank.
-     - device counts of the extracted blocks (layout, in progress)
+     - device counts of the extracted blocks in ``signoff/core.toml``:
+       173 transistor instances in cap_bank, 90 in dco_core and 35 in
+       ind_switch; CI wall time in the README
    * - C9
      - The switch S/D return through 2.5 kOhm and the VSW rail, about
        0.7 us, and speeding that to 20 ns costs 40% of the low band's
@@ -226,9 +230,10 @@ design failures named are the numbered notes of ``doc/design_failures.md``.
      - Extraction adds capacitance on every bank switch node, a systematic
        shift of the lower bits that the mismatch run cannot see.
      - serious
-     - The lower cells are solved from the model bench's measured load
-       (note 20), and again from the extracted cells once they are drawn.
-     - model bench (step_hi); on the extracted bank when it is drawn
+     - The lower cells were solved from the model bench's measured load
+       (note 20), and again from the extracted bank (note 22).
+     - bank bench of ``signoff/core.toml`` (bank_step) and the model bench
+       on the extracted core (step_lo, step_hi and their mismatch rows)
    * - C12
      - The 2% amplitude rule judged in the tune bench's last 15 ns sees
        too little of a 10.5 ns beat.

@@ -8,9 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
-
-db = pytest.importorskip("klayout.db")
 
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "check_rules.py"

@@ -16,11 +16,12 @@ run() {
     local folder=$runs/${bench}_$corner
     local vdd
     vdd=$(python3 tools/spice_run.py --show-vdd --corner "$corner")
-    python3 tools/spice_run.py "benches/$bench.sp" --quiet --corner "$corner" --dir "$folder"
+    python3 tools/spice_run.py "benches/$bench.sp" --quiet --corner "$corner" --dir "$folder" \
+        --extracted "$root/build/signoff/core/netlists"
     SIGNOFF_DIR=$folder python3 -m measure.post "$bench" --vdd "$vdd" > "$folder/figures.txt"
 }
 export -f run
-export runs
+export runs root
 
 mkdir -p "$runs"
 for corner in $corners; do

@@ -91,3 +91,11 @@ With the stronger bias devices of note 18, the model bench found bits 0 to 3 at 
 ## 21. Model bench first readings
 
 The model bench first read the DC blocks as 11.4 pF. It fitted the reactance of L1 in series with the switch, and the inductor model's 15 fF terminal capacitors sat across that port and bent the fit. The switch is now probed alone through its ports, which gives 19.8 pF at typical. In ngspice 45 a linear .ac sweep of two points wrote one row, so the bench sweeps three. In Icarus, `$fscanf` with `%s` into a string variable failed at run time, so dco_model reads parameter names into a wide vector.
+
+## 22. Lower bank bits long on the extracted bank
+
+The first extraction of the drawn bank gave a step of -0.09 times the mean step from 0x0F to 0x10 in the bank bench of `signoff/core.toml` at typical, a reversal. The drawn unit cell carries about 10 fF of wiring on each switch node against the 2 fF of its estimated load, which lowers the unit's swing, while the lower cells had been solved for the schematic's load. The lower capacitors were solved again from each cell's extracted swing at typical, mean of both bands, with swing = C^2 / (2 (C + Cp)) and the unit's extracted swing as the target. The sides are now 1.945, 2.545, 3.460 and 4.720 um. The model bench on the extracted core at typical then gives 1.50 and 1.77 times the mean step in the low and high band, with no reversal.
+
+## 23. Tank frequency low on the extracted core
+
+With the three core blocks drawn and extracted, the model bench at typical put the low band at 2.03 to 2.47 GHz and the high band at 4.20 to 5.92 GHz, against 2.29 to 3.14 and 4.34 to 6.80 GHz on the schematic. Code 0x80 fell to 2.22 GHz, out of the low band. The fixed capacitance of the low band rose from 408 to 685 fF. Runs of the model bench at typical with one block extracted at a time gave 57 fF of it from the bank, 16 fF from dco_core and 212 fF from ind_switch. The DC blocks are three 67 x 67 um cap_cmim a side, and their Metal5 plates carry 119 fF each to the substrate, with 41 fF between the two switch nodes. In the low band these hang on the open ends of the L1 halves, where the branch's series resonance raises them by about a quarter. The plan's estimate of 3 to 6% for extraction left this out. The blocks stay at 20 pF, which the review's case R1 asks for, and turning them over would only move the plate to the other side of the same node. The inductors were sized again instead, L2 from 6.5 to 4.7 nH and L1 from 3.5 to 3.7 nH, which keeps 0x80 near the middle of both bands. The model bench on the extracted core then gives 2.37 to 2.83 GHz and 4.39 to 6.20 GHz at typical, and the tune bench 2.357 to 2.828 and 4.354 to 6.169 GHz (`signoff sim signoff/morsil.toml tune --corner typical`). The lower L2 lowers the low band's parallel resistance by about 10%, so the low band's swing falls with it.
