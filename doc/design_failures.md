@@ -99,3 +99,15 @@ The first extraction of the drawn bank gave a step of -0.09 times the mean step 
 ## 23. Tank frequency low on the extracted core
 
 With the three core blocks drawn and extracted, the model bench at typical put the low band at 2.03 to 2.47 GHz and the high band at 4.20 to 5.92 GHz, against 2.29 to 3.14 and 4.34 to 6.80 GHz on the schematic. Code 0x80 fell to 2.22 GHz, out of the low band. The fixed capacitance of the low band rose from 408 to 685 fF. Runs of the model bench at typical with one block extracted at a time gave 57 fF of it from the bank, 16 fF from dco_core and 212 fF from ind_switch. The DC blocks are three 67 x 67 um cap_cmim a side, and their Metal5 plates carry 119 fF each to the substrate, with 41 fF between the two switch nodes. In the low band these hang on the open ends of the L1 halves, where the branch's series resonance raises them by about a quarter. The plan's estimate of 3 to 6% for extraction left this out. The blocks stay at 20 pF, which the review's case R1 asks for, and turning them over would only move the plate to the other side of the same node. The inductors were sized again instead, L2 from 6.5 to 4.7 nH and L1 from 3.5 to 3.7 nH, which keeps 0x80 near the middle of both bands. The model bench on the extracted core then gives 2.37 to 2.83 GHz and 4.39 to 6.20 GHz at typical, and the tune bench 2.357 to 2.828 and 4.354 to 6.169 GHz (`signoff sim signoff/morsil.toml tune --corner typical`). The lower L2 lowers the low band's parallel resistance by about 10%, so the low band's swing falls with it.
+
+## 24. Slow start-up of the high band at fast
+
+With the retuned inductors of note 23 and a 1.5 mA tail, the start-up bench on the extracted core at fast, high band, 0xFF, reached 90% of its final amplitude after 34 ns, and its cycle amplitude still rippled by 2.31% in the last 20 ns, against the 2% of the am_ripple row. With every cell on, the switch nodes of the bank settle slowly to VSS, and the tail's mirror recovers slowly from the kick of note 19, so the loop gain is small while both drift. The diode of the tail mirror is now 16.8 um against 20 um, which raises the tail from 1.5 to 1.79 mA and keeps the reference branch at 50 uA. The same run then gives 14.6 ns and 1.02%, and the low band 7.9 ns. The supply power at typical rises to 7.24 mW in the dco bench, within its limit.
+
+## 25. CI time of the extracted core
+
+The first extracted netlists kept each transistor finger as its own device. The dco bench on them ran about 67% longer than on the schematic, which put CI well past its budget. The extracted netlists now pass through layout/merge_fingers.py, which joins parallel fingers of the same model, gate, bulk and size into one kit device with a multiplier and the mean junction areas and perimeters of each side. Joining them as more gates of one device instead gave about 24% less junction capacitance in the PSP model, while the multiplier gives the same frequencies as the fingers one by one (4.868623 GHz in both at slow, high band, 0x80). The start-up, pushing, phase-noise, enable and code-step decks now instantiate the tank alone, without the divide-by-16 stage that they do not read, which saves about 23% of their time with the same frequency to 0.6 ppm. A relative tolerance of 1e-3 instead of the default gave no speed-up and was not kept.
+
+## 26. Switch bias fault on the drawn switch
+
+The planted fault switch_bias_vdd changes the schematic of ind_switch alone. Since the switch is drawn, signoff simulates its extracted netlist, which the patch does not change, and the run stops on the mismatch between schematic and extraction instead of catching the fault. It stays in as a listed miss in signoff/pending. The fault switch_gate_open plants the same loss of L1 in the schematic and in the drawn switch alike, and the dco bench catches it.
