@@ -1,18 +1,18 @@
 # Morsil
 
-Morsil is a dual-band digitally controlled LC oscillator on IHP SG13G2 for the clock ADPLL of a multi-rate network PHY. One tank covers 2.45 to 2.65 GHz and 4.90 to 5.20 GHz. An NMOS switch between the halves of L1 puts L1 in parallel with L2 for the high band, and an 8-bit binary bank of cap_cmim capacitors tunes within each band. A CML buffer, a CML divide-by-2 and four TSPC stages give the tank frequency divided by 32, which a test-mode counter measures against a 100 MHz tester clock.
+Morsil is a dual-band digitally controlled LC oscillator on IHP SG13G2 for the clock ADPLL of a multi-rate network PHY. One tank covers 2.45 to 2.65 GHz and 4.90 to 5.20 GHz. An NMOS switch between the halves of L1 puts L1 in parallel with L2 for the high band, and an 8-bit binary bank of cap_cmim capacitors tunes within each band. A CML buffer, a CML divide-by-2 and four TSPC stages give the tank frequency divided by 32, which a test-mode counter measures against a 100 MHz tester clock. The tank core (pair and tail, band switch and bank) is drawn, and every transistor row of the specification is judged on its extracted netlist.
 
 ## 1. Block diagram
 
-The blocks and their nets are shown below. Every analog block is one hand-written SPICE subcircuit in `circuits/`, and the counter is SystemVerilog in `logic/`.
+The blocks and their nets are shown below. Every analog block is one hand-written SPICE subcircuit in `circuits/`, the counter is SystemVerilog in `logic/`, and the three blocks of the tank core are drawn by `layout/draw_core.py`.
 
 ```
  IREF  EN                       BAND   D[7:0]
   |    |                         |       |
- +------+  PB, EN  +-------- tank_core ----------------+
+ +------+  PB, EN  +-------- tank_core (drawn) -------+
  | bias |--------->| dco_core: NMOS pair, PMOS tail    |
- |      |  VSW     | ind_switch: NMOS, 2 x 20 pF blocks|--SWA,SWB--- L1 (3.5 nH, two halves)
- |      |--------->| cap_bank: bits 0-3 own cells,     |--LP,LN,LCT- L2 (6.5 nH, centre tap)
+ |      |  VSW     | ind_switch: NMOS, 2 x 20 pF blocks|--SWA,SWB--- L1 (3.7 nH, two halves)
+ |      |--------->| cap_bank: bits 0-3 own cells,     |--LP,LN,LCT- L2 (4.7 nH, centre tap)
  |      |  NB      |   bits 4-7 from 1,2,4,8 unit cells|
  +------+--+       +-----------------------------------+
            |                 LP,LN (AC-coupled)
@@ -24,49 +24,128 @@ The blocks and their nets are shown below. Every analog block is one hand-writte
                   TCLK (100 MHz), TM_EN, GATE, RST_N --> tm_counter --> COUNT[12:0], DONE
 ```
 
-## 2. Results
+## 2. Pins
 
-The table below gives each row of the specification with its worst value over the three corners. Every value comes from the schematic (transistors with estimated wire loads), since the core is not drawn yet, and every value was made by the sign-off run of commit abf11d3 (`make test` in a fresh clone, 2026-12-24). Later commits change documents, plots and the reasons on the list of open items, and no circuit or bench.
+The pins of the oscillator (`dco_top`) and of the test-mode counter (`tm_counter`) are listed below.
 
-| row | figure | worst value | limit | worst corner | from |
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IREF | input | 100 uA bias current into the bias block's PMOS diode |
+| EN | input | oscillator enable, VDD levels |
+| BAND | input | 0 for 2.45 to 2.65 GHz, 1 for 4.90 to 5.20 GHz |
+| D7 to D0 | input | bank code, a rising code lowers the frequency |
+| LP, LN | analog | tank nodes, for benches and the inductors |
+| CKP, CKN | output | full-rate CML clock, 20 fF load each |
+| CKDIV | output | tank frequency over 32, CMOS levels |
+| TCLK | input | 100 MHz tester clock |
+| RST_N | input | asynchronous reset of the counter, active low |
+| TM_EN | input | a rising edge starts one measurement, a low level clears DONE and COUNT |
+| GATE | input | gate of 16 (low) or 4096 (high) TCLK cycles |
+| DIVCLK | input | the divided clock, CKDIV |
+| COUNT[12:0] | output | divided cycles in the gate, saturating at 8,191 |
+| DONE | output | COUNT is valid, TCLK domain |
+
+## 3. Operating conditions
+
+The sign-off corners are given below. The specification's ranges are 1.08 to 1.32 V and -40 to 105 C. The inductors are lumped models with a Q of 10.3 outside the drawn core.
+
+| corner | devices | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.20 V | 27 C | typical |
+| slow | ss | 1.08 V | -40 C | wcs |
+| fast | ff | 1.32 V | 105 C | bcs |
+
+## 4. Results
+
+The figures in this section come from one sign-off run, `.ci/run` on a fresh clone of the commit that drew the core with its 1.79 mA tail, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, with every failure on the list of open items. The circuits and benches of this release are the same as in that run.
+
+### 4.1 Specification
+
+The table below gives each row of the specification with its worst value over the typical, slow and fast corners and the corner where it occurs. In the transistor rows the three drawn blocks (pair and tail, band switch and bank) are their extracted netlists with merged fingers, and the bias block, the buffer and the dividers are schematics with estimated wire loads. The signoff summary table words these rows as met on the schematic, although the netlists it simulated for the three drawn blocks were their extractions. The linearity rows come from the real-number model with each bit's capacitance measured on the extracted bank, and the mismatch rows from ten fixed-seed samples at typical, as the specification's rows define them.
+
+| row | limit | worst | corner | range over corners | from |
 |---|---|---|---|---|---|
-| band_lo_bottom | f at 0xFF, low band | 2.316 GHz | at most 2.45 GHz | fast | schematic |
-| band_lo_top | f at 0x00, low band | 3.017 GHz | at least 2.65 GHz | slow | schematic |
-| band_hi_bottom | f at 0xFF, high band | 4.430 GHz | at most 4.90 GHz | fast | schematic |
-| band_hi_top | f at 0x00, high band | 6.438 GHz | at least 5.20 GHz | slow | schematic |
-| swing | smallest differential swing | 491 mVpp | at least 400 mVpp | fast | schematic |
-| startup_lo | t90, low band, 0xFF | 6.3 ns | at most 50 ns | slow | schematic |
-| startup_hi | t90, high band, 0xFF | 33.9 ns | at most 50 ns | slow | schematic |
-| pushing | df/dVDD near 5.2 GHz | 23.1 MHz/V | at most 50 MHz/V | slow | schematic |
-| function_typical_lo | f at 0x80, low band | 2.552 GHz | 2.45 to 2.65 GHz | typical | schematic |
-| function_typical_hi | f at 0x80, high band | 5.029 GHz | 4.90 to 5.20 GHz | typical | schematic |
-| function_divider | 32 f_CKDIV against f_tank | 24 ppm | at most 1000 ppm | slow | schematic |
-| power | whole circuit, 0x80 | 6.54 mW | at most 18 mW | typical | schematic |
-| count_lo | count error, 16-cycle gate | 0.76 counts | at most 1 count | typical | schematic and RTL |
-| count_hi | count error, 16-cycle gate | 0.32 counts | at most 1 count | slow | schematic and RTL |
-| phase_noise_lo (stretch) | estimate at 1 MHz, 2.5 GHz | -115.3 dBc/Hz | at most -110 dBc/Hz | fast | schematic, estimate |
-| phase_noise_hi (stretch) | estimate at 1 MHz, 5 GHz | -105.6 dBc/Hz | at most -104 dBc/Hz | fast | schematic, estimate |
-| monotonic, step, their mismatch rows | model | not built | | | |
-| model_agreement | model against transistors | not built | | | |
-| logic_bench, logic_reset, flow rows | logic | not built | | | |
+| band_lo_bottom | at most 2.45 GHz | 2.4185 GHz | fast | 2.2965 to 2.4185 GHz | extracted core |
+| band_lo_top | at least 2.65 GHz | 2.8089 GHz | slow | | extracted core |
+| band_hi_bottom | at most 4.90 GHz | 4.5362 GHz | fast | 4.1914 to 4.5362 GHz | extracted core |
+| band_hi_top | at least 5.20 GHz | 6.108 GHz | slow | 6.108 to 6.2055 GHz | extracted core |
+| swing | at least 400 mVpp | 865.4 mVpp | fast | 865 to 963 mVpp | extracted core |
+| startup_lo | at most 50 ns | 7.89 ns | fast | | extracted core |
+| startup_hi | at most 50 ns | 14.55 ns | fast | 10.95 to 14.55 ns | extracted core |
+| pushing | at most 50 MHz/V | 16.05 MHz/V | slow | 0.82 to 16.05 MHz/V | extracted core |
+| function_typical_lo | 2.45 to 2.65 GHz | 2.5636 GHz | typical | | extracted core |
+| function_typical_hi | 4.90 to 5.20 GHz | 5.0207 GHz | typical | | extracted core |
+| function_divider | at most 1000 ppm | 0.80 ppm | fast | | extracted core |
+| power | at most 18 mW | 7.24 mW | typical | | extracted core |
+| count_lo | at most 1 count | 0.516 | slow | | extracted core and RTL |
+| count_hi | at most 1 count | 0.531 | fast | | extracted core and RTL |
+| monotonic_lo | 0 reversals | 0 | all | | model, extracted bank |
+| monotonic_hi | 0 reversals | 0 | all | | model, extracted bank |
+| step_lo | at most 3 x mean | 1.749 | slow | | model, extracted bank |
+| step_hi | at most 3 x mean | 1.833 | slow | | model, extracted bank |
+| monotonic_lo_mismatch | 0 reversals | 0 | typical, 10 samples | | model, extracted bank |
+| monotonic_hi_mismatch | 0 reversals | 0 | typical, 10 samples | | model, extracted bank |
+| step_lo_mismatch | at most 3 x mean | 1.672 | typical, sample 8 | | model, extracted bank |
+| step_hi_mismatch | at most 3 x mean | 1.784 | typical, sample 7 | | model, extracted bank |
+| phase_noise_lo (stretch) | at most -110 dBc/Hz | -116.7 dBc/Hz | fast | -119.1 to -116.7 dBc/Hz | estimate, extracted core |
+| phase_noise_hi (stretch) | at most -104 dBc/Hz | -108.4 dBc/Hz | fast | -111.5 to -108.4 dBc/Hz | estimate, extracted core |
+| model_agreement | at most 0.5% | not built | | | open item |
+| logic_bench | 0 failures | not built | | | open item |
+| logic_reset | 0 unknowns | not built | | | open item |
+| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | | open item |
 
-The project adds three rows of its own for the cases of the second design review, listed below.
+The phase-noise figures are estimates from .noise and the tank's Q by Leeson's model (section 7), not a periodic noise analysis.
 
-| row | figure | worst value | limit | worst corner | from |
-|---|---|---|---|---|---|
-| band_switch_held | band-switch S/D 10 to 20 ns after EN | 26.2 mV | at most 100 mV | slow | schematic |
-| repeat_count | second count after a 1 ns TM_EN low pulse | 13 | 12 to 13 | typical | RTL in d_cosim |
-| repeat_dead_done | DONE with the divided clock stopped | 0 | 0 | typical | RTL in d_cosim |
+### 4.2 Own rows
 
-The same run gave a power of 5.16 and 7.84 mW at slow and fast, a smallest tank swing at 0x80 of 806 mVpp (fast, high band) and dVSW/dVDD of 0.081 at slow. The count error is the quantisation of a 16-cycle gate, so it lies anywhere from 0 to 1 count with the phase of the divided clock against the gate. The start-up and divided-clock plots below come from the same run at the slow corner, made by `make plots CORNER=slow` (`tools/plot_results.py`, which generates them).
+The project's own rows guard the steady state, the settling and the divider. They are listed below with the same run, corners and netlists as section 4.1.
 
-![Start-up at slow](doc/plots/startup.png)
+| row | limit | worst | corner | from |
+|---|---|---|---|---|
+| band_switch_held | at most 100 mV | 37.5 mV | fast | extracted core |
+| divider_edges | at most 1000 ppm | 54.8 ppm | slow | extracted core |
+| am_ripple_dco | at most 2% | 1.30% | fast | extracted core |
+| am_ripple_startup | at most 2% | 1.02% | fast | extracted core |
+| band_lo_top_margin | at least 2.7295 GHz | 2.8089 GHz | slow | extracted core |
+| enable_settle | at most 1 LSB | 0.149 LSB | slow | extracted core |
+| code_settle | at most 0.25 LSB | 0.105 LSB | slow | extracted core |
+| vsw_stable | at most 10% | 0.0078% | fast | schematic bias block |
+| repeat_count | 12 to 13 counts | 13 | typical | RTL in Icarus |
+| repeat_dead_done | 0 | 0 | typical | RTL in Icarus |
 
-![Divided clock at slow](doc/plots/divided_clock.png)
+### 4.3 Drawn core
 
-The high-band tank at slow is amplitude-modulated with a period of about 10 ns, which shows in the second plot. A Hann-windowed spectrum of the dco bench's 50 ns window puts its largest sideband 23.3 dB below the carrier in this run, against 31.5 to 35.3 dB at the other corners and in the low band, where the window's own leakage sets the figure. The cause is not found yet (see `doc/design_failures.md`, note 12).
+`signoff/core.toml` judges each drawn block alone. Its results in the same run are listed below. All three blocks are DRC clean and match their schematics in LVS.
 
-## 3. Set-up and use
+| block | devices, ports in LVS | area | wiring capacitance | row | worst | limit |
+|---|---|---|---|---|---|---|
+| cap_bank | 165, 12 | 8235 um2 | 743.5 fF | bank_step | 0.912 x mean, slow | 0 to 3 |
+| dco_core | 17, 7 | 14741 um2 | 259.4 fF | core_tail | 1.585 mA, slow | at least 1.25 mA |
+| ind_switch | 20, 7 | 33046 um2 | 402.1 fF | switch_on (stretch) | 4.12 Ohm, fast | at most 2.8 Ohm |
+
+The band switch's on-resistance misses its stretch goal at every corner (2.62 to 4.12 Ohm). A wider switch adds its off capacitance to the low band, whose top margin is 2.8089 GHz at slow against 2.7295 GHz.
+
+### 4.4 Planted faults
+
+Three of the four planted faults of section 7 were caught in the run. bank_missing_via failed LVS, bank_msb_seven_units failed monotonic_lo with one reversal, and switch_gate_open failed function_typical_hi at 2.56165 GHz. switch_bias_vdd was not caught, because the run stopped on the patched schematic of a drawn block, and it stands as a listed miss.
+
+### 4.5 Corner crossings
+
+`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on the same commit. Every figure lies within its limit, as the table below shows.
+
+| crossing | low band | high band | vpp min | divider | t90 lo, hi | ripple |
+|---|---|---|---|---|---|---|
+| slow_cold_high (ss, wcs, 1.32 V, -40 C) | 2.2966 to 2.8083 GHz | 4.1933 to 6.1097 GHz | 1044 mV | 44.9 ppm | 6.53, 9.19 ns | 0.90% |
+| fast_hot_low (ff, bcs, 1.08 V, 105 C) | 2.4189 to 2.8378 GHz | 4.5361 to 6.2075 GHz | 817 mV | 11.5 ppm | 8.44, 17.44 ns | 0.94% |
+| slow_devices_fast_passives (ss, bcs, 1.08 V, -40 C) | 2.4225 to 2.8507 GHz | 4.5489 to 6.2925 GHz | 996 mV | 4.3 ppm | 6.51, 8.67 ns | 0.49% |
+| fast_devices_slow_passives (ff, wcs, 1.32 V, 105 C) | 2.2933 to 2.7967 GHz | 4.1816 to 6.0327 GHz | 819 mV | 50.9 ppm | 8.95, 19.40 ns | 1.13% |
+
+### 4.6 Band toggle
+
+`make band-toggle CORNER=slow` flipped BAND while the extracted core ran at slow, outside CI, on the same commit. The tank reached 1 LSB of the new band's frequency 38 ns after a rising BAND and 225 ns after a falling BAND. The specification sets no limit on the band toggle.
+
+## 5. Set-up and use
 
 Two commands set up a fresh machine and run the project. The first runs the transistor oscillator at one corner, band and code and prints its frequency, swing and start-up time. The second installs the Python packages the tests need, runs the Python tests and then runs `signoff run` on every configuration in `signoff/`.
 
@@ -81,78 +160,103 @@ The other targets are listed below.
 
 | target | what it does |
 |---|---|
-| `make sim CORNER=slow BAND=1 CODE=0x80` | transistor oscillator at one corner, band and code; prints f_GHz, vpp_mV and t90_ns |
+| `make sim CORNER=slow BAND=1 CODE=0x80` | schematic oscillator at one corner, band and code; prints f_GHz, vpp_mV and t90_ns |
+| `make layout` | draws the three core blocks, measures the project's own rules (LU.b and wide-line spacing) and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, one row a block) |
+| `make merge` | draws and extracts the core and joins parallel fingers into build/layout, the netlists that `signoff/morsil.toml` simulates |
+| `make pex CORNER=slow BAND=1 CODE=0x80` | the oscillator with the three core blocks as extracted; prints frequency, swing and start-up |
+| `make crossings` | tune and startup benches at the four corner crossings on the extracted core, four runs at a time |
+| `make band-toggle CORNER=slow` | BAND flipped while the extracted core runs; time to 1 LSB of the new band |
 | `make tester CODE=0x3F BAND=0` | whole circuit with the counter in d_cosim, 16-cycle gate; prints the count and the tank frequency |
+| `make plots CORNER=slow` | start-up and divided-clock plots from the last sign-off run |
 | `make cosim` | compiles tm_counter for ngspice's Icarus bridge into build/logic |
-| `make pytest` | the tests of the measurement code |
-| `make layout`, `make pex`, `make model` | not built yet; each stops with a message |
+| `make pytest` | the tests of the measurement and layout code |
+| `make model` | not built yet; stops with a message |
 
-Runs by hand go to `build/runs/`, one folder a run. `tools/spice_run.py` puts the corner's model sections, temperature and supply in front of a bench deck and runs ngspice, so the decks themselves stay free of models, as signoff wants them.
+Runs by hand go to `build/runs/`, one folder a run. `tools/spice_run.py` puts the corner's model sections, temperature and supply in front of a bench deck and runs ngspice, so the decks themselves stay free of models, as signoff wants them. With `--extracted DIR` it replaces the drawn blocks by DIR/CELL.spice.
 
-## 4. Design
+## 6. Design
 
-### 4.1 Tank and tuning
+### 6.1 Tank and tuning
 
-L2 is 6.5 nH with a centre tap and L1 is 3.5 nH in two halves, both lumped models with a Q of 10.3 at 2.55 and 5.05 GHz (`circuits/inductors.spice`). The plan's 5 nH and 2.2 nH put both ranges about 15% too high, because the fixed capacitance came out lower than planned (see `doc/design_failures.md`, note 1). A rising code adds capacitance, so frequency falls as the code rises.
+L2 is 4.7 nH with a centre tap and L1 is 3.7 nH in two halves, both lumped models with a Q of 10.3 at 2.55 and 5.05 GHz (`circuits/inductors.spice`). They were sized for the extracted core, whose fixed capacitance in the low band is 685 fF against 408 fF on the schematic, most of it from the Metal5 plates of the DC blocks (`doc/design_failures.md`, note 23). A rising code adds capacitance, so frequency falls as the code rises.
 
-The fixed and switched capacitance of each block, from the small-signal bench `benches/blocks/tank_cap.sp` at the typical corner on the schematic, is given below in fF, differential.
+### 6.2 Core and bias
 
-| part | low band (2.55 GHz) | high band (5.05 GHz) |
-|---|---|---|
-| dco_core, pair and wiring | 81.6 | 81.6 |
-| cml_buffer input | 7.8 | 7.2 |
-| inductor terminals | 7.5 | 15.0 |
-| off band-switch branch (L1, blocks, off switch) | 151.1 (156.4 at 2.88 GHz) | none |
-| cap_bank at 0x00 | 168.2 | 168.2 |
-| total at 0x00 | 416 | 272 |
-| bank swing, 0x00 to 0xFF | 361 | 359 |
+The NMOS pair (48/0.15 um each) runs from a 1.79 mA PMOS tail mirrored from the bias block's PMOS diode, whose source is VDD too, so a supply step moves gate and source of the tail together. The tail gate is filtered by 1.25 kOhm and 8 pF. EN drives a series PMOS switch between the tail and the centre tap, and PB stays biased while EN is low, so a rising EN charges LCT and nothing else. While EN is low a 120 uA replica of the pair holds LCT near its running level, so a rising EN moves the tank common mode by little.
 
-The off branch is above the plan's bound of 110 fF at 2.88 GHz, and its series resonance is at 7.59 GHz instead of 10 GHz or more. The low band still covers its range with margin, so the bound stays open (note 7).
+VSW, the rail for every switch gate and off-state bias, is regulated. A PMOS source into a wide NMOS replica of the switches and a 12.5 kOhm rppd resistor sets its reference VREF, which tracks the NMOS threshold, and a one-pole regulator with 10 pF copies VREF onto VSW, because a code step draws about 1 pC from VSW. NB, the reference of the CML tails, is pulled to VSS while EN is low, since the CML blocks have no enable pin of their own.
 
-### 4.2 Core and bias
+### 6.3 Band switch
 
-The NMOS pair (48/0.15 um each) runs from a 1.5 mA PMOS tail mirrored from the bias block's PMOS diode, whose source is VDD too, so a supply step moves gate and source of the tail together. EN drives a series PMOS switch between the tail and the centre tap, and PB stays biased while EN is low, so a rising EN charges LCT and nothing else. The plan's 4 mA tail gave swings of 2 to 4 Vpp, which lifted the tank common mode into the tail's headroom and pushed the frequency (note 3).
+The band switch is a 400/0.13 um NMOS between the halves of L1, with 20 pF DC blocks on each side. Its source and drain sit at VSS when it is on. When it is off they sit at LCT through a transmission gate, so they follow the tank common mode through the blocks and through their bias alike. Two 4/0.13 um clamps gated with the switch return source and drain to VSS within about 10 ns of a common-mode step in the high band. Wider clamps put the 40 pF of the blocks on the tank common mode and made the amplitude ring as a limit cycle (note 16).
 
-VSW, the rail for every switch gate and off-state bias, comes from a PMOS source of its own into a wide NMOS replica of the switches and a 12.5 kOhm rppd resistor. It is 0.83, 0.72 and 0.58 V at slow, typical and fast. NB, the reference of the CML tails, is pulled to VSS while EN is low, since the CML blocks have no enable pin of their own.
+### 6.4 Bank
 
-### 4.3 Band switch
+The bank has eight binary bits. Bits 4 to 7 repeat one unit cell of 16 LSB 1, 2, 4 and 8 times, and one driver a bit serves all of its cells. Bits 0 to 3 have cells of their own, whose capacitors were solved from the extracted bank so that each carries its share of the unit's swing (note 22). The off cells' switch nodes return to VSW within about 7 ns, so a code step settles within 20 ns.
 
-The band switch is a 400/0.13 um NMOS between the halves of L1, with 20 pF DC blocks on each side, so its source and drain sit at VSS when on and at VSW when off. Two 20/0.13 um clamps gated with the switch hold source and drain at VSS in the high band, so that the common-mode step of a rising EN cannot turn the switch off during start-up.
+### 6.5 Clock path and test mode
 
-### 4.4 Bank
+A two-stage CML buffer (a 0.6 mA preamplifier and a 1.4 mA driver) drives the CKP and CKN pins and a static CML divide-by-2 (0.75 mA a latch). A CML-to-CMOS stage and four TSPC toggle stages divide by 16 more, so CKDIV runs at the tank frequency over 32. The counter tm_counter takes one measurement per rising TM_EN. Its gate of 16 or 4096 TCLK cycles is synchronised into the CKDIV domain, the 13-bit count saturates at 8,191, and DONE rises in the TCLK domain only after the CKDIV domain has stopped counting. TM_EN low for 1 ns or more clears DONE and COUNT, and with CKDIV stopped DONE never rises.
 
-The bank has eight binary bits. Bits 4 to 7 repeat one unit cell of 16 LSB 1, 2, 4 and 8 times. Bits 0 to 3 have cells of their own, whose capacitors are sized for their share of the unit's swing with the cell's fixed parasitics included (note 6). The small-signal bench gives 15.05, 15.07 and 15.01 LSB for bits 0 to 3 together at typical, slow and fast. The bank's Q at 0xFF and 5.9 GHz is 17 at typical, below the plan's 30, since VSW gives the switches about 0.3 V of overdrive. A wider switch would only trade Q for off-state capacitance.
+### 6.6 Layout
 
-### 4.5 Clock path and test mode
+`layout/draw_core.py` draws cap_bank, dco_core and ind_switch, each as its own top cell in build/layout, with the kit's PCells and wires drawn by the script, without a router. The pair is one row of 3 um fingers in an ABBA pattern with a dummy at each end, and the DC-gated devices (tail, enable switch, band switch and bank switches) have fingers of 10 to 20 um. `layout/check_rules.py` measures LU.b and the wide-line spacing rules on the drawn GDS and fails on a violation. DRC, LVS and extraction run through `signoff run signoff/core.toml`, which holds one row on each block alone. `layout/merge_fingers.py` joins the parallel fingers of the extracted netlists into one kit device with a multiplier each, which gives the same frequencies as the fingers one by one at a cost close to the schematic's (note 25). The plots below show the three blocks, made by `layout/plot_core.py` from the GDS of `make layout`.
 
-A two-stage CML buffer (a 0.6 mA preamplifier and a 1.4 mA driver) drives the CKP and CKN pins and a static CML divide-by-2 (0.75 mA a latch). One stage with rppd loads cannot reach the divider's clock swing with its output high enough for the divider's headroom at slow. A CML-to-CMOS stage and four TSPC toggle stages divide by 16 more, so CKDIV runs at the tank frequency over 32. The counter tm_counter takes one measurement per rising TM_EN. Its gate of 16 or 4096 TCLK cycles (GATE low or high) is synchronised into the CKDIV domain, the 13-bit count saturates at 8,191, and DONE rises in the TCLK domain only after the CKDIV domain has stopped counting. TM_EN low for 1 ns or more clears DONE and COUNT, and with CKDIV stopped DONE never rises.
+![Bank](doc/plots/core_bank.png)
 
-## 5. Verification
+![Pair and tail](doc/plots/core_dco.png)
 
-The benches are plain ngspice decks in `benches/`, listed below with what they print. The startup bench starts the oscillation from a seeded Gaussian current across the tank (`tank_noise` in `benches/stimulus.spice`), sized from the noise current that the pn bench's .noise run gives, and never from an initial condition. The benches that measure the settled oscillation hold EN high from the operating point and start the tank with a kick of 0.2 pC (`tank_kick`), which settles in about 25 ns. The noise source sets a breakpoint every 10 ps, which holds the time step near 2 ps, and the kick removes those breakpoints and the start-up time from every run that does not measure start-up (`doc/design_failures.md`, note 13). Benches that judge an absolute frequency use 2 ps steps, the others 5 ps.
+![Band switch](doc/plots/core_switch.png)
+
+## 7. Verification
+
+The benches are plain ngspice decks in `benches/`, listed below with what they print. The startup bench starts the oscillation from a seeded Gaussian current across the tank (`tank_noise` in `benches/stimulus.spice`) and never from an initial condition. The benches that measure the settled oscillation hold EN high from the operating point and start the tank with a kick of 0.2 pC (`tank_kick`), which settles in about 25 ns. Benches that judge an absolute frequency use 2 ps steps, the others 5 ps. The startup, push, pn, enable and code_step decks instantiate the tank with its bias, buffer and divide-by-2 (`benches/tank_top.spice`), without the TSPC stages, which they do not read.
 
 | bench | what it simulates | figures |
 |---|---|---|
-| dco | whole circuit at 0x80, 75 ns in each band, measured from 25 ns | f_lo_GHz, f_hi_GHz, div_err_ppm, power_mW |
-| tune | whole circuit at 0x00 and 0xFF in both bands, 40 ns each, measured over the last 15 ns | f_lo_min_GHz, f_lo_max_GHz, f_hi_min_GHz, f_hi_max_GHz, vpp_min_mV |
-| startup | EN edge at 5 ns, code 0xFF, both bands, 80 ns, started from noise | t90_lo_ns, t90_hi_ns, sd_hi_mV |
+| dco | whole circuit at 0x80, 75 ns in each band, measured from 25 ns | f_lo_GHz, f_hi_GHz, div_err_ppm, power_mW, am_ripple_pct |
+| tune | whole circuit at 0x00 and 0xFF in both bands, measured over the last 15 ns | band edges, vpp_min_mV, div_edge_err_ppm |
+| startup | EN edge at 5 ns, code 0xFF, both bands, started from noise | t90_lo_ns, t90_hi_ns, sd_hi_mV, am_ripple_pct |
 | push | anchors at 0x00 and 0xFF, the code for 5.2 GHz, two supplies 60 mV apart | pushing_MHz_per_V, dvsw_dvdd |
-| count | whole circuit and tm_counter in d_cosim, 16-cycle gate, TM_EN at 15.5 ns, 320 ns, one run a band | error_lo_counts, error_hi_counts |
+| count | whole circuit and tm_counter in d_cosim, 16-cycle gate, stops at DONE | error_lo_counts, error_hi_counts |
 | pn | transient, .ac and .noise at 0x80 in both bands | pn_lo_dBc, pn_hi_dBc (estimates) |
+| enable | rising EN at 0x00 in both bands, against the same code started settled | settle_lsb |
+| code_step | code 0x7F to 0x80 and back in both bands, against settled codes | settle_lsb |
+| vsw_step | bias block, 1 pC drawn from VSW in 5 ns | overshoot_pct |
+| model | small-signal bank and tank runs, then dco_model over 256 codes of both bands in Icarus | reversals, largest step over the mean step |
 | repeat | tm_counter in d_cosim, two measurements and one with the divided clock stopped | count_second, done_dead |
 
-The start-up time t90 is the time from the EN edge after which the tank amplitude stays above 90% of its final value and the cycle frequency stays within 2% of its final frequency. The frequency condition keeps a start on the wrong tank mode from passing.
+The start-up time t90 is the time from the EN edge after which the tank amplitude stays above 90% of its final value and the cycle frequency stays within 2% of its final frequency. The amplitude ripple is the peak-to-peak cycle amplitude over its mean, and 2% of it is about -46 dBc of AM sidebands.
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis. The noise current of pair, tail and tank is the .noise output at the tank over the squared transimpedance, both at the enabled operating point. The tank's loss resistance and Q come from an .ac sweep with EN low. The estimate follows Leeson's model at 1 MHz offset.
 
-The waveform measurements (`measure/`) are product code with tests in `tests/`. The short benches of single blocks in `benches/blocks/` are run by hand and are not part of CI, except `counter_repeat.sp`, which the repeat bench runs. The plan's design review and the project's answers to it are in `doc/design_review.rst`, and each design failure met so far is in `doc/design_failures.md` with its cause and fix.
+The model bench characterises each bit's capacitance at each band's centre frequency from small-signal runs of the bank, and the fixed capacitance and inductances from an .ac run of the tank with EN low. `logic/dco_model.sv` then solves the tank equation for all 256 codes of both bands and prints the reversals and the largest step over the mean step. Its mismatch rows run ten fixed-seed samples a corner. The kit's mismatch reaches each cap_cmim, and every unit cell is its own instance.
 
-## 6. Open items
+The planted faults are listed below. Each is a patch that signoff applies to a copy of the project.
 
-Every item not yet met or built stands in `signoff/pending` with its reason, and `make test` prints the list. The real-number model, the model and agreement rows, the counter's self-checking bench, reset test and flow, the drawn and extracted core, and three of the four planted faults are not built yet. Every transistor row is judged on the schematic until the core is drawn. The list also holds four findings of the first cut: the off band-switch branch above the plan's bound, the sidebands in the high band at slow, a frequency drift of about 1.6% that settles over about 0.9 us after a rising EN (note 14), and the block benches not yet run at every crossing of the specified ranges.
+| fault | configuration | what it plants | caught by |
+|---|---|---|---|
+| bank_missing_via | core | a via of the bank unit cell left out of the layout | LVS |
+| bank_msb_seven_units | morsil | bit 7 built from seven unit cells, in schematic and layout | model bench, monotonic_lo |
+| switch_gate_open | morsil | the band-switch gate left unconnected, in schematic and layout | dco bench, function_typical_hi |
+| switch_bias_vdd | morsil | the band-switch S/D bias returned to VDD, schematic only | not caught, listed miss (note 26) |
 
-## 7. CI
+The waveform measurements (`measure/`) and the layout scripts are product code with tests in `tests/`. The short benches of single blocks in `benches/blocks/` are run by hand and are not part of CI, except `counter_repeat.sp`, which the repeat bench runs. The plan's design review and the project's answers to it, C1 to C12 included, are in `doc/design_review.rst`, and each design failure met so far is in `doc/design_failures.md` with its cause and fix.
 
-`.ci/run` installs what the project uses and runs `make test`.
+## 8. Open items
 
-The last CI run, `.ci/run` in a fresh clone of commit abf11d3 with an empty HOME, pinned with taskset to two of this machine's eight cores, took 4,811 s. The spec check took 4,474 s and the planted fault 319 s, and it ended in SIGNOFF OPEN. That fits the 120 minutes CI allows on a 2-core machine, and it is above the 30 minutes CI aims at. The run was not repeated on all eight cores. The count bench, two 320 ns runs a corner with the counter in d_cosim, takes the largest share of the time. The run of commit e45eb47, before the benches started from a kick, took 3,364 s on all eight cores (`doc/design_failures.md`, note 13).
+Every item not yet met or built stands in `signoff/pending` with its reason, and `make test` prints the list. The real-number model in its full form and its agreement row, the counter's self-checking bench, reset test and flow, and the inverted-GATE fault are not built yet. The fault switch_bias_vdd is a listed miss, since it changes the schematic of a drawn block alone. The buffer, the dividers and the bias block are judged as schematics with estimated wire loads, since they are not drawn.
+
+## 9. CI
+
+`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It took 48 minutes of wall time (89.9 CPU minutes) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
+
+| part | time |
+|---|---|
+| Python tests (196 passed) | 32 s |
+| `signoff/core.toml`: DRC 12 s, LVS 2 s, extraction 2 s, rows 15 s, faults 2 s | 33 s |
+| `signoff/morsil.toml`: specification rows | 2608 s |
+| `signoff/morsil.toml`: planted faults | 220 s |
+| `.ci/run` in all, installation included | 48 min 5 s |
+
+The specification rows run on the extracted core. The count bench stops at DONE, and the startup, push, pn, enable and code_step benches simulate the tank without the TSPC stages, so the run fits the budget on two cores.
