@@ -13,7 +13,6 @@ Morsil pn: phase-noise estimate from .noise and the tank
 .csparam vdd_value={vdd}
 .include circuit.spice
 .include stimulus.spice
-.include tank_top.spice
 
 * ---------------------------------------------------------------- supply and inputs
 Vdd     VDD   0     {vdd}
@@ -22,12 +21,15 @@ Xen     EN    0                                            enable_edge  ton=0.5n
 Xcode   D0 D1 D2 D3 D4 D5 D6 D7 BAND 0                     code_word    code={code} band={band} level={vdd}
 
 * ---------------------------------------------------------------- device under test
-* Only the tank is judged, so the TSPC divider is left out (tank_top.spice).
-XDUT    VDD 0 IREF EN BAND D0 D1 D2 D3 D4 D5 D6 D7 LP LN CKP CKN        dco_tank
+* Only the tank is judged, so the TSPC divider is left out. Its CML-to-CMOS
+* input pair, two 6/0.13 um gates, loads the divide-by-2 with about 10 fF a side.
+XDUT    VDD 0 IREF EN BAND D0 D1 D2 D3 D4 D5 D6 D7 LP LN CKP CKN QP QN NB dco_tank
 Xkick   LP LN                                              tank_kick    ton=0.1n
 Iprobe  LP    LN    dc 0 ac 1
 Cckp    CKP   0     20f
 Cckn    CKN   0     20f
+Cqp     QP    0     10f
+Cqn     QN    0     10f
 
 .control
 save lp ln

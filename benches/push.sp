@@ -15,7 +15,6 @@ Morsil push: supply pushing at the code nearest 5.2 GHz
 .csparam vdd_corner={vdd}
 .include circuit.spice
 .include stimulus.spice
-.include tank_top.spice
 
 * ---------------------------------------------------------------- supply and inputs
 Vdd     VDD   0     {vdd+dvdd}
@@ -24,13 +23,16 @@ Xen     EN    0                                            enable_edge  ton=0.5n
 Xcode   D0 D1 D2 D3 D4 D5 D6 D7 BAND 0                     code_word    code={code} band={band} level={vdd}
 
 * ---------------------------------------------------------------- device under test
-* Only the tank is judged, so the TSPC divider is left out (tank_top.spice).
-XDUT    VDD 0 IREF EN BAND D0 D1 D2 D3 D4 D5 D6 D7 LP LN CKP CKN        dco_tank
+* Only the tank is judged, so the TSPC divider is left out. Its CML-to-CMOS
+* input pair, two 6/0.13 um gates, loads the divide-by-2 with about 10 fF a side.
+XDUT    VDD 0 IREF EN BAND D0 D1 D2 D3 D4 D5 D6 D7 LP LN CKP CKN QP QN NB dco_tank
 Xkick   LP LN                                              tank_kick    ton=0.1n
 
 * ---------------------------------------------------------------- loads
 Cckp    CKP   0     20f
 Cckn    CKN   0     20f
+Cqp     QP    0     10f
+Cqn     QN    0     10f
 
 .control
 set wr_singlescale

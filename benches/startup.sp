@@ -9,7 +9,6 @@ Morsil startup: enable to 90% of the final tank amplitude
 .param vdd=1.2 band=0 code=255
 .include circuit.spice
 .include stimulus.spice
-.include tank_top.spice
 
 * ---------------------------------------------------------------- supply and inputs
 Vdd     VDD   0     {vdd}
@@ -18,13 +17,16 @@ Xen     EN    0                                            enable_edge  ton=5n l
 Xcode   D0 D1 D2 D3 D4 D5 D6 D7 BAND 0                     code_word    code={code} band={band} level={vdd}
 
 * ---------------------------------------------------------------- device under test
-* Only the tank is judged, so the TSPC divider is left out (tank_top.spice).
-XDUT    VDD 0 IREF EN BAND D0 D1 D2 D3 D4 D5 D6 D7 LP LN CKP CKN        dco_tank
+* Only the tank is judged, so the TSPC divider is left out. Its CML-to-CMOS
+* input pair, two 6/0.13 um gates, loads the divide-by-2 with about 10 fF a side.
+XDUT    VDD 0 IREF EN BAND D0 D1 D2 D3 D4 D5 D6 D7 LP LN CKP CKN QP QN NB dco_tank
 Xnoise  LP LN                                              tank_noise
 
 * ---------------------------------------------------------------- loads
 Cckp    CKP   0     20f
 Cckn    CKN   0     20f
+Cqp     QP    0     10f
+Cqn     QN    0     10f
 
 .control
 set wr_singlescale

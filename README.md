@@ -132,7 +132,7 @@ Three of the four planted faults of section 7 were caught in the run. bank_missi
 
 ### 4.5 Corner crossings
 
-`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on the same commit. Every figure lies within its limit, as the table below shows.
+`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on the same commit. These runs take the extraction of the core sign-off run with every finger as its own device, not the merged netlists of CI, and so also check the merge. Every figure lies within its limit, as the table below shows.
 
 | crossing | low band | high band | vpp min | divider | t90 lo, hi | ripple |
 |---|---|---|---|---|---|---|
@@ -143,7 +143,7 @@ Three of the four planted faults of section 7 were caught in the run. bank_missi
 
 ### 4.6 Band toggle
 
-`make band-toggle CORNER=slow` flipped BAND while the extracted core ran at slow, outside CI, on the same commit. The tank reached 1 LSB of the new band's frequency 38 ns after a rising BAND and 225 ns after a falling BAND. The specification sets no limit on the band toggle.
+`make band-toggle CORNER=slow` flipped BAND while the extracted core ran at slow, outside CI, on the same commit and with the same unmerged extraction. The tank reached 1 LSB of the new band's frequency 38 ns after a rising BAND and 225 ns after a falling BAND. The specification sets no limit on the band toggle.
 
 ## 5. Set-up and use
 
@@ -210,7 +210,7 @@ A two-stage CML buffer (a 0.6 mA preamplifier and a 1.4 mA driver) drives the CK
 
 ## 7. Verification
 
-The benches are plain ngspice decks in `benches/`, listed below with what they print. The startup bench starts the oscillation from a seeded Gaussian current across the tank (`tank_noise` in `benches/stimulus.spice`) and never from an initial condition. The benches that measure the settled oscillation hold EN high from the operating point and start the tank with a kick of 0.2 pC (`tank_kick`), which settles in about 25 ns. Benches that judge an absolute frequency use 2 ps steps, the others 5 ps. The startup, push, pn, enable and code_step decks instantiate the tank with its bias, buffer and divide-by-2 (`benches/tank_top.spice`), without the TSPC stages, which they do not read.
+The benches are plain ngspice decks in `benches/`, listed below with what they print. The startup bench starts the oscillation from a seeded Gaussian current across the tank (`tank_noise` in `benches/stimulus.spice`) and never from an initial condition. The benches that measure the settled oscillation hold EN high from the operating point and start the tank with a kick of 0.2 pC (`tank_kick`), which settles in about 25 ns. Benches that judge an absolute frequency use 2 ps steps, the others 5 ps. The startup, push, pn, enable and code_step decks instantiate `dco_tank`, the part of `dco_top` from the bias to the divide-by-2, without the TSPC stages, which they do not read. Each of them loads the divide-by-2 with the 10 fF a side of the TSPC divider's input pair.
 
 | bench | what it simulates | figures |
 |---|---|---|
