@@ -58,7 +58,7 @@ The sign-off corners are given below. The specification's ranges are 1.08 to 1.3
 
 ## 4. Results
 
-The figures in this section come from one sign-off run, `.ci/run` on a fresh clone of the commit that drew the core with its 1.79 mA tail, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, with every failure on the list of open items. The circuits and benches of this release are the same as in that run.
+The figures in sections 4.1 to 4.4 come from one sign-off run, `.ci/run` on a fresh clone of commit fc1ded7, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, with every failure on the list of open items. The circuits and benches of this release are the same as in that run.
 
 ### 4.1 Specification
 
@@ -109,7 +109,7 @@ The project's own rows guard the steady state, the settling and the divider. The
 | am_ripple_startup | at most 2% | 1.02% | fast | extracted core |
 | band_lo_top_margin | at least 2.7295 GHz | 2.8089 GHz | slow | extracted core |
 | enable_settle | at most 1 LSB | 0.149 LSB | slow | extracted core |
-| code_settle | at most 0.25 LSB | 0.105 LSB | slow | extracted core |
+| code_settle | at most 0.25 LSB | 0.103 LSB | slow | extracted core |
 | vsw_stable | at most 10% | 0.0078% | fast | schematic bias block |
 | repeat_count | 12 to 13 counts | 13 | typical | RTL in Icarus |
 | repeat_dead_done | 0 | 0 | typical | RTL in Icarus |
@@ -132,7 +132,7 @@ Three of the four planted faults of section 7 were caught in the run. bank_missi
 
 ### 4.5 Corner crossings
 
-`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on the same commit. These runs take the extraction of the core sign-off run with every finger as its own device, not the merged netlists of CI, and so also check the merge. Every figure lies within its limit, as the table below shows.
+`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on commit ba13875. Its circuits are those of fc1ded7, whose tank benches instantiate the same chain from the bias to the divide-by-2 as the product's own `dco_tank` instead of as a copy. These runs take the extraction of the core sign-off run with every finger as its own device, not the merged netlists of CI, and so also check the merge. Every figure lies within its limit, as the table below shows.
 
 | crossing | low band | high band | vpp min | divider | t90 lo, hi | ripple |
 |---|---|---|---|---|---|---|
@@ -143,7 +143,7 @@ Three of the four planted faults of section 7 were caught in the run. bank_missi
 
 ### 4.6 Band toggle
 
-`make band-toggle CORNER=slow` flipped BAND while the extracted core ran at slow, outside CI, on the same commit and with the same unmerged extraction. The tank reached 1 LSB of the new band's frequency 38 ns after a rising BAND and 225 ns after a falling BAND. The specification sets no limit on the band toggle.
+`make band-toggle CORNER=slow` flipped BAND while the extracted core ran at slow, outside CI, on commit ba13875 and with the same unmerged extraction. The tank reached 1 LSB of the new band's frequency 38 ns after a rising BAND and 225 ns after a falling BAND. The specification sets no limit on the band toggle.
 
 ## 5. Set-up and use
 
@@ -249,14 +249,14 @@ Every item not yet met or built stands in `signoff/pending` with its reason, and
 
 ## 9. CI
 
-`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It took 48 minutes of wall time (89.9 CPU minutes) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
+`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit fc1ded7 and took 65 minutes of wall time (122 CPU minutes) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
 
 | part | time |
 |---|---|
-| Python tests (196 passed) | 32 s |
-| `signoff/core.toml`: DRC 12 s, LVS 2 s, extraction 2 s, rows 15 s, faults 2 s | 33 s |
-| `signoff/morsil.toml`: specification rows | 2608 s |
-| `signoff/morsil.toml`: planted faults | 220 s |
-| `.ci/run` in all, installation included | 48 min 5 s |
+| Python tests (196 passed) | 44 s |
+| `signoff/core.toml`: DRC 13 s, LVS 5 s, extraction 5 s, rows 18 s, faults 3 s | 44 s |
+| `signoff/morsil.toml`: specification rows | 3541 s |
+| `signoff/morsil.toml`: planted faults | 301 s |
+| `.ci/run` in all, installation included | 65 min 22 s |
 
-The specification rows run on the extracted core. The count bench stops at DONE, and the startup, push, pn, enable and code_step benches simulate the tank without the TSPC stages, so the run fits the budget on two cores.
+The specification rows run on the extracted core. The count bench stops at DONE, and the startup, push, pn, enable and code_step benches simulate the tank without the TSPC stages, so the run fits the budget on two cores. The run of commit ba13875, with the same circuits and the same figures but for code_settle, took 48 minutes on an earlier start of this machine, so the wall time varies by about a third from one start to the next.
