@@ -58,8 +58,9 @@ signoff: setup cosim draw rules merge
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # ---------------------------------------------------------------- runs outside CI
-# Both run on the extracted core of the last core sign-off run. The corner
-# crossings run the tune and startup benches, four at a time.
+# Both run on the extracted core of the last core sign-off run, with every
+# finger its own device, so that they also check the merge of make merge. The
+# corner crossings run the tune and startup benches, four at a time.
 crossings: setup layout
 	bash tools/crossings.sh
 
@@ -91,14 +92,14 @@ layout: rules
 merge: draw
 	signoff extract signoff/core.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/cap_bank.spice \
-	    build/extracted/dco_core.spice build/extracted/ind_switch.spice --out build/layout
+	    build/extracted/dco_core.spice build/extracted/ind_switch.spice --out build/merged
 
 # ---------------------------------------------------------------- extracted core
 # The oscillator at one corner, band and code with the three drawn blocks as
-# extracted by the core sign-off run and the other blocks as schematics.
-pex: setup layout
+# the merged extraction that sign-off simulates and the others as schematics.
+pex: setup merge
 	$(PYTHON) tools/spice_run.py benches/sim.sp --quiet --corner $(CORNER) \
-	    --extracted build/signoff/core/netlists \
+	    --extracted build/merged \
 	    --dir $(RUNS)/pex_$(CORNER)_b$(BAND)_$(CODE) \
 	    --param band=$(BAND) --param code=$$(( $(CODE) ))
 	SIGNOFF_DIR=$(RUNS)/pex_$(CORNER)_b$(BAND)_$(CODE) $(PYTHON) -m measure.post sim \

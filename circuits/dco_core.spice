@@ -41,10 +41,10 @@ XMIP    ENB   EN    VDD   VDD   sg13_lv_pmos  w=8u    l=0.13u  ng=2
 XMIN    ENB   EN    VSS   VSS   sg13_lv_nmos  w=4u    l=0.13u  ng=1
 
 * ---------------------------------------------------------------- common-mode hold
-* 120 uA from a tail unit into a replica at a quarter of the pair's current
-* density, whose VGS lies near the tank common mode of the running core. The
-* transmission gate joins it to LCT only while EN is low, and the replica's
-* current stops while EN is high.
+* 120 uA, 20/16.8 of the bias diode's 100 uA, into a replica at a quarter of
+* the pair's current density, whose VGS lies near the tank common mode of the
+* running core. The transmission gate joins it to LCT only while EN is low,
+* and the replica's current stops while EN is high.
 XMH1    HS    PB    VDD   VDD   sg13_lv_pmos  w=20u   l=0.35u  ng=2
 XMH2    HOLD  EN    HS    VDD   sg13_lv_pmos  w=4u    l=0.13u  ng=1
 XMH3    HOLD  HOLD  VSS   VSS   sg13_lv_nmos  w=24u   l=0.15u  ng=2

@@ -162,8 +162,8 @@ The other targets are listed below.
 |---|---|
 | `make sim CORNER=slow BAND=1 CODE=0x80` | schematic oscillator at one corner, band and code; prints f_GHz, vpp_mV and t90_ns |
 | `make layout` | draws the three core blocks, measures the project's own rules (LU.b and wide-line spacing) and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, one row a block) |
-| `make merge` | draws and extracts the core and joins parallel fingers into build/layout, the netlists that `signoff/morsil.toml` simulates |
-| `make pex CORNER=slow BAND=1 CODE=0x80` | the oscillator with the three core blocks as extracted; prints frequency, swing and start-up |
+| `make merge` | draws and extracts the core and joins parallel fingers into build/merged, the netlists that `signoff/morsil.toml` simulates |
+| `make pex CORNER=slow BAND=1 CODE=0x80` | the oscillator with the three core blocks as the merged extraction that sign-off simulates; prints frequency, swing and start-up |
 | `make crossings` | tune and startup benches at the four corner crossings on the extracted core, four runs at a time |
 | `make band-toggle CORNER=slow` | BAND flipped while the extracted core runs; time to 1 LSB of the new band |
 | `make tester CODE=0x3F BAND=0` | whole circuit with the counter in d_cosim, 16-cycle gate; prints the count and the tank frequency |
