@@ -58,7 +58,7 @@ The sign-off corners are given below. The specification's ranges are 1.08 to 1.3
 
 ## 4. Results
 
-The figures in sections 4.1 to 4.4 come from one sign-off run, `.ci/run` on a fresh clone of commit fc1ded7, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, with every failure on the list of open items. The circuits and benches of this release are the same as in that run.
+The figures in sections 4.1 to 4.4 come from one sign-off run, `.ci/run` on a fresh clone of commit 2686841, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, with every failure on the list of open items. The circuits and benches of this release are the same as in that run.
 
 ### 4.1 Specification
 
@@ -132,7 +132,7 @@ Three of the four planted faults of section 7 were caught in the run. bank_missi
 
 ### 4.5 Corner crossings
 
-`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on commit ba13875. Its circuits are those of fc1ded7, whose tank benches instantiate the same chain from the bias to the divide-by-2 as the product's own `dco_tank` instead of as a copy. These runs take the extraction of the core sign-off run with every finger as its own device, not the merged netlists of CI, and so also check the merge. Every figure lies within its limit, as the table below shows.
+`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on commit ba13875. Its circuits are those of 2686841, whose tank benches instantiate the same chain from the bias to the divide-by-2 as the product's own `dco_tank` instead of as a copy. These runs take the extraction of the core sign-off run with every finger as its own device, not the merged netlists of CI, and so also check the merge. Every figure lies within its limit, as the table below shows.
 
 | crossing | low band | high band | vpp min | divider | t90 lo, hi | ripple |
 |---|---|---|---|---|---|---|
@@ -249,14 +249,14 @@ Every item not yet met or built stands in `signoff/pending` with its reason, and
 
 ## 9. CI
 
-`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit fc1ded7 and took 65 minutes of wall time (122 CPU minutes) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
+`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit 2686841 and took 72 minutes of wall time (134 CPU minutes) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
 
 | part | time |
 |---|---|
-| Python tests (196 passed) | 44 s |
-| `signoff/core.toml`: DRC 13 s, LVS 5 s, extraction 5 s, rows 18 s, faults 3 s | 44 s |
-| `signoff/morsil.toml`: specification rows | 3541 s |
-| `signoff/morsil.toml`: planted faults | 301 s |
-| `.ci/run` in all, installation included | 65 min 22 s |
+| Python tests (198 passed) | 55 s |
+| `signoff/core.toml`: DRC 19 s, LVS 6 s, extraction 6 s, rows 22 s, faults 4 s | 57 s |
+| `signoff/morsil.toml`: specification rows | 3889 s |
+| `signoff/morsil.toml`: planted faults | 328 s |
+| `.ci/run` in all, installation included | 71 min 46 s |
 
-The specification rows run on the extracted core. The count bench stops at DONE, and the startup, push, pn, enable and code_step benches simulate the tank without the TSPC stages, so the run fits the budget on two cores. The run of commit ba13875, with the same circuits and the same figures but for code_settle, took 48 minutes on an earlier start of this machine, so the wall time varies by about a third from one start to the next.
+The specification rows run on the extracted core. The count bench stops at DONE, and the startup, push, pn, enable and code_step benches simulate the tank without the TSPC stages, so the run fits the budget on two cores. Runs of the same circuits took 48 minutes (commit ba13875), 65 minutes (fc1ded7) and 72 minutes (2686841) on this machine, with the same figures in all three but for code_settle, 0.105 LSB in the first. The wall time therefore varies by up to half from one run to the next, and the slowest run stays 28 minutes within the budget.
