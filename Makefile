@@ -10,7 +10,7 @@ RUNS    := build/runs
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup cosim sim tester test pytest signoff plots crossings band-toggle draw rules layout merge pex model clean
+.PHONY: all setup cosim sim tester test pytest signoff plots crossings band-toggle draw rules layout merge pex model agree typical-parameters logic flow clean
 
 all: cosim
 
@@ -71,11 +71,27 @@ band-toggle: setup layout
 	SIGNOFF_DIR=$(RUNS)/band_toggle_$(CORNER) $(PYTHON) -m measure.settling band_toggle
 
 # ---------------------------------------------------------------- datasheet plots
+# The plots of a whole sign-off run at one corner, the band toggle of make
+# band-toggle and the drawn core. RUN_NAME goes into each title.
+RUN      ?= build/signoff/morsil
+RUN_NAME ?= signoff run, commit $(shell git rev-parse --short HEAD)
+PLOT     := $(PYTHON) tools/plot_results.py
+
 plots: setup
-	$(PYTHON) tools/plot_results.py build/signoff/morsil --corner $(CORNER)
+	$(PLOT) tuning $(RUN)/spec/agree/$(CORNER) --corner $(CORNER) --run-name "$(RUN_NAME)"
+	$(PLOT) startup $(RUN)/spec/startup/$(CORNER) --corner $(CORNER) \
+	    --netlist "extracted core, merged fingers" --run-name "$(RUN_NAME)"
+	$(PLOT) divided-clock $(RUN)/spec/dco/$(CORNER) --corner $(CORNER) \
+	    --netlist "extracted core, merged fingers" --run-name "$(RUN_NAME)"
+	$(PLOT) band-toggle $(RUNS)/band_toggle_$(CORNER) --corner $(CORNER) \
+	    --netlist "extracted core, every finger" --run-name "make band-toggle"
+	$(PYTHON) layout/plot_core.py build/layout/dco_core.gds doc/plots/core.png \
+	    --beside build/layout/ind_switch.gds --beside build/layout/cap_bank.gds --columns 2 \
+	    --title "Drawn tank core at one scale, x and y in um, build/layout/*.gds of make layout"
 
 # ---------------------------------------------------------------- layout
-# The kit's PCells need the klayout module, which $(PYTHON_EXE) has.
+# The kit's PCells need the klayout module, which $(PYTHON_EXE) has. The
+# plots need matplotlib too, which only python3 has.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 draw:
@@ -105,10 +121,33 @@ pex: setup merge
 	SIGNOFF_DIR=$(RUNS)/pex_$(CORNER)_b$(BAND)_$(CODE) $(PYTHON) -m measure.post sim \
 	    --vdd $$($(PYTHON) tools/spice_run.py --show-vdd --corner $(CORNER))
 
-# ---------------------------------------------------------------- not built yet
+# ---------------------------------------------------------------- model
+# Every code of both bands with the typical parameters of logic/dco_typical.txt.
 model:
-	@echo "make model: the real-number model is not built yet; see signoff/pending" >&2
-	@exit 1
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/dco_model_sweep.vvp logic/dco_model.sv logic/dco_model_sweep.sv
+	vvp -n build/model/dco_model_sweep.vvp +dco_parameters=logic/dco_typical.txt +table
+
+# The model against the extracted core at one corner.
+agree: setup merge
+	signoff sim signoff/morsil.toml agree --corner $(CORNER)
+
+# logic/dco_typical.txt is generated: the parameters that the agree bench fits
+# at typical, which make model and the logic bench read.
+AGREE_TYPICAL := build/signoff/morsil.sim.agree/spec/agree/typical
+
+typical-parameters: CORNER = typical
+typical-parameters: agree
+	tools/typical_parameters.sh $(AGREE_TYPICAL) > logic/dco_typical.txt
+
+# ---------------------------------------------------------------- logic and flow
+logic:
+	mkdir -p $(RUNS)/logic
+	SIGNOFF_DIR=$(RUNS)/logic bash benches/logic.sh
+
+flow:
+	mkdir -p $(RUNS)/flow
+	SIGNOFF_DIR=$(RUNS)/flow bash benches/flow.sh
 
 clean:
 	rm -rf build

@@ -33,7 +33,8 @@ wait "$tank" || status=1
 
 # ---------------------------------------------------------------- parameters
 cd "$root"
-python3 -m measure.model "$folder/model_bank" "$folder/model_tank" --out "$folder/dco_parameters.txt"
+python3 -m measure.model "$folder/model_bank" "$folder/model_tank" --out "$folder/dco_parameters.txt" \
+    --vdd "${SIGNOFF_VDD:?model.sh needs the corner supply}"
 
 # ---------------------------------------------------------------- model sweep
 iverilog -g2012 -Wall -o "$folder/dco_model_sweep.vvp" logic/dco_model.sv logic/dco_model_sweep.sv

@@ -1,26 +1,37 @@
 // ----------------------------------------------------------------------------
-// dco_model.sv : real-number model of the Morsil tank frequency
+// dco_model.sv : real-number model of the Morsil oscillator
 // ----------------------------------------------------------------------------
 
-`timescale 1ns/1ps
+`timescale 1ns/1fs
 
-// The tank resonates where
+// The tank resonates at w where
 //     w^2 C = 1/L2                            low band  (BAND = 0)
 //     w^2 C = 1/L2 + 1/(L1 - 2/(w^2 Cb))      high band (BAND = 1)
-// with C = C_fixed + sum over k of d_k C_k, each band with its own C_fixed
-// and C_k. Cb is the DC block on each side of the band switch, in series
-// with L1. The parameters come from the model bench's transistor runs, one
-// `name value` line each in farads and henries, from the file named by the
-// plusarg +dco_parameters=PATH, else by PARAMETERS.
+//     C     = C_fixed + C_large + sum over k of d_k C_k
+// each band with its own C_fixed, C_large and C_k. Cb is the DC block on each
+// side of the band switch, in series with L1. C_large and the band's scale s
+// carry what the small-signal runs miss (the pair's capacitance over a full
+// swing, the harmonics), and the supply pushes the whole band:
+//     F_TANK = s w / 2 pi (1 + K_push (VDD - VDD_0))
+// DIVCLK is F_TANK over 32, as CKDIV, low while EN is low.
+//
+// The parameters come from the model and agree benches' transistor runs, one
+// `name value` line each in SI units, from the file named by the plusarg
+// +dco_parameters=PATH, else by PARAMETERS. Lines that start with # are
+// comments.
 module dco_model #(
     parameter string PARAMETERS = "dco_parameters.txt"
 ) (
+    input  logic       EN,
     input  logic       BAND,
     input  logic [7:0] CODE,
-    output real        F_TANK
+    input  real        VDD,
+    output real        F_TANK,
+    output logic       DIVCLK
 );
 
     localparam int  BITS       = 8;
+    localparam int  DIVIDE     = 32;
     localparam int  ITERATIONS = 200;
     localparam real PI         = 3.14159265358979323846;
     localparam real W_FLOOR    = 2.0 * PI * 0.1e9;
@@ -29,53 +40,55 @@ module dco_model #(
     // ------------------------------------------------------------------------
     // Parameters
     // ------------------------------------------------------------------------
-    localparam int COUNT = 5 + 2 * BITS;
+    localparam int COUNT = 11 + 2 * BITS;
 
-    real c_fixed_lo;
-    real c_fixed_hi;
+    real c_fixed [2];
+    real c_large [2];
+    real scale   [2];
+    real c_bit   [2][BITS];
     real l2;
     real l1;
     real cb;
-    real c_lo [BITS];
-    real c_hi [BITS];
+    real k_push;
+    real vdd_0;
     bit  loaded;
 
     // place of each name in the parameters file's list, or -1
-    function automatic int slot(input logic [8 * 16 - 1:0] name);
-        case (name)
-            "c_fixed_lo": return 0;
-            "c_fixed_hi": return 1;
-            "l2":         return 2;
-            "l1":         return 3;
-            "cb":         return 4;
-            "c_lo_0":     return 5;
-            "c_lo_1":     return 6;
-            "c_lo_2":     return 7;
-            "c_lo_3":     return 8;
-            "c_lo_4":     return 9;
-            "c_lo_5":     return 10;
-            "c_lo_6":     return 11;
-            "c_lo_7":     return 12;
-            "c_hi_0":     return 13;
-            "c_hi_1":     return 14;
-            "c_hi_2":     return 15;
-            "c_hi_3":     return 16;
-            "c_hi_4":     return 17;
-            "c_hi_5":     return 18;
-            "c_hi_6":     return 19;
-            "c_hi_7":     return 20;
-            default:      return -1;
-        endcase
+    function automatic int slot(input string name);
+        string names [COUNT];
+        names[0]  = "c_fixed_lo";
+        names[1]  = "c_fixed_hi";
+        names[2]  = "l2";
+        names[3]  = "l1";
+        names[4]  = "cb";
+        names[5]  = "c_large_lo";
+        names[6]  = "c_large_hi";
+        names[7]  = "scale_lo";
+        names[8]  = "scale_hi";
+        names[9]  = "k_push";
+        names[10] = "vdd_0";
+        for (int k = 0; k < BITS; k++) begin
+            names[11 + k]        = $sformatf("c_lo_%0d", k);
+            names[11 + BITS + k] = $sformatf("c_hi_%0d", k);
+        end
+
+        for (int index = 0; index < COUNT; index++)
+            if (name == names[index])
+                return index;
+        return -1;
     endfunction
 
     initial begin
-        string               path;
-        logic [8 * 16 - 1:0] name;
-        real                 value;
-        real                 given [COUNT];
-        bit   [COUNT - 1:0]  seen;
-        int                  file;
-        int                  index;
+        string             path;
+        string             line;
+        string             name;
+        string             rest;
+        real               value;
+        real               given [COUNT];
+        bit  [COUNT - 1:0] seen;
+        int                file;
+        int                index;
+        int                number;
 
         if (!$value$plusargs("dco_parameters=%s", path))
             path = PARAMETERS;
@@ -84,15 +97,19 @@ module dco_model #(
             $fatal(1, "dco_model: cannot open %s", path);
 
         // read
-        seen = '0;
-        while (!$feof(file)) begin
-            if ($fscanf(file, "%s %f\n", name, value) != 2)
-                $fatal(1, "dco_model: %s: unreadable line after %0d parameters", path, $countones(seen));
+        seen   = '0;
+        number = 0;
+        while ($fgets(line, file) != 0) begin
+            number++;
+            if ($sscanf(line, "%s", name) != 1 || name[0] == "#")
+                continue;
+            if ($sscanf(line, "%s %f %s", name, value, rest) != 2)
+                $fatal(1, "dco_model: %s:%0d: unreadable line", path, number);
             index = slot(name);
             if (index < 0)
-                $fatal(1, "dco_model: %s: unknown parameter %0s", path, name);
+                $fatal(1, "dco_model: %s:%0d: unknown parameter %0s", path, number, name);
             if (seen[index])
-                $fatal(1, "dco_model: %s: parameter %0s given twice", path, name);
+                $fatal(1, "dco_model: %s:%0d: parameter %0s given twice", path, number, name);
             given[index] = value;
             seen[index]  = 1'b1;
         end
@@ -101,17 +118,25 @@ module dco_model #(
             $fatal(1, "dco_model: %s holds %0d parameters, %0d needed", path, $countones(seen), COUNT);
 
         // assign
-        c_fixed_lo = given[0];
-        c_fixed_hi = given[1];
+        c_fixed[0] = given[0];
+        c_fixed[1] = given[1];
         l2         = given[2];
         l1         = given[3];
         cb         = given[4];
+        c_large[0] = given[5];
+        c_large[1] = given[6];
+        scale[0]   = given[7];
+        scale[1]   = given[8];
+        k_push     = given[9];
+        vdd_0      = given[10];
         for (int k = 0; k < BITS; k++) begin
-            c_lo[k] = given[5 + k];
-            c_hi[k] = given[5 + BITS + k];
+            c_bit[0][k] = given[11 + k];
+            c_bit[1][k] = given[11 + BITS + k];
         end
-        if (!(c_fixed_lo > 0.0 && c_fixed_hi > 0.0 && l2 > 0.0 && l1 > 0.0 && cb > 0.0))
-            $fatal(1, "dco_model: %s: a tank parameter is not positive", path);
+        if (!(c_fixed[0] + c_large[0] > 0.0 && c_fixed[1] + c_large[1] > 0.0))
+            $fatal(1, "dco_model: %s: a band's fixed capacitance is not positive", path);
+        if (!(l2 > 0.0 && l1 > 0.0 && cb > 0.0 && scale[0] > 0.0 && scale[1] > 0.0 && vdd_0 > 0.0))
+            $fatal(1, "dco_model: %s: an inductance, block, scale or supply is not positive", path);
         loaded = 1'b1;
     end
 
@@ -120,10 +145,10 @@ module dco_model #(
     // ------------------------------------------------------------------------
     function automatic real capacitance(input logic band, input logic [7:0] code);
         real total;
-        total = band ? c_fixed_hi : c_fixed_lo;
+        total = c_fixed[band] + c_large[band];
         for (int k = 0; k < BITS; k++)
             if (code[k])
-                total += band ? c_hi[k] : c_lo[k];
+                total += c_bit[band][k];
         return total;
     endfunction
 
@@ -141,7 +166,7 @@ module dco_model #(
 
     // The residual rises with w above the L1 branch's series mode, where the
     // branch turns inductive, so bisection starts just above that mode.
-    function automatic real tank_frequency(input logic band, input logic [7:0] code);
+    function automatic real resonance(input logic band, input logic [7:0] code);
         real c;
         real low;
         real high;
@@ -160,10 +185,32 @@ module dco_model #(
         return 0.5 * (low + high) / (2.0 * PI);
     endfunction
 
+    function automatic real pushed(input real frequency, input real vdd);
+        return frequency * (1.0 + k_push * (vdd - vdd_0));
+    endfunction
+
     // ------------------------------------------------------------------------
-    // Output
+    // Tank frequency
     // ------------------------------------------------------------------------
-    always @(BAND or CODE or loaded)
-        F_TANK = loaded ? tank_frequency(BAND, CODE) : 0.0;
+    always @(EN or BAND or CODE or VDD or loaded)
+        F_TANK = (loaded && EN) ? pushed(scale[BAND] * resonance(BAND, CODE), VDD) : 0.0;
+
+    // ------------------------------------------------------------------------
+    // Divided clock
+    // ------------------------------------------------------------------------
+    // Each half period of DIVCLK is 16 tank cycles at the frequency of its
+    // start. The divider chain resets low with EN, and DIVCLK falls at once.
+    logic divided = 1'b0;
+
+    always begin
+        if (F_TANK > 0.0)
+            #(0.5 * DIVIDE / F_TANK * 1.0e9) divided = EN ? ~divided : 1'b0;
+        else begin
+            divided = 1'b0;
+            @(F_TANK);
+        end
+    end
+
+    assign DIVCLK = EN & divided;
 
 endmodule

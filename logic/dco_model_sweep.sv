@@ -4,23 +4,46 @@
 
 `timescale 1ns/1ps
 
-// Steps through all 256 codes of each band and prints, as `name = value`
-// lines, the band's end frequencies, the count of reversals and the largest
-// step over the mean step. The frequency falls as the code rises, so a
-// rising step is a reversal.
+// Steps through all 256 codes of each band at the parameters' own supply and
+// prints, as `name = value` lines, the band's end frequencies, the count of
+// reversals and the largest step over the mean step. The frequency falls as
+// the code rises, so a rising step is a reversal. With +table it first
+// prints every code's frequency in both bands.
 module dco_model_sweep;
 
     localparam int CODES = 256;
 
     logic       band;
     logic [7:0] code;
+    real        vdd;
     real        frequency;
+    logic       divided;
 
     dco_model model (
+        .EN     (1'b1),
         .BAND   (band),
         .CODE   (code),
-        .F_TANK (frequency)
+        .VDD    (vdd),
+        .F_TANK (frequency),
+        .DIVCLK (divided)
     );
+
+    // ------------------------------------------------------------------------
+    // Table
+    // ------------------------------------------------------------------------
+    task automatic print_table;
+        real low;
+        $display("code  f_lo_GHz   f_hi_GHz");
+        for (int word = 0; word < CODES; word++) begin
+            code = word[7:0];
+            band = 1'b0;
+            #1;
+            low  = frequency;
+            band = 1'b1;
+            #1;
+            $display("0x%02h  %9.6f  %9.6f", word[7:0], low / 1.0e9, frequency / 1.0e9);
+        end
+    endtask
 
     // ------------------------------------------------------------------------
     // One band
@@ -71,6 +94,9 @@ module dco_model_sweep;
     // ------------------------------------------------------------------------
     initial begin
         #1;
+        vdd = model.vdd_0;
+        if ($test$plusargs("table"))
+            print_table();
         sweep(1'b0, "lo");
         sweep(1'b1, "hi");
         $finish(0);

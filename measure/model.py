@@ -20,8 +20,9 @@ of each side, which gives Cb through the switch's ports. The high band
 obeys w^2 C = 1/L2 + 1/(L1 - 2/(w^2 Cb)). With L2 from the low band and Cb
 from the switch, its two resonances give C_fixed and L1 of the high band.
 
-The parameters file holds one `name value` line each, in farads and henries,
-for dco_model. The script prints the parameters in natural units as
+The parameters file holds one `name value` line each, in SI units, for
+dco_model. The large-signal terms, which the agree bench measures, are left
+neutral here. The script prints the parameters in natural units as
 `name = value` lines. Any table that is missing, garbled or cannot be
 measured stops it with status 1 before it writes or prints anything.
 """
@@ -201,10 +202,19 @@ def parameters(bank_folder, tank_folder):
     return found, figures
 
 
+# The small-signal runs alone leave the large-signal terms neutral: no added
+# capacitance, unit scale and no pushing about the corner's supply.
+NEUTRAL = {"c_large_lo": 0.0, "c_large_hi": 0.0, "scale_lo": 1.0, "scale_hi": 1.0, "k_push": 0.0}
+
+PARAMETER_NAMES = ["c_fixed_lo", "c_fixed_hi", "l2", "l1", "cb", *NEUTRAL, "vdd_0",
+                   *(f"c_{band}_{bit}" for band in CENTRES for bit in range(BITS))]
+
+
 def write_parameters(path, found):
-    names = ["c_fixed_lo", "c_fixed_hi", "l2", "l1", "cb",
-             *(f"c_{band}_{bit}" for band in CENTRES for bit in range(BITS))]
-    Path(path).write_text("".join(f"{name:<12} {found[name]:.9e}\n" for name in names))
+    missing = [name for name in PARAMETER_NAMES if name not in found]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    Path(path).write_text("".join(f"{name:<12} {found[name]:.9e}\n" for name in PARAMETER_NAMES))
 
 
 # ---------------------------------------------------------------- main
@@ -213,15 +223,18 @@ def main(argv=None):
     parser.add_argument("bank", type=Path, help="run folder of model_bank.sp")
     parser.add_argument("tank", type=Path, help="run folder of model_tank.sp")
     parser.add_argument("--out", type=Path, required=True, help="parameters file to write")
+    parser.add_argument("--vdd", type=float, required=True, help="supply of the runs, volts")
     arguments = parser.parse_args(argv)
 
     try:
+        if not 0.5 < arguments.vdd < 2.0:
+            raise MeasureError(f"supply of {arguments.vdd} V is not a supply in volts")
         found, figures = parameters(arguments.bank, arguments.tank)
+        write_parameters(arguments.out, found | NEUTRAL | {"vdd_0": arguments.vdd})
     except MeasureError as error:
         print(f"measure.model: {error}", file=sys.stderr)
         return 1
 
-    write_parameters(arguments.out, found)
     for name, value in figures:
         print(f"{name} = {value:.6f}")
     return 0

@@ -83,7 +83,7 @@ def write_tables(bank_folder, tank_folder, bits=BITS):
 
 def run_model(bank_folder, tank_folder, out):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "measure.model", str(bank_folder), str(tank_folder), "--out", str(out)],
+    return subprocess.run([sys.executable, "-m", "measure.model", str(bank_folder), str(tank_folder), "--out", str(out), "--vdd", "1.2"],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
 
@@ -196,7 +196,7 @@ def test_main_writes_parameters_and_figures(tmp_path):
 
     lines = (tmp_path / "dco_parameters.txt").read_text().splitlines()
     names = [line.split()[0] for line in lines]
-    assert len(names) == 21 and len(set(names)) == 21
+    assert len(names) == 27 and len(set(names)) == 27
     assert float(dict(line.split() for line in lines)["l2"]) == pytest.approx(L2, rel=1e-4)
 
 
@@ -235,6 +235,7 @@ def write_parameters(path, bits_lo=BITS, bits_hi=BITS, skip=()):
     values = {"c_fixed_lo": C_FIXED_LO, "c_fixed_hi": C_FIXED_HI, "l2": L2, "l1": L1, "cb": CB}
     values |= {f"c_lo_{bit}": value for bit, value in enumerate(bits_lo)}
     values |= {f"c_hi_{bit}": value for bit, value in enumerate(bits_hi)}
+    values |= {"c_large_lo": 0.0, "c_large_hi": 0.0, "scale_lo": 1.0, "scale_hi": 1.0, "k_push": 0.0, "vdd_0": 1.2}
     path.write_text("".join(f"{name} {value:.9e}\n" for name, value in values.items() if name not in skip))
     return path
 
@@ -277,7 +278,7 @@ def test_sweep_counts_a_short_msb_in_either_band(tmp_path):
 def test_sweep_fails_on_a_missing_parameter(tmp_path):
     done = sweep(tmp_path, write_parameters(tmp_path / "parameters.txt", skip=("c_hi_3",)))
     assert done.returncode != 0
-    assert "20 parameters, 21 needed" in done.stdout + done.stderr
+    assert "26 parameters, 27 needed" in done.stdout + done.stderr
     assert "reversals" not in done.stdout
 
 
@@ -293,3 +294,29 @@ def test_sweep_fails_on_a_repeated_parameter(tmp_path):
     done = sweep(tmp_path, path)
     assert done.returncode != 0
     assert "c_lo_4 given twice" in done.stdout + done.stderr
+
+
+def test_sweep_reads_comment_lines_and_refuses_trailing_text(tmp_path):
+    path = write_parameters(tmp_path / "parameters.txt")
+    path.write_text("# ----\n# generated\n" + path.read_text())
+    done = sweep(tmp_path, path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert printed(done.stdout)["reversals_lo"] == 0
+
+    lines = path.read_text().splitlines()
+    lines = [line + " henry" if line.startswith("l2 ") else line for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    done = sweep(tmp_path, path)
+    assert done.returncode != 0
+    assert "unreadable line" in done.stdout + done.stderr
+
+
+def test_main_refuses_a_supply_in_millivolts(tmp_path):
+    write_tables(tmp_path / "bank", tmp_path / "tank")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    done = subprocess.run([sys.executable, "-m", "measure.model", str(tmp_path / "bank"), str(tmp_path / "tank"),
+                           "--out", str(tmp_path / "dco_parameters.txt"), "--vdd", "1200"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0 and done.stdout == ""
+    assert "not a supply in volts" in done.stderr
+    assert not (tmp_path / "dco_parameters.txt").exists()

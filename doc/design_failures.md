@@ -111,3 +111,11 @@ The first extracted netlists kept each transistor finger as its own device. The 
 ## 26. Switch bias fault on the drawn switch
 
 The planted fault switch_bias_vdd changes the schematic of ind_switch alone. Since the switch is drawn, signoff simulates its extracted netlist, which the patch does not change, and the run stops on the mismatch between schematic and extraction instead of catching the fault. It stays in as a listed miss in signoff/pending. The fault switch_gate_open plants the same loss of L1 in the schematic and in the drawn switch alike, and the dco bench catches it.
+
+## 27. Agree bench over its CPU budget
+
+The first agree bench ran its anchors and stepped runs at 2 ps with gear integration, the step of the benches that judge an absolute frequency. At typical one anchor of 45 ns took 70 to 75 CPU seconds, which put a corner near 21 CPU minutes and the three corners near 63, against 35 in the plan. Trapezoidal integration at 5 ps, one of the two levers the plan names, was measured on one run first (typical, high band, 0x00, 35 to 45 ns): it read 6.1573 GHz in 35 CPU seconds, where gear read 6.1643 GHz at 2 ps in 75 s and 6.1732 GHz at 1 ps in 150 s. Its error is thus close to that of gear at 2 ps, and the anchors carry it too, so it drops out of the fit. An `option method=trap` line in the control block had no effect after `reset`, so the decks set it with a `.option` line. The bench then took 8.5 to 9.6 CPU minutes a corner (`signoff sim signoff/morsil.toml agree` at each corner).
+
+## 28. String comparisons in Icarus
+
+In Icarus 13 a `case` statement on a string variable with a loop in its default branch matched the first name given twice and failed at run time with an operand width mismatch. dco_model now reads each line with `$fgets` and `$sscanf` and looks its name up in a table of strings with a loop of `==` comparisons, which also lets the parameters file carry comment lines. Text after a value is refused.
