@@ -119,3 +119,7 @@ The first agree bench ran its anchors and stepped runs at 2 ps with gear integra
 ## 28. String comparisons in Icarus
 
 In Icarus 13 a `case` statement on a string variable with a loop in its default branch matched the first name given twice and failed at run time with an operand width mismatch. dco_model now reads each line with `$fgets` and `$sscanf` and looks its name up in a table of strings with a loop of `==` comparisons, which also lets the parameters file carry comment lines. Text after a value is refused.
+
+## 29. Tank stops for about 25 ns after BAND rises
+
+`make band-toggle CORNER=typical` on the extracted core showed the tank amplitude falling below 1 mV from about 57 to 82 ns after BAND rose at 50 ns, before the high band started again and came within 1 LSB of its final frequency 39 ns after the edge. A shorter run of the same deck that saved the switch's nodes (typical, merged extraction, 120 ns) gives the cause. The gate GSW reaches VSW, 0.78 V, within 2 ns, while source and drain still sit at the low band's bias of about 0.45 V. The switch is then only partly on, a resistance near the L1 branch's own reactance, which takes the tank's energy in about 4 ns. The clamps discharge source and drain through the 20 pF blocks with a time constant of about 15 ns, and the tank starts again once they are below about 0.1 V. After BAND falls the switch's source and drain return to LCT through 5 kOhm into 20 pF, and until they do the swing drives them below VSS, so the amplitude dips to 0.24 V and recovers over about 150 ns (1 LSB after 223 ns). The specification sets no limit on a band change, and the oscillator always starts again, so this is not fixed in the drawn switch. A fix would pull source and drain to VSS before the gate rises, for example by delaying GSW behind SBIAS, and would need the switch drawn and extracted again.
