@@ -72,10 +72,12 @@ band-toggle: setup layout
 
 # ---------------------------------------------------------------- datasheet plots
 # The plots of a whole sign-off run at one corner, the band toggle of make
-# band-toggle and the drawn core. RUN_NAME goes into each title.
-RUN      ?= build/signoff/morsil
-RUN_NAME ?= signoff run, commit $(shell git rev-parse --short HEAD)
-PLOT     := $(PYTHON) tools/plot_results.py
+# band-toggle and the drawn core. RUN_NAME and TOGGLE_RUN_NAME go into the
+# titles.
+RUN             ?= build/signoff/morsil
+RUN_NAME        ?= signoff run, commit $(shell git rev-parse --short HEAD)
+TOGGLE_RUN_NAME ?= make band-toggle, commit $(shell git rev-parse --short HEAD)
+PLOT            := $(PYTHON) tools/plot_results.py
 
 plots: setup
 	$(PLOT) tuning $(RUN)/spec/agree/$(CORNER) --corner $(CORNER) --run-name "$(RUN_NAME)"
@@ -84,7 +86,7 @@ plots: setup
 	$(PLOT) divided-clock $(RUN)/spec/dco/$(CORNER) --corner $(CORNER) \
 	    --netlist "extracted core, merged fingers" --run-name "$(RUN_NAME)"
 	$(PLOT) band-toggle $(RUNS)/band_toggle_$(CORNER) --corner $(CORNER) \
-	    --netlist "extracted core, every finger" --run-name "make band-toggle"
+	    --netlist "extracted core, every finger" --run-name "$(TOGGLE_RUN_NAME)"
 	$(PYTHON) layout/plot_core.py build/layout/dco_core.gds doc/plots/core.png \
 	    --beside build/layout/ind_switch.gds --beside build/layout/cap_bank.gds --columns 2 \
 	    --title "Drawn tank core at one scale, x and y in um, build/layout/*.gds of make layout"

@@ -4,9 +4,10 @@
 # ----------------------------------------------------------------------------
 """Renders the top cell of a GDS file, flattened, with matplotlib.
 
-Generates doc/plots/core_bank.png from build/layout/cap_bank.gds by default.
+make plots generates doc/plots/core.png with it from the three blocks of
+make layout.
 
-    python3 layout/plot_core.py [GDS] [PNG] [--box X1 Y1 X2 Y2] [--width INCHES]
+    python3 layout/plot_core.py GDS PNG [--box X1 Y1 X2 Y2] [--width INCHES]
     python3 layout/plot_core.py GDS PNG --beside GDS [--beside GDS ...]
                                 [--columns N] [--title TEXT]
 
@@ -26,8 +27,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt                        # noqa: E402
 from matplotlib.collections import PolyCollection      # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # ---------------------------------------------------------------- layers
 # name, (layer, datatype), colour, opacity; drawn in this order
@@ -140,8 +139,8 @@ def render_grid(files, png, title=None, width=7.0, columns=3):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds", nargs="?", default=str(ROOT / "build" / "layout" / "cap_bank.gds"))
-    parser.add_argument("png", nargs="?", default=str(ROOT / "doc" / "plots" / "core_bank.png"))
+    parser.add_argument("gds")
+    parser.add_argument("png")
     parser.add_argument("--box", nargs=4, type=float, metavar=("X1", "Y1", "X2", "Y2"))
     parser.add_argument("--width", type=float, default=7.0)
     parser.add_argument("--beside", action="append", default=[], metavar="GDS")
