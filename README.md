@@ -2,9 +2,11 @@
 
 Morsil is a dual-band digitally controlled LC oscillator on IHP SG13G2 for the clock ADPLL of a multi-rate network PHY. One tank covers 2.45 to 2.65 GHz and 4.90 to 5.20 GHz. An NMOS switch between the halves of L1 puts L1 in parallel with L2 for the high band, and an 8-bit binary bank of cap_cmim capacitors tunes within each band. A CML buffer, a CML divide-by-2 and four TSPC stages give the tank frequency divided by 32, which a test-mode counter measures against a 100 MHz tester clock. The tank core (pair and tail, band switch and bank) is drawn, and every transistor row of the specification is judged on its extracted netlist.
 
+A real-number model in SystemVerilog gives the tank frequency and the divided clock from the band, the code and the supply, with parameters fitted to the extracted core at each corner. The test-mode counter is synthesisable SystemVerilog and runs through the kit's stock OpenROAD flow on sg13g2_stdcell.
+
 ## 1. Block diagram
 
-The blocks and their nets are shown below. Every analog block is one hand-written SPICE subcircuit in `circuits/`, the counter is SystemVerilog in `logic/`, and the three blocks of the tank core are drawn by `layout/draw_core.py`.
+The blocks and their nets are shown below. Every analog block is one hand-written SPICE subcircuit in `circuits/`, the counter and the model are SystemVerilog in `logic/`, and the three blocks of the tank core are drawn by `layout/draw_core.py`.
 
 ```
  IREF  EN                       BAND   D[7:0]
@@ -23,6 +25,10 @@ The blocks and their nets are shown below. Every analog block is one hand-writte
                                                                               |
                   TCLK (100 MHz), TM_EN, GATE, RST_N --> tm_counter --> COUNT[12:0], DONE
 ```
+
+The drawn tank core is shown below at one scale, made by `layout/plot_core.py` from the GDS of `make layout`. The pair and tail with the tail's filter capacitors are at the top left, the band switch between its two DC blocks at the top right, and the bank below.
+
+![Drawn tank core](doc/plots/core.png)
 
 ## 2. Pins
 
@@ -46,6 +52,17 @@ The pins of the oscillator (`dco_top`) and of the test-mode counter (`tm_counter
 | COUNT[12:0] | output | divided cycles in the gate, saturating at 8,191 |
 | DONE | output | COUNT is valid, TCLK domain |
 
+The real-number model `dco_model` has the ports below. It reads its parameters from the file that the plusarg `+dco_parameters=PATH` names, and `logic/dco_typical.txt` holds those of the typical corner.
+
+| port | direction | type | description |
+|---|---|---|---|
+| EN | input | logic | enable, F_TANK is 0 and DIVCLK low while EN is low |
+| BAND | input | logic | band select, as the pin |
+| CODE[7:0] | input | logic | bank code, as D7 to D0 |
+| VDD | input | real | supply in volts, for the pushing |
+| F_TANK | output | real | tank frequency in hertz |
+| DIVCLK | output | logic | F_TANK over 32, as CKDIV |
+
 ## 3. Operating conditions
 
 The sign-off corners are given below. The specification's ranges are 1.08 to 1.32 V and -40 to 105 C. The inductors are lumped models with a Q of 10.3 outside the drawn core.
@@ -56,46 +73,50 @@ The sign-off corners are given below. The specification's ranges are 1.08 to 1.3
 | slow | ss | 1.08 V | -40 C | wcs |
 | fast | ff | 1.32 V | 105 C | bcs |
 
+The counter's flow times the standard cells at their slow library (1.08 V, 125 C) and fast library (1.32 V, -40 C).
+
 ## 4. Results
 
-The figures in sections 4.1 to 4.4 come from one sign-off run, `.ci/run` on a fresh clone of commit 2686841, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, with every failure on the list of open items. The circuits and benches of this release are the same as in that run.
+The figures in sections 4.1 to 4.4 come from one sign-off run, `.ci/run` on a fresh clone of commit c6e5bba, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, benches and logic of this release are the same as in that run.
 
 ### 4.1 Specification
 
-The table below gives each row of the specification with its worst value over the typical, slow and fast corners and the corner where it occurs. In the transistor rows the three drawn blocks (pair and tail, band switch and bank) are their extracted netlists with merged fingers, and the bias block, the buffer and the dividers are schematics with estimated wire loads. The signoff summary table words these rows as met on the schematic, although the netlists it simulated for the three drawn blocks were their extractions. The linearity rows come from the real-number model with each bit's capacitance measured on the extracted bank, and the mismatch rows from ten fixed-seed samples at typical, as the specification's rows define them.
+The table below gives each row of the specification with its worst value over the typical, slow and fast corners and the corner where it occurs. In the transistor rows the three drawn blocks (pair and tail, band switch and bank) are their extracted netlists with merged fingers, and the bias block, the buffer and the dividers are schematics with estimated wire loads. The signoff summary table words these rows as met on the schematic, although the netlists it simulated for the three drawn blocks were their extractions. The linearity rows come from the real-number model with each bit's capacitance measured on the extracted bank, and the mismatch rows from ten fixed-seed samples at typical, as the specification's rows define them. The logic rows run the counter as RTL in Icarus, and the flow rows come from the kit's stock OpenROAD flow at its slow and fast libraries.
 
 | row | limit | worst | corner | range over corners | from |
 |---|---|---|---|---|---|
 | band_lo_bottom | at most 2.45 GHz | 2.4185 GHz | fast | 2.2965 to 2.4185 GHz | extracted core |
-| band_lo_top | at least 2.65 GHz | 2.8089 GHz | slow | | extracted core |
+| band_lo_top | at least 2.65 GHz | 2.8089 GHz | slow | 2.8089 to 2.8371 GHz | extracted core |
 | band_hi_bottom | at most 4.90 GHz | 4.5362 GHz | fast | 4.1914 to 4.5362 GHz | extracted core |
 | band_hi_top | at least 5.20 GHz | 6.108 GHz | slow | 6.108 to 6.2055 GHz | extracted core |
 | swing | at least 400 mVpp | 865.4 mVpp | fast | 865 to 963 mVpp | extracted core |
-| startup_lo | at most 50 ns | 7.89 ns | fast | | extracted core |
+| startup_lo | at most 50 ns | 7.89 ns | fast | 7.18 to 7.89 ns | extracted core |
 | startup_hi | at most 50 ns | 14.55 ns | fast | 10.95 to 14.55 ns | extracted core |
 | pushing | at most 50 MHz/V | 16.05 MHz/V | slow | 0.82 to 16.05 MHz/V | extracted core |
 | function_typical_lo | 2.45 to 2.65 GHz | 2.5636 GHz | typical | | extracted core |
 | function_typical_hi | 4.90 to 5.20 GHz | 5.0207 GHz | typical | | extracted core |
-| function_divider | at most 1000 ppm | 0.80 ppm | fast | | extracted core |
+| function_divider | at most 1000 ppm | 0.80 ppm | fast | 0.43 to 0.80 ppm | extracted core |
 | power | at most 18 mW | 7.24 mW | typical | | extracted core |
-| count_lo | at most 1 count | 0.516 | slow | | extracted core and RTL |
-| count_hi | at most 1 count | 0.531 | fast | | extracted core and RTL |
+| count_lo | at most 1 count | 0.516 | slow | 0.040 to 0.516 | extracted core and RTL |
+| count_hi | at most 1 count | 0.531 | fast | 0.027 to 0.531 | extracted core and RTL |
 | monotonic_lo | 0 reversals | 0 | all | | model, extracted bank |
 | monotonic_hi | 0 reversals | 0 | all | | model, extracted bank |
-| step_lo | at most 3 x mean | 1.749 | slow | | model, extracted bank |
-| step_hi | at most 3 x mean | 1.833 | slow | | model, extracted bank |
+| step_lo | at most 3 x mean | 1.749 | slow | 1.514 to 1.749 | model, extracted bank |
+| step_hi | at most 3 x mean | 1.833 | slow | 1.683 to 1.833 | model, extracted bank |
 | monotonic_lo_mismatch | 0 reversals | 0 | typical, 10 samples | | model, extracted bank |
 | monotonic_hi_mismatch | 0 reversals | 0 | typical, 10 samples | | model, extracted bank |
 | step_lo_mismatch | at most 3 x mean | 1.672 | typical, sample 8 | | model, extracted bank |
 | step_hi_mismatch | at most 3 x mean | 1.784 | typical, sample 7 | | model, extracted bank |
+| model_agreement | at most 0.5% | 0.307% | slow | 0.185 to 0.307% | model against extracted core |
+| logic_bench | 0 failures | 0 | no corner | | RTL in Icarus, model at typical |
+| logic_reset | 0 unknowns | 0 | no corner | | RTL in Icarus |
+| flow_route | 0 violations | 0 | slow and fast libraries | | stock flow |
+| flow_setup | slack at least 0 | 0.999 ns | slow and fast libraries | | stock flow, 5% derate |
+| flow_hold | slack at least 0 | 0.121 ns | slow and fast libraries | | stock flow, 5% derate |
 | phase_noise_lo (stretch) | at most -110 dBc/Hz | -116.7 dBc/Hz | fast | -119.1 to -116.7 dBc/Hz | estimate, extracted core |
 | phase_noise_hi (stretch) | at most -104 dBc/Hz | -108.4 dBc/Hz | fast | -111.5 to -108.4 dBc/Hz | estimate, extracted core |
-| model_agreement | at most 0.5% | not built | | | open item |
-| logic_bench | 0 failures | not built | | | open item |
-| logic_reset | 0 unknowns | not built | | | open item |
-| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | | open item |
 
-The phase-noise figures are estimates from .noise and the tank's Q by Leeson's model (section 7), not a periodic noise analysis.
+The phase-noise figures are estimates from .noise and the tank's Q by Leeson's model (section 8), not a periodic noise analysis. The model's agreement at each corner is given in section 4.7.
 
 ### 4.2 Own rows
 
@@ -128,11 +149,11 @@ The band switch's on-resistance misses its stretch goal at every corner (2.62 to
 
 ### 4.4 Planted faults
 
-Three of the four planted faults of section 7 were caught in the run. bank_missing_via failed LVS, bank_msb_seven_units failed monotonic_lo with one reversal, and switch_gate_open failed function_typical_hi at 2.56165 GHz. switch_bias_vdd was not caught, because the run stopped on the patched schematic of a drawn block, and it stands as a listed miss.
+Four of the five planted faults of section 8 were caught in the run. bank_missing_via failed LVS, bank_msb_seven_units failed monotonic_lo with one reversal, switch_gate_open failed function_typical_hi at 2.56165 GHz, and gate_select_inverted failed logic_bench with 16 failures. switch_bias_vdd was not caught, because the run stopped on the patched schematic of a drawn block, and it stands as a listed miss.
 
 ### 4.5 Corner crossings
 
-`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on commit ba13875. Its circuits are those of 2686841, whose tank benches instantiate the same chain from the bias to the divide-by-2 as the product's own `dco_tank` instead of as a copy. These runs take the extraction of the core sign-off run with every finger as its own device, not the merged netlists of CI, and so also check the merge. Every figure lies within its limit, as the table below shows.
+`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on commit ba13875. Its circuits are those of this release, whose tank benches instantiate the same chain from the bias to the divide-by-2 as the product's own `dco_tank` instead of as a copy. These runs take the extraction of the core sign-off run with every finger as its own device, not the merged netlists of CI, and so also check the merge. Every figure lies within its limit, as the table below shows.
 
 | crossing | low band | high band | vpp min | divider | t90 lo, hi | ripple |
 |---|---|---|---|---|---|---|
@@ -143,9 +164,52 @@ Three of the four planted faults of section 7 were caught in the run. bank_missi
 
 ### 4.6 Band toggle
 
-`make band-toggle CORNER=slow` flipped BAND while the extracted core ran at slow, outside CI, on commit ba13875 and with the same unmerged extraction. The tank reached 1 LSB of the new band's frequency 38 ns after a rising BAND and 225 ns after a falling BAND. The specification sets no limit on the band toggle.
+`make band-toggle CORNER=typical` flipped BAND while the extracted core ran at code 0x80, outside CI, on commit c6e5bba and with the extraction that keeps every finger. BAND rose at 50 ns and fell at 350 ns. The tank came within 1 LSB of the new band's settled frequency 39 ns after the rising edge and 223 ns after the falling edge. After the rising edge the tank stops for about 25 ns before the high band starts, and after the falling edge its amplitude dips and recovers over about 150 ns (note 29). The specification sets no limit on a band change. The plot below shows the run.
 
-## 5. Set-up and use
+![Band toggle](doc/plots/band_toggle.png)
+
+### 4.7 Curves
+
+The agree bench's largest model error at each corner of the CI run is given below. In the low band the model reads low in the middle of the code range at every corner, since the anchors pin both ends, and in the high band the error changes sign along the codes.
+
+| corner | largest error | where | low band, range | high band, range |
+|---|---|---|---|---|
+| typical | -0.220% | low band, 0x55 | -0.220 to -0.033% | -0.106 to 0.069% |
+| slow | -0.307% | low band, 0x55 | -0.307 to -0.037% | -0.041 to 0.189% |
+| fast | -0.185% | low band, 0x55 | -0.185 to -0.038% | -0.152 to 0.007% |
+
+The plot below shows the frequency against the code in both bands at typical, from dco_model with that corner's fit, and the agree bench's transistor points on the extracted core.
+
+![Tuning](doc/plots/tuning.png)
+
+The start-up of both bands from the startup bench at typical is shown below. The tank starts from the seeded noise current alone.
+
+![Start-up](doc/plots/startup.png)
+
+The tank and the divided clock CKDIV from the dco bench at typical, code 0x80, are shown below, with 32.000 tank cycles to one CKDIV cycle in both bands.
+
+![Divided clock](doc/plots/divided_clock.png)
+
+## 5. Test mode
+
+The test-mode counter measures the oscillator's frequency against the 100 MHz TCLK. Its gate is 16 or 4,096 TCLK cycles, and it counts the rising edges of the divided clock CKDIV, which runs at the tank frequency over 32. A measurement runs as follows.
+
+1. Hold RST_N high and TM_EN low, and run TCLK.
+2. Set BAND and the code, raise EN and let the tank settle, which takes 200 ns after EN, 20 ns after a code step (section 4.2) and about 250 ns after a change of BAND (section 4.6).
+3. Set GATE, low for 16 cycles or high for 4,096 cycles, and raise TM_EN.
+4. Wait for DONE, then read COUNT. DONE rises about 0.25 us after TM_EN with the short gate and about 41 us after it with the long gate.
+5. Drop TM_EN for 1 ns or more, which clears DONE and COUNT, before the next measurement.
+
+The counter samples GATE once, when its gate opens after the CKDIV domain has started. The conversion from COUNT to the tank frequency and the resolution at the typical corner are given below. The resolution is compared with the mean step of the bank in each band from the model at typical (`make model`), 1.84 MHz in the low band and 7.08 MHz in the high band.
+
+| GATE | gate time | tank frequency | one count, low band | one count, high band |
+|---|---|---|---|---|
+| 0 | 160 ns | COUNT x 200 MHz | 109 steps | 28 steps |
+| 1 | 40.96 us | COUNT x 0.78125 MHz | 0.42 step | 0.11 step |
+
+A count may differ by one from the frequency times the gate, since each end of the gate falls on one CKDIV edge. COUNT saturates at 8,191, which the long gate reaches above 6.40 GHz. A low RST_N clears the counter at any time like a low TM_EN. If CKDIV stops, DONE never rises, and a low TM_EN still clears the counter.
+
+## 6. Set-up and use
 
 Two commands set up a fresh machine and run the project. The first runs the transistor oscillator at one corner, band and code and prints its frequency, swing and start-up time. The second installs the Python packages the tests need, runs the Python tests and then runs `signoff run` on every configuration in `signoff/`.
 
@@ -164,53 +228,72 @@ The other targets are listed below.
 | `make layout` | draws the three core blocks, measures the project's own rules (LU.b and wide-line spacing) and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, one row a block) |
 | `make merge` | draws and extracts the core and joins parallel fingers into build/merged, the netlists that `signoff/morsil.toml` simulates |
 | `make pex CORNER=slow BAND=1 CODE=0x80` | the oscillator with the three core blocks as the merged extraction that sign-off simulates; prints frequency, swing and start-up |
+| `make model` | dco_model over all 256 codes of both bands with `logic/dco_typical.txt`; prints the table, the band edges, the reversals and the largest step over the mean step |
+| `make agree CORNER=slow` | the agree bench at one corner on the merged extraction, through `signoff sim` |
+| `make typical-parameters` | the agree bench at typical, then writes its fitted parameters to `logic/dco_typical.txt` |
+| `make logic` | the counter's self-checking bench around dco_model, its saturation variant and the reset test, in Icarus; prints each case, failures and reset_unknowns |
+| `make flow` | tm_counter through the stock OpenROAD flow and timing at the slow and fast libraries; prints route_violations, setup_slack_ns and hold_slack_ns |
 | `make crossings` | tune and startup benches at the four corner crossings on the extracted core, four runs at a time |
-| `make band-toggle CORNER=slow` | BAND flipped while the extracted core runs; time to 1 LSB of the new band |
+| `make band-toggle CORNER=typical` | BAND flipped while the extracted core runs; time to 1 LSB of the new band |
 | `make tester CODE=0x3F BAND=0` | whole circuit with the counter in d_cosim, 16-cycle gate; prints the count and the tank frequency |
-| `make plots CORNER=slow` | start-up and divided-clock plots from the last sign-off run |
+| `make plots RUN=DIR CORNER=typical RUN_NAME=NAME` | the tuning, start-up, divided-clock and band-toggle plots from a sign-off run folder and the band-toggle run, and the plot of the drawn core |
 | `make cosim` | compiles tm_counter for ngspice's Icarus bridge into build/logic |
-| `make pytest` | the tests of the measurement and layout code |
-| `make model` | not built yet; stops with a message |
+| `make pytest` | the tests of the measurement, layout and plot code |
 
-Runs by hand go to `build/runs/`, one folder a run. `tools/spice_run.py` puts the corner's model sections, temperature and supply in front of a bench deck and runs ngspice, so the decks themselves stay free of models, as signoff wants them. With `--extracted DIR` it replaces the drawn blocks by DIR/CELL.spice.
+Runs by hand go to `build/runs/`, one folder a run. `tools/spice_run.py` puts the corner's model sections, temperature and supply in front of a bench deck and runs ngspice, so the decks themselves stay free of models, as signoff wants them. With `--extracted DIR` it replaces the drawn blocks by DIR/CELL.spice. The plots need matplotlib, which `make setup` installs for `python3`.
 
-## 6. Design
+## 7. Design
 
-### 6.1 Tank and tuning
+### 7.1 Tank and tuning
 
 L2 is 4.7 nH with a centre tap and L1 is 3.7 nH in two halves, both lumped models with a Q of 10.3 at 2.55 and 5.05 GHz (`circuits/inductors.spice`). They were sized for the extracted core, whose fixed capacitance in the low band is 685 fF against 408 fF on the schematic, most of it from the Metal5 plates of the DC blocks (`doc/design_failures.md`, note 23). A rising code adds capacitance, so frequency falls as the code rises.
 
-### 6.2 Core and bias
+### 7.2 Core and bias
 
 The NMOS pair (48/0.15 um each) runs from a 1.79 mA PMOS tail mirrored from the bias block's PMOS diode, whose source is VDD too, so a supply step moves gate and source of the tail together. The tail gate is filtered by 1.25 kOhm and 8 pF. EN drives a series PMOS switch between the tail and the centre tap, and PB stays biased while EN is low, so a rising EN charges LCT and nothing else. While EN is low a 120 uA replica of the pair holds LCT near its running level, so a rising EN moves the tank common mode by little.
 
 VSW, the rail for every switch gate and off-state bias, is regulated. A PMOS source into a wide NMOS replica of the switches and a 12.5 kOhm rppd resistor sets its reference VREF, which tracks the NMOS threshold, and a one-pole regulator with 10 pF copies VREF onto VSW, because a code step draws about 1 pC from VSW. NB, the reference of the CML tails, is pulled to VSS while EN is low, since the CML blocks have no enable pin of their own.
 
-### 6.3 Band switch
+### 7.3 Band switch
 
 The band switch is a 400/0.13 um NMOS between the halves of L1, with 20 pF DC blocks on each side. Its source and drain sit at VSS when it is on. When it is off they sit at LCT through a transmission gate, so they follow the tank common mode through the blocks and through their bias alike. Two 4/0.13 um clamps gated with the switch return source and drain to VSS within about 10 ns of a common-mode step in the high band. Wider clamps put the 40 pF of the blocks on the tank common mode and made the amplitude ring as a limit cycle (note 16).
 
-### 6.4 Bank
+### 7.4 Bank
 
 The bank has eight binary bits. Bits 4 to 7 repeat one unit cell of 16 LSB 1, 2, 4 and 8 times, and one driver a bit serves all of its cells. Bits 0 to 3 have cells of their own, whose capacitors were solved from the extracted bank so that each carries its share of the unit's swing (note 22). The off cells' switch nodes return to VSW within about 7 ns, so a code step settles within 20 ns.
 
-### 6.5 Clock path and test mode
+### 7.5 Clock path and test mode
 
 A two-stage CML buffer (a 0.6 mA preamplifier and a 1.4 mA driver) drives the CKP and CKN pins and a static CML divide-by-2 (0.75 mA a latch). A CML-to-CMOS stage and four TSPC toggle stages divide by 16 more, so CKDIV runs at the tank frequency over 32. The counter tm_counter takes one measurement per rising TM_EN. Its gate of 16 or 4096 TCLK cycles is synchronised into the CKDIV domain, the 13-bit count saturates at 8,191, and DONE rises in the TCLK domain only after the CKDIV domain has stopped counting. TM_EN low for 1 ns or more clears DONE and COUNT, and with CKDIV stopped DONE never rises.
 
-### 6.6 Layout
+### 7.6 Layout
 
-`layout/draw_core.py` draws cap_bank, dco_core and ind_switch, each as its own top cell in build/layout, with the kit's PCells and wires drawn by the script, without a router. The pair is one row of 3 um fingers in an ABBA pattern with a dummy at each end, and the DC-gated devices (tail, enable switch, band switch and bank switches) have fingers of 10 to 20 um. `layout/check_rules.py` measures LU.b and the wide-line spacing rules on the drawn GDS and fails on a violation. DRC, LVS and extraction run through `signoff run signoff/core.toml`, which holds one row on each block alone. `layout/merge_fingers.py` joins the parallel fingers of the extracted netlists into one kit device with a multiplier each, which gives the same frequencies as the fingers one by one at a cost close to the schematic's (note 25). The plots below show the three blocks, made by `layout/plot_core.py` from the GDS of `make layout`.
+`layout/draw_core.py` draws cap_bank, dco_core and ind_switch, each as its own top cell in build/layout, with the kit's PCells and wires drawn by the script, without a router. The pair is one row of 3 um fingers in an ABBA pattern with a dummy at each end, and the DC-gated devices (tail, enable switch, band switch and bank switches) have fingers of 10 to 20 um. `layout/check_rules.py` measures LU.b and the wide-line spacing rules on the drawn GDS and fails on a violation. DRC, LVS and extraction run through `signoff run signoff/core.toml`, which holds one row on each block alone. `layout/merge_fingers.py` joins the parallel fingers of the extracted netlists into one kit device with a multiplier each, which gives the same frequencies as the fingers one by one at a cost close to the schematic's (note 25). Section 1 shows the three blocks.
 
-![Bank](doc/plots/core_bank.png)
+### 7.7 Model
 
-![Pair and tail](doc/plots/core_dco.png)
+`logic/dco_model.sv` solves the tank equation for the band and the code. In the low band L2 alone resonates with the tank capacitance C. In the high band L1 is in parallel with L2, in series with the two DC blocks Cb of the band switch. The tank frequency w and the model's output F_TANK follow from the equations below, with C_fixed, C_large, the bit capacitances C_k and the scale s given for each band and d_k the bits of the code.
 
-![Band switch](doc/plots/core_switch.png)
+```
+w^2 C   = 1/L2                               low band
+w^2 C   = 1/L2 + 1/(L1 - 2/(w^2 Cb))         high band
+C       = C_fixed + C_large + sum of d_k C_k
+F_TANK  = s w / 2 pi (1 + K_push (VDD - VDD_0))
+```
 
-## 7. Verification
+The model solves the high band by bisection above the series resonance of the L1 branch, where the branch is inductive. DIVCLK toggles after every 16 tank cycles at the frequency of the cycle's start, so it runs at F_TANK over 32, and it is low while EN is low.
 
-The benches are plain ngspice decks in `benches/`, listed below with what they print. The startup bench starts the oscillation from a seeded Gaussian current across the tank (`tank_noise` in `benches/stimulus.spice`) and never from an initial condition. The benches that measure the settled oscillation hold EN high from the operating point and start the tank with a kick of 0.2 pC (`tank_kick`), which settles in about 25 ns. Benches that judge an absolute frequency use 2 ps steps, the others 5 ps. The startup, push, pn, enable and code_step decks instantiate `dco_tank`, the part of `dco_top` from the bias to the divide-by-2, without the TSPC stages, which they do not read. Each of them loads the divide-by-2 with the 10 fF a side of the TSPC divider's input pair.
+The 27 parameters come from the agree bench at each corner. Its small-signal runs give each bit's capacitance at the centre of each band, and an .ac run of the tank with EN low gives C_fixed, L1, L2 and Cb, as in the model bench. Settled transient anchors at 0x00 and 0xFF of each band then fix C_large and s, which carry what the small-signal runs miss, such as the pair's capacitance over a full swing and the harmonics. Two supplies 60 mV apart at the high-band code nearest 5.2 GHz give K_push. `make typical-parameters` writes the fit at typical to `logic/dco_typical.txt`, which `make model` and the logic bench read.
+
+### 7.8 Counter and flow
+
+tm_counter has two clock domains. The CKDIV domain counts while its two-flop synchronised copy of the gate is high, and the TCLK domain times the gate and captures the count once a synchronised stop flag rises, when the count has been static for two TCLK cycles or more. RST_N and TM_EN clear both domains at once, since CKDIV may be stopped, and two flip-flops in each domain time the release.
+
+`benches/flow.sh` runs the stock OpenROAD flow of the kit for ihp-sg13g2 on sg13g2_stdcell with `flow/config.mk`, from synthesis with the slang front end to the final GDS. The constraints in `flow/constraint.sdc` time TCLK at 10 ns and DIVCLK at 4.5 ns, a little faster than the 6.5 GHz over 32 of the fast corner's top code. The two clocks are asynchronous, so every path between them loses its hold check and keeps a setup bound of one period of the capturing clock without clock latency. The count bus is bounded by one TCLK period, since it is static when captured. A 5% derate applies to cell and net delays, and the flow repairs setup and hold at the slow and fast libraries together, with a hold margin of 0.1 ns. The port budgets count from the mean arrival of TCLK at the registers, for which the constraints source signoff's helper `sdc.tcl`. The routing tracks lie on the cells' grid, the clock tree gives each buffer at most eight leaves, and the fill uses no decap cells, as the traps of this kit in `signoff help closing` ask. The die is 164 x 164 um, with a core utilisation of 25% and a placement density of 0.60. Synthesis gives 204 cells, 55 of them flip-flops, and the routed block holds 248 cells, 4,552 um2 or 28% of the core, in the CI run of section 4. After the flow, one OpenROAD session a library corner reads the final database and its parasitics and reports the worst setup and hold slacks.
+
+## 8. Verification
+
+The benches are plain ngspice decks in `benches/`, listed below with what they print. The startup bench starts the oscillation from a seeded Gaussian current across the tank (`tank_noise` in `benches/stimulus.spice`) and never from an initial condition. The benches that measure the settled oscillation hold EN high from the operating point and start the tank with a kick of 0.2 pC (`tank_kick`), which settles in about 25 ns. Benches that judge an absolute frequency use 2 ps steps with gear integration, the others 5 ps. The agree bench uses trapezoidal integration at 5 ps, whose error its anchors carry into the fit (note 27 of the design failures). The startup, push, pn, enable and code_step decks instantiate `dco_tank`, the part of `dco_top` from the bias to the divide-by-2, without the TSPC stages, which they do not read. Each of them loads the divide-by-2 with the 10 fF a side of the TSPC divider's input pair.
 
 | bench | what it simulates | figures |
 |---|---|---|
@@ -225,12 +308,19 @@ The benches are plain ngspice decks in `benches/`, listed below with what they p
 | vsw_step | bias block, 1 pC drawn from VSW in 5 ns | overshoot_pct |
 | model | small-signal bank and tank runs, then dco_model over 256 codes of both bands in Icarus | reversals, largest step over the mean step |
 | repeat | tm_counter in d_cosim, two measurements and one with the divided clock stopped | count_second, done_dead |
+| agree | its own model bench runs, anchors at 0x00 and 0xFF of both bands, a supply pair, and one transient a band through eight codes | max_error_pct |
+| logic | the counter's self-checking bench around dco_model, a saturation variant and the reset test, in Icarus | failures, reset_unknowns |
+| flow | tm_counter through the stock OpenROAD flow, then timing at the slow and fast libraries | route_violations, setup_slack_ns, hold_slack_ns |
 
 The start-up time t90 is the time from the EN edge after which the tank amplitude stays above 90% of its final value and the cycle frequency stays within 2% of its final frequency. The amplitude ripple is the peak-to-peak cycle amplitude over its mean, and 2% of it is about -46 dBc of AM sidebands.
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis. The noise current of pair, tail and tank is the .noise output at the tank over the squared transimpedance, both at the enabled operating point. The tank's loss resistance and Q come from an .ac sweep with EN low. The estimate follows Leeson's model at 1 MHz offset.
 
 The model bench characterises each bit's capacitance at each band's centre frequency from small-signal runs of the bank, and the fixed capacitance and inductances from an .ac run of the tank with EN low. `logic/dco_model.sv` then solves the tank equation for all 256 codes of both bands and prints the reversals and the largest step over the mean step. Its mismatch rows run ten fixed-seed samples a corner. The kit's mismatch reaches each cap_cmim, and every unit cell is its own instance.
+
+The agree bench fits the model at its corner (section 7.7) and then steps one transient a band through the codes 0x13, 0x2C, 0x55, 0x7F, 0x80, 0xAA, 0xD3 and 0xEC. The first code holds for 40 ns and each later code for 30 ns, and the tank frequency is measured over the last 10 ns of each code, from 20 ns after its step. The code_settle row holds the tank within 0.25 LSB of the settled code 20 ns after a step at every corner (section 4.2), so the stepped run reads settled codes and no code needs a start of its own. The figure is the largest error of the model against the sixteen stepped codes, in percent of the transistor frequency. The model must also meet its own four anchors within 0.01%, or the bench stops.
+
+The logic bench runs tm_counter around dco_model with `logic/dco_typical.txt`, and each measurement must read COUNT within one count of the model's F_TANK over 32 times the gate, with DONE no earlier than the gate's length and at most 1 us later, and both held afterwards. Its cases are both gates at 0x00 and 0xFF of both bands, a second measurement after a 1 ns TM_EN low, TM_EN dropped in the middle of a gate, GATE changed during a count with each gate, RST_N during a count and after DONE, the divided clock stopped before a measurement and lost in the middle of one. A second run raises the high band's scale so that code 0x00 runs at 6.6 GHz and checks that the long gate saturates at 8,191. The reset test starts three counters with every input unknown, one with both clocks running, one with the divided clock parked low and one with both clocks parked. It counts the unknown bits of COUNT and DONE while RST_N is low and again after RST_N rises with TM_EN low, with GATE unknown throughout.
 
 The planted faults are listed below. Each is a patch that signoff applies to a copy of the project.
 
@@ -240,23 +330,36 @@ The planted faults are listed below. Each is a patch that signoff applies to a c
 | bank_msb_seven_units | morsil | bit 7 built from seven unit cells, in schematic and layout | model bench, monotonic_lo |
 | switch_gate_open | morsil | the band-switch gate left unconnected, in schematic and layout | dco bench, function_typical_hi |
 | switch_bias_vdd | morsil | the band-switch S/D bias returned to VDD, schematic only | not caught, listed miss (note 26) |
+| gate_select_inverted | morsil | GATE read the wrong way round, 16 cycles for high and 4,096 for low | logic bench, logic_bench |
 
-The waveform measurements (`measure/`) and the layout scripts are product code with tests in `tests/`. The short benches of single blocks in `benches/blocks/` are run by hand and are not part of CI, except `counter_repeat.sp`, which the repeat bench runs. The plan's design review and the project's answers to it, C1 to C12 included, are in `doc/design_review.rst`, and each design failure met so far is in `doc/design_failures.md` with its cause and fix.
+The waveform, model, agree and flow measurements (`measure/`), the layout scripts, the logic bench's script and the plot generator are product code with tests in `tests/`. The short benches of single blocks in `benches/blocks/` are run by hand and are not part of CI, except `counter_repeat.sp`, which the repeat bench runs. The plan's design review and the project's answers to it, C1 to C12 included, are in `doc/design_review.rst`, and each design failure met so far is in `doc/design_failures.md` with its cause and fix.
 
-## 8. Open items
+## 9. Open items
 
-Every item not yet met or built stands in `signoff/pending` with its reason, and `make test` prints the list. The real-number model in its full form and its agreement row, the counter's self-checking bench, reset test and flow, and the inverted-GATE fault are not built yet. The fault switch_bias_vdd is a listed miss, since it changes the schematic of a drawn block alone. The buffer, the dividers and the bias block are judged as schematics with estimated wire loads, since they are not drawn.
+Every item not yet met or built stands in `signoff/pending` with its reason, and `make test` prints the list. The items below are open in this release.
 
-## 9. CI
+| item | state | reason |
+|---|---|---|
+| fault switch_bias_vdd | listed miss | the patch changes the schematic of a drawn block alone, so the run stops on the mismatch with its extraction (note 26) |
+| buffer, dividers and bias block | schematics | not drawn, judged with estimated wire loads |
+| band change | no limit | the tank stops for about 25 ns after BAND rises and dips for about 150 ns after it falls (section 4.6, note 29) |
+| band switch on-resistance | stretch goal missed | 2.62 to 4.12 Ohm against 2.8 Ohm (section 4.3), since a wider switch adds its off capacitance to the low band, whose top at slow is 2.8089 GHz against the 2.7295 GHz of its margin row |
+| core extraction | run twice | `make test` extracts the core once for `signoff/core.toml` and once more for the merged netlists of `signoff/morsil.toml` |
 
-`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit 2686841 and took 72 minutes of wall time (134 CPU minutes) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
+The model meets its agreement row at every corner, but in the low band it reads up to 0.31% low in the middle of the code range at slow, between the anchors that pin both ends (section 4.7). The row keeps 0.19% of margin there.
+
+## 10. CI
+
+`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit c6e5bba and took 88 minutes 49 seconds of wall time (167 CPU minutes) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
 
 | part | time |
 |---|---|
-| Python tests (198 passed) | 55 s |
-| `signoff/core.toml`: DRC 19 s, LVS 6 s, extraction 6 s, rows 22 s, faults 4 s | 57 s |
-| `signoff/morsil.toml`: specification rows | 3889 s |
-| `signoff/morsil.toml`: planted faults | 328 s |
-| `.ci/run` in all, installation included | 71 min 46 s |
+| Python tests (295 passed) | 72 s |
+| `signoff/core.toml`: DRC 19 s, LVS 5 s, extraction 5 s, rows 20 s, faults 3 s | 52 s |
+| `signoff/morsil.toml`: specification rows | 4839 s |
+| `signoff/morsil.toml`: planted faults | 380 s |
+| `.ci/run` in all, installation included | 88 min 49 s |
 
-The specification rows run on the extracted core. The count bench stops at DONE, and the startup, push, pn, enable and code_step benches simulate the tank without the TSPC stages, so the run fits the budget on two cores. Runs of the same circuits took 48 minutes (commit ba13875), 65 minutes (fc1ded7) and 72 minutes (2686841) on this machine, with the same figures in all three but for code_settle, 0.105 LSB in the first. The wall time therefore varies by up to half from one run to the next, and the slowest run stays 28 minutes within the budget.
+Among the commands that signoff runs, the agree bench took 7 to 11 minutes of wall time a corner, the count bench 6 to 8 minutes a corner, the flow 3.5 minutes and the logic bench 1 second, from the start and end times of their logs. The agree bench took 8.5 to 9.6 CPU minutes a corner when run alone (note 27), within the 35 CPU minutes of the plan for its three corners.
+
+Runs without the agree, logic and flow benches, on the same circuits, took 48 minutes (commit ba13875), 65 minutes (fc1ded7) and 72 minutes (2686841) on this machine. Their wall time varied by up to half from one run to the next, so this run's margin of 11 minutes may not hold for a slower run of the same release.
