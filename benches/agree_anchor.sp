@@ -4,10 +4,10 @@ Morsil agree_anchor: settled anchors and a supply pair for dco_model
 * ----------------------------------------------------------------------------
 * EN is high from the operating point and a kick starts the tank, which
 * settles in about 25 ns. Each anchor holds 0x00 or 0xFF of one band for
-* 45 ns, and the post script measures 35 to 45 ns. The supply pair sits at the high-band
-* code nearest 5.2 GHz, taking 1/f^2 as linear in code between the anchors,
-* 60 mV apart inside 1.08 to 1.32 V and centred on the corner's supply where
-* the range allows.
+* 45 ns, and the post script measures 35 to 45 ns. The supply pair sits at
+* the high-band code nearest 5.2 GHz, taking 1/f^2 as linear in code between
+* the anchors, 60 mV apart inside 1.08 to 1.32 V and centred on the corner's
+* supply where the range allows.
 .param vdd=1.2 band=0 code=0 dvdd=0
 
 * Trapezoidal integration at 5 ps read 6.1573 GHz at typical, high band,

@@ -36,8 +36,9 @@ import math
 import sys
 from pathlib import Path
 
-from measure.model import CENTRES, NEUTRAL, PARAMETER_NAMES, BITS
-from measure.waveform import MeasureError, frequency, read_table
+from measure.figures import slope
+from measure.model import BITS, CENTRES, NEUTRAL, PARAMETER_NAMES, write_parameters
+from measure.waveform import MeasureError, frequency, mean, read_table
 
 # ---------------------------------------------------------------- plan
 CODES          = (0x13, 0x2C, 0x55, 0x7F, 0x80, 0xAA, 0xD3, 0xEC)
@@ -100,11 +101,10 @@ def fit_band(band, f_top, f_bottom, parameters):
 
 def push_coefficient(f_low, vdd_low, f_high, vdd_high):
     """Relative frequency change per volt between two supplies."""
-    step = vdd_high - vdd_low
-    if not PUSH_RANGE[0] <= step <= PUSH_RANGE[1]:
+    if not PUSH_RANGE[0] <= vdd_high - vdd_low <= PUSH_RANGE[1]:
         raise MeasureError(f"supply pair {vdd_low:.4f} and {vdd_high:.4f} V is not {PUSH_RANGE[0]} to "
                            f"{PUSH_RANGE[1]} V apart, rising")
-    return (f_high - f_low) / step / ((f_high + f_low) / 2)
+    return slope(f_low, vdd_low, f_high, vdd_high) / ((f_high + f_low) / 2)
 
 
 # ---------------------------------------------------------------- files
@@ -143,10 +143,10 @@ def window_frequency(path, start, stop):
 
 def supply_level(path, start, stop):
     time, supply = read_table(path, ("time", "supply"))
-    inside = (time >= start) & (time <= stop)
-    if not inside.any():
-        raise MeasureError(f"{path}: no supply sample from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
-    return float(supply[inside].mean())
+    try:
+        return mean(time, supply, start, stop)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def anchors(folder):
@@ -187,7 +187,7 @@ def fit(base_path, anchor_folder, vdd):
     parameters["k_push"] = push_coefficient(f_low, v_low, f_high, v_high)
     parameters["vdd_0"] = vdd
     figures += [("push_GHz", (f_low + f_high) / 2e9),
-                ("pushing_MHz_per_V", (f_high - f_low) / (v_high - v_low) / 1e6)]
+                ("pushing_MHz_per_V", slope(f_low, v_low, f_high, v_high) / 1e6)]
     return parameters, figures
 
 
@@ -285,7 +285,7 @@ def main(argv=None):
             print(" ".join(str(code) for code in CODES))
         elif arguments.command == "fit":
             parameters, figures = fit(arguments.base, arguments.anchors, arguments.vdd)
-            arguments.out.write_text("".join(f"{name:<12} {parameters[name]:.9e}\n" for name in PARAMETER_NAMES))
+            write_parameters(arguments.out, parameters)
             _print(figures)
         elif arguments.command == "points":
             lines = points(arguments.step_lo, arguments.step_hi, arguments.anchors)
