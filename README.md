@@ -77,7 +77,7 @@ The counter's flow times the standard cells at their slow library (1.08 V, 125 C
 
 ## 4. Results
 
-The figures in sections 4.1 to 4.4 come from one sign-off run, `.ci/run` on a fresh clone of commit c6e5bba, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, benches and logic of this release are the same as in that run.
+The figures in sections 4.1 to 4.4 come from one sign-off run, `.ci/run` on a fresh clone of commit b5c2efb, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, benches and logic of this release are the same as in that run. An earlier run of commit c6e5bba, whose agree bench had the same sources written out bit by bit, gave the same figures to every printed digit.
 
 ### 4.1 Specification
 
@@ -164,7 +164,7 @@ Four of the five planted faults of section 8 were caught in the run. bank_missin
 
 ### 4.6 Band toggle
 
-`make band-toggle CORNER=typical` flipped BAND while the extracted core ran at code 0x80, outside CI, on commit c6e5bba and with the extraction that keeps every finger. BAND rose at 50 ns and fell at 350 ns. The tank came within 1 LSB of the new band's settled frequency 39 ns after the rising edge and 223 ns after the falling edge. After the rising edge the tank stops for about 25 ns before the high band starts, and after the falling edge its amplitude dips and recovers over about 150 ns (note 29). The specification sets no limit on a band change. The plot below shows the run.
+`make band-toggle CORNER=typical` flipped BAND while the extracted core ran at code 0x80, outside CI, on commit c6e5bba, whose circuits are those of this release, and with the extraction that keeps every finger. BAND rose at 50 ns and fell at 350 ns. The tank came within 1 LSB of the new band's settled frequency 39 ns after the rising edge and 223 ns after the falling edge. After the rising edge the tank stops for about 25 ns before the high band starts, and after the falling edge its amplitude dips and recovers over about 150 ns (note 29). The specification sets no limit on a band change. The plot below shows the run.
 
 ![Band toggle](doc/plots/band_toggle.png)
 
@@ -350,16 +350,16 @@ The model meets its agreement row at every corner, but in the low band it reads 
 
 ## 10. CI
 
-`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit c6e5bba and took 88 minutes 49 seconds of wall time (167 CPU minutes) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
+`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit b5c2efb and took 82 minutes 50 seconds of wall time (156 CPU minutes) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
 
 | part | time |
 |---|---|
-| Python tests (295 passed) | 72 s |
-| `signoff/core.toml`: DRC 19 s, LVS 5 s, extraction 5 s, rows 20 s, faults 3 s | 52 s |
-| `signoff/morsil.toml`: specification rows | 4839 s |
-| `signoff/morsil.toml`: planted faults | 380 s |
-| `.ci/run` in all, installation included | 88 min 49 s |
+| Python tests (295 passed) | 74 s |
+| `signoff/core.toml`: DRC 13 s, LVS 9 s, extraction 9 s, rows 22 s, faults 3 s | 56 s |
+| `signoff/morsil.toml`: specification rows | 4561 s |
+| `signoff/morsil.toml`: planted faults | 301 s |
+| `.ci/run` in all, installation included | 82 min 50 s |
 
-Among the commands that signoff runs, the agree bench took 7 to 11 minutes of wall time a corner, the count bench 6 to 8 minutes a corner, the flow 3.5 minutes and the logic bench 1 second, from the start and end times of their logs. The agree bench took 8.5 to 9.6 CPU minutes a corner when run alone (note 27), within the 35 CPU minutes of the plan for its three corners.
+Among the commands that signoff runs, the agree bench took 7.6 to 9.0 minutes of wall time a corner, the count bench 6.4 to 10.6 minutes a corner, the flow 80 seconds and the logic bench less than a second, from the start and end times of their logs. The agree bench took 8.5 to 9.6 CPU minutes a corner when run alone (note 27), within the 35 CPU minutes of the plan for its three corners.
 
-Runs without the agree, logic and flow benches, on the same circuits, took 48 minutes (commit ba13875), 65 minutes (fc1ded7) and 72 minutes (2686841) on this machine. Their wall time varied by up to half from one run to the next, so this run's margin of 11 minutes may not hold for a slower run of the same release.
+The run of commit c6e5bba, with the same figures, took 88 minutes 49 seconds. Runs without the agree, logic and flow benches, on the same circuits, took 48 minutes (commit ba13875), 65 minutes (fc1ded7) and 72 minutes (2686841) on this machine. Their wall time varied by up to half from one run to the next, so the margin of 11 to 17 minutes in the two runs of this release may not hold for a slower run.
