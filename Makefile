@@ -108,7 +108,7 @@ layout: rules
 # Magic's extraction of the drawn blocks with parallel fingers merged, the
 # netlists that signoff/morsil.toml simulates.
 merge: draw
-	signoff extract signoff/core.toml
+	signoff extract signoff/core.toml -D parasitics=c --out build/signoff/extract_c
 	$(PYTHON) layout/merge_fingers.py build/extracted/cap_bank.spice \
 	    build/extracted/dco_core.spice build/extracted/ind_switch.spice --out build/merged
 

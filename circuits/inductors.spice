@@ -2,15 +2,15 @@
 * inductors.spice : lumped tank inductors L1 and L2, Q of 10
 * ----------------------------------------------------------------------------
 * Each half is a series L and R with a parallel R. The series R sets the loss at
-* the low band and the parallel R at the high band, so that Q stays between 10
-* and 10.6 at both 2.55 and 5.05 GHz. With w0 at the geometric mean of the two
-* band centres (3.589 GHz) and k = 0.04584, Rs = k w0 L and Rp = w0 L / k give
-* Q = 10.3 at both frequencies. Each terminal carries 15 fF to ground.
+* the low band and the parallel R at the high band. With Rs = k w0 L and
+* Rp = w0 L / k the Q is w/w0 / (k (1 + k^2 + (w/w0)^2)), which is exactly 10
+* at both band centres, 2.55 and 5.05 GHz, for k = 0.047165 and
+* w0 = sqrt(w1 w2 / (1 + k^2)). Each terminal carries 15 fF to ground.
 
 * ---------------------------------------------------------------- one half
 .subckt inductor_half A B VSS l=1n
-.param w0     = 2.2551e10
-.param k      = 0.04584
+.param w0     = 2.25223e10
+.param k      = 0.047165
 Ls  A  mid    {l}
 Rs  mid B     {k*w0*l}
 Rp  A  B      {w0*l/k}
