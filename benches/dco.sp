@@ -4,10 +4,13 @@ Morsil dco: whole circuit at code 0x80 in both bands
 * ----------------------------------------------------------------------------
 * EN is high from the operating point and a kick starts the tank, which
 * settles in about 25 ns. The post script measures from 25 ns to the end.
-* The steps are 2 ps, since the function rows judge absolute frequency.
+* The trapezoidal rule at a fixed 5 ps reads the tank low by about
+* (w h)^2/12, which the post script corrects (--step), so the function rows
+* judge a converged frequency at less than half the cost of gear at 2 ps.
 .param vdd=1.2 band=0 code=128
 .include circuit.spice
 .include stimulus.spice
+.option method=trap
 
 * ---------------------------------------------------------------- supply and inputs
 Vdd     VDD   0     {vdd}
@@ -33,7 +36,7 @@ save lp ln ckdiv vdd vdd#branch iref
 * ---------------------------------------------------------------- low band
 alterparam band=0
 reset
-tran 2p 75n 0 2p
+tran 5p 75n 0 5p
 let tank   = v(lp) - v(ln)
 let divclk = v(ckdiv)
 let pdd    = -v(vdd) * i(vdd)
@@ -42,7 +45,7 @@ wrdata dco_lo.txt tank divclk pdd
 * ---------------------------------------------------------------- high band
 alterparam band=1
 reset
-tran 2p 75n 0 2p
+tran 5p 75n 0 5p
 let tank   = v(lp) - v(ln)
 let divclk = v(ckdiv)
 let pdd    = -v(vdd) * i(vdd)

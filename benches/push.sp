@@ -7,14 +7,16 @@ Morsil push: supply pushing at the code nearest 5.2 GHz
 * apart and centred on the corner's supply where the range allows. EN is high
 * from the operating point and a kick starts the tank, which settles in about
 * 25 ns, so anchor crossings are counted from 20 ns and the pushing runs last
-* 50 ns, of which the post script measures the last 25 ns. The anchors use
-* 2 ps steps for an absolute frequency. The pushing runs use 5 ps, whose
-* frequency error of about 0.75% is common to both supplies and scales the
-* difference by as little.
-.param vdd=1.2 band=1 code=0 dvdd=0
+* 50 ns, of which the post script measures the last 25 ns. Every run uses
+* the trapezoidal rule at a fixed 5 ps, and each frequency is corrected by
+* f tan(x)/x with x = pi f h, the anchors here and the pushing runs in the
+* post script (--step).
+.param vdd=1.2 band=1 code=0 dvdd=0 step=5p
 .csparam vdd_corner={vdd}
+.csparam step={step}
 .include circuit.spice
 .include stimulus.spice
+.option method=trap
 
 * ---------------------------------------------------------------- supply and inputs
 Vdd     VDD   0     {vdd+dvdd}
@@ -42,20 +44,24 @@ save lp ln vdd xdut.vsw
 * ---------------------------------------------------------------- anchors
 alterparam code=0
 reset
-tran 2p 30n 0 2p
+tran 5p 30n 0 5p
 let tank = v(lp) - v(ln)
 meas tran anchor_low_a when tank=0 rise=1 td=20n
 meas tran anchor_low_b when tank=0 rise=51 td=20n
 let f_top = 50 / (anchor_low_b - anchor_low_a)
+let x = pi * f_top * step
+let f_top = f_top * tan(x) / x
 set f_top_text = "$&f_top"
 
 alterparam code=255
 reset
-tran 2p 30n 0 2p
+tran 5p 30n 0 5p
 let tank = v(lp) - v(ln)
 meas tran anchor_high_a when tank=0 rise=1 td=20n
 meas tran anchor_high_b when tank=0 rise=31 td=20n
 let f_bottom = 30 / (anchor_high_b - anchor_high_a)
+let x = pi * f_bottom * step
+let f_bottom = f_bottom * tan(x) / x
 set f_bottom_text = "$&f_bottom"
 
 * ---------------------------------------------------------------- code for 5.2 GHz

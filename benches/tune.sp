@@ -7,11 +7,12 @@ Morsil tune: both ends of the code range in both bands
 * It compares 4 times the frequency of the first TSPC stage's output with the
 * tank's, so that the CML divide-by-2 and that stage are seen to divide at
 * both ends of both bands.
-* Gear integration reads the frequency low by about 0.13% at 2 ps steps and
-* 0.75% at 5 ps, so every absolute frequency is taken at 2 ps.
+* The trapezoidal rule at a fixed 5 ps reads the tank low by about
+* (w h)^2/12, which the post script corrects (--step).
 .param vdd=1.2 band=0 code=0
 .include circuit.spice
 .include stimulus.spice
+.option method=trap
 
 * ---------------------------------------------------------------- supply and inputs
 Vdd     VDD   0     {vdd}
@@ -38,14 +39,14 @@ save lp ln xdut.xdiv16.div2
 alterparam band=0
 alterparam code=0
 reset
-tran 2p 40n 0 2p
+tran 5p 40n 0 5p
 let tank   = v(lp) - v(ln)
 let stage1 = v(xdut.xdiv16.div2)
 wrdata tune_lo_00.txt tank stage1
 
 alterparam code=255
 reset
-tran 2p 40n 0 2p
+tran 5p 40n 0 5p
 let tank   = v(lp) - v(ln)
 let stage1 = v(xdut.xdiv16.div2)
 wrdata tune_lo_ff.txt tank stage1
@@ -54,14 +55,14 @@ wrdata tune_lo_ff.txt tank stage1
 alterparam band=1
 alterparam code=0
 reset
-tran 2p 40n 0 2p
+tran 5p 40n 0 5p
 let tank   = v(lp) - v(ln)
 let stage1 = v(xdut.xdiv16.div2)
 wrdata tune_hi_00.txt tank stage1
 
 alterparam code=255
 reset
-tran 2p 40n 0 2p
+tran 5p 40n 0 5p
 let tank   = v(lp) - v(ln)
 let stage1 = v(xdut.xdiv16.div2)
 wrdata tune_hi_ff.txt tank stage1

@@ -8,6 +8,11 @@ error is in ppm of the tank frequency, the count error in counts, and the
 pushing in MHz/V as a magnitude. slope keeps its sign, so that a sensitivity
 such as dVSW/dVDD can be checked for direction as well as size.
 
+The trapezoidal rule at a fixed step h maps a pole at j w onto
+j (2/h) tan(w' h / 2), so a tank that resonates at f runs at a lower f' in
+the record. trapezoidal_frequency undoes this with f = f' tan(x) / x,
+x = pi f' h.
+
 counter_gate replays the synchronisers of tm_counter on the edge times seen
 in a record, from the rising TM_EN to DONE, with RST_N already high:
 
@@ -51,6 +56,16 @@ def count_error(count, f_tank, gate_s=GATE, ratio=DIVIDER_RATIO):
     if not f_tank > 0:
         raise MeasureError(f"tank frequency {f_tank} Hz is not positive")
     return abs(count - f_tank * gate_s / ratio)
+
+
+# ---------------------------------------------------------------- integration
+def trapezoidal_frequency(f_measured, step):
+    if not (f_measured > 0 and step > 0):
+        raise MeasureError(f"frequency {f_measured} Hz and step {step} s must both be positive")
+    x = math.pi * f_measured * step
+    if x >= math.pi / 4:
+        raise MeasureError(f"step of {step * 1e12:.3f} ps is too coarse for {f_measured / 1e9:.4f} GHz")
+    return f_measured * math.tan(x) / x
 
 
 # ---------------------------------------------------------------- supply

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """Post scripts of the bench decks, run after ngspice in the run folder.
 
-    python3 -m measure.post BENCH [--vdd VOLTS]
+    python3 -m measure.post BENCH [--vdd VOLTS] [--step SECONDS]
 
 The run folder is $SIGNOFF_DIR, or the working directory when that is unset,
 and the supply of the corner is --vdd or else $SIGNOFF_VDD. The benches are
@@ -12,6 +12,12 @@ sim and tester for the make targets of the same names. Each reads the waveform f
 and prints one `name = value` line per figure, in natural units, once every
 figure of the bench has been measured. On any failure the script prints the
 reason on stderr and exits with status 1, and no figure is printed.
+
+The dco, tune and push decks integrate with the trapezoidal rule at a fixed
+step, which --step gives. Their tank frequencies are then corrected for it
+(figures.trapezoidal_frequency), and a window whose steps are not that step
+is an error, since the correction would not hold there. Divider errors
+compare the uncorrected frequencies, as both clocks come from one record.
 
 The count bench's record ends soon after DONE. Its gate is replayed from the
 counter's timing between the rising TM_EN and DONE (figures.counter_gate),
@@ -29,7 +35,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.figures import count_error, counter_gate, divider_error_ppm, pushing, slope
+from measure.figures import (count_error, counter_gate, divider_error_ppm, pushing, slope,
+                             trapezoidal_frequency)
 from measure.phase_noise import tank_phase_noise
 from measure.waveform import (MeasureError, amplitude_ripple, crossings, cycle_edges, frequency,
                               mean, read_table, settle_time, swing_pp)
@@ -52,6 +59,10 @@ DIVIDER_MINIMUM_CYCLES  = 2
 
 # The first TSPC stage divides the tank by 4.
 FIRST_STAGE_RATIO       = 4
+
+# A fixed-step record may hold a few shorter steps at breakpoints.
+FIXED_STEP_TOLERANCE    = 0.01      # relative, for each step
+FIXED_STEP_SHARE        = 0.95      # of the steps in the window
 
 
 # ---------------------------------------------------------------- helpers
@@ -77,8 +88,20 @@ def _first_rise(time, signal, level, name):
     return edges[0]
 
 
+def _corrected(time, f_measured, start, stop, step):
+    """f_measured for a record at a fixed trapezoidal step, or as it is when step is None."""
+    if step is None:
+        return f_measured
+    steps = np.diff(time[(time >= start) & (time <= stop)])
+    share = float(np.mean(np.abs(steps - step) <= FIXED_STEP_TOLERANCE * step)) if len(steps) else 0.0
+    if share < FIXED_STEP_SHARE:
+        raise MeasureError(f"{share * 100:.1f}% of the steps from {start * 1e9:.3f} to {stop * 1e9:.3f} ns "
+                           f"are {step * 1e12:.3f} ps, too few for the trapezoidal correction")
+    return trapezoidal_frequency(f_measured, step)
+
+
 # ---------------------------------------------------------------- dco
-def _dco_band(path, vdd):
+def _dco_band(path, vdd, step):
     time, tank, divclk, power = read_table(path, ("time", "tank", "divclk", "pdd"))
     with _measuring(path):
         start, stop = DCO_START, time[-1]
@@ -94,12 +117,13 @@ def _dco_band(path, vdd):
 
         swing = swing_pp(time, tank, start, stop)
         ripple = amplitude_ripple(time, tank, start, stop)
-    return f_tank, divider_error_ppm(f_tank, f_div), supply_power, swing, ripple
+        error = divider_error_ppm(f_tank, f_div)
+        return _corrected(time, f_tank, edges[0], edges[-1], step), error, supply_power, swing, ripple
 
 
-def dco(folder, vdd):
-    f_lo, error_lo, power_lo, swing_lo, ripple_lo = _dco_band(folder / "dco_lo.txt", vdd)
-    f_hi, error_hi, power_hi, swing_hi, ripple_hi = _dco_band(folder / "dco_hi.txt", vdd)
+def dco(folder, vdd, step=None):
+    f_lo, error_lo, power_lo, swing_lo, ripple_lo = _dco_band(folder / "dco_lo.txt", vdd, step)
+    f_hi, error_hi, power_hi, swing_hi, ripple_hi = _dco_band(folder / "dco_hi.txt", vdd, step)
     return [
         ("f_lo_GHz",      f_lo / 1e9),
         ("f_hi_GHz",      f_hi / 1e9),
@@ -112,11 +136,11 @@ def dco(folder, vdd):
 
 
 # ---------------------------------------------------------------- tune
-def _tune_file(path, vdd):
+def _tune_file(path, vdd, step):
     time, tank, stage = read_table(path, ("time", "tank", "stage1"))
     with _measuring(path):
         start, stop = _last(time, TUNE_SPAN)
-        f_tank = frequency(time, tank, start, stop)
+        f_tank = _corrected(time, frequency(time, tank, start, stop), start, stop, step)
 
         # divider over the stage's own whole cycles
         level = vdd / 2
@@ -126,8 +150,8 @@ def _tune_file(path, vdd):
         return f_tank, swing_pp(time, tank, start, stop), error
 
 
-def tune(folder, vdd):
-    results = {(band, code): _tune_file(folder / f"tune_{band}_{code}.txt", vdd)
+def tune(folder, vdd, step=None):
+    results = {(band, code): _tune_file(folder / f"tune_{band}_{code}.txt", vdd, step)
                for band in ("lo", "hi") for code in ("00", "ff")}
     f_lo = [results["lo", code][0] for code in ("00", "ff")]
     f_hi = [results["hi", code][0] for code in ("00", "ff")]
@@ -161,16 +185,17 @@ def startup(folder, vdd):
 
 
 # ---------------------------------------------------------------- push
-def _push_file(path):
+def _push_file(path, step):
     time, tank, supply, rail = read_table(path, ("time", "tank", "vdd", "vsw"))
     with _measuring(path):
         start, stop = _last(time, PUSH_SPAN)
-        return frequency(time, tank, start, stop), mean(time, supply, start, stop), mean(time, rail, start, stop)
+        f_tank = _corrected(time, frequency(time, tank, start, stop), start, stop, step)
+        return f_tank, mean(time, supply, start, stop), mean(time, rail, start, stop)
 
 
-def push(folder, vdd):
-    f_a, vdd_a, vsw_a = _push_file(folder / "push_a.txt")
-    f_b, vdd_b, vsw_b = _push_file(folder / "push_b.txt")
+def push(folder, vdd, step=None):
+    f_a, vdd_a, vsw_a = _push_file(folder / "push_a.txt", step)
+    f_b, vdd_b, vsw_b = _push_file(folder / "push_b.txt", step)
     return [
         ("pushing_MHz_per_V", pushing(f_a, vdd_a, f_b, vdd_b)),
         ("dvsw_dvdd",         abs(slope(vsw_a, vdd_a, vsw_b, vdd_b))),
@@ -289,6 +314,7 @@ def pn(folder, vdd):
 BENCHES       = {"dco": dco, "tune": tune, "startup": startup, "push": push, "count": count,
                  "sim": sim, "tester": tester, "pn": pn}
 NEEDS_SUPPLY  = {"dco", "tune", "startup", "count", "sim", "tester"}
+TAKES_STEP    = {"dco", "tune", "push"}
 
 
 def _supply(option):
@@ -304,6 +330,16 @@ def _supply(option):
     return vdd
 
 
+def _step(text):
+    try:
+        step = float(text)
+    except ValueError:
+        raise MeasureError(f"step {text!r} is not a number") from None
+    if not (math.isfinite(step) and 0 < step < 1e-9):
+        raise MeasureError(f"step {text!r} is not a time step in seconds")
+    return step
+
+
 def _format(value):
     return str(value) if isinstance(value, int) else f"{value:.6f}"
 
@@ -312,12 +348,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.post", description="Print the figures of one bench.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--vdd", help="supply of the corner in V, instead of $SIGNOFF_VDD")
+    parser.add_argument("--step", help="fixed trapezoidal step of the deck in s, for dco, tune and push")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
 
     try:
         vdd = _supply(arguments.vdd) if arguments.bench in NEEDS_SUPPLY else None
-        figures = BENCHES[arguments.bench](folder, vdd)
+        if arguments.step is not None and arguments.bench not in TAKES_STEP:
+            raise MeasureError("--step is for the dco, tune and push benches only")
+        options = {"step": _step(arguments.step)} if arguments.step is not None else {}
+        figures = BENCHES[arguments.bench](folder, vdd, **options)
     except MeasureError as error:
         print(f"measure.post {arguments.bench}: {error}", file=sys.stderr)
         return 1

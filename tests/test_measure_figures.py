@@ -11,8 +11,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.figures import count_error, counter_gate, divider_error_ppm, pushing, slope
-from measure.waveform import MeasureError
+from measure.figures import count_error, counter_gate, divider_error_ppm, pushing, slope, trapezoidal_frequency
+from measure.waveform import MeasureError, frequency
 
 
 # ---------------------------------------------------------------- divider
@@ -31,6 +31,41 @@ def test_divider_error_uses_ratio():
 def test_divider_error_rejects_zero_tank():
     with pytest.raises(MeasureError, match="not positive"):
         divider_error_ppm(0.0, 80e6)
+
+
+# ---------------------------------------------------------------- integration
+def trapezoidal_tank(f0, step, stop):
+    """An LC tank at f0 integrated by the trapezoidal rule at a fixed step."""
+    w = 2 * np.pi * f0
+    a = 0.5 * step
+    update = np.linalg.solve(np.array([[1, -a], [a * w * w, 1]]), np.array([[1, a], [-a * w * w, 1]]))
+    state = np.array([1.0, 0.0])
+    count = int(stop / step) + 1
+    record = np.empty(count)
+    for n in range(count):
+        record[n] = state[0]
+        state = update @ state
+    return np.arange(count) * step, record
+
+
+@pytest.mark.parametrize("f0, step", [(6.2e9, 5e-12), (2.3e9, 5e-12), (6.2e9, 1e-12)])
+def test_trapezoidal_frequency_restores_the_tank(f0, step):
+    time, tank = trapezoidal_tank(f0, step, 20e-9)
+    measured = frequency(time, tank, 1e-9, 19e-9)
+    assert measured < f0 * (1 - 0.02 * (np.pi * f0 * step) ** 2)
+    assert trapezoidal_frequency(measured, step) == pytest.approx(f0, rel=2e-6)
+
+
+def test_trapezoidal_frequency_known_value():
+    # x = pi 5 GHz 5 ps = pi/40, tan(x)/x = 1.0020604
+    assert trapezoidal_frequency(5e9, 5e-12) == pytest.approx(5.010302e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("f_measured, step, text", [
+    (0.0, 5e-12, "must both be positive"), (5e9, -5e-12, "must both be positive"), (5e9, 50e-12, "too coarse")])
+def test_trapezoidal_frequency_rejects_bad_input(f_measured, step, text):
+    with pytest.raises(MeasureError, match=text):
+        trapezoidal_frequency(f_measured, step)
 
 
 # ---------------------------------------------------------------- count

@@ -29,6 +29,10 @@ def irregular_time(stop, shortest=1e-12, longest=3e-12, seed=1):
     return time[time <= stop]
 
 
+def regular_time(stop, step=5e-12):
+    return np.arange(int(stop / step) + 1) * step
+
+
 def write(path, names, *columns):
     np.savetxt(path, np.column_stack(columns), fmt="%.8e", header=" ".join(names), comments="")
 
@@ -64,8 +68,8 @@ def assert_fails(done, text):
 # ---------------------------------------------------------------- dco
 BEAT = 75e-9 / 7
 
-def write_dco(path, rate, amplitude, divider_shift, power, depth=0.0, *, seed):
-    time = irregular_time(100e-9, seed=seed)
+def write_dco(path, rate, amplitude, divider_shift, power, depth=0.0, *, seed, step=None):
+    time = irregular_time(100e-9, seed=seed) if step is None else regular_time(100e-9, step)
     beat   = 1 + depth * np.sin(TWO_PI * time / BEAT)
     tank   = amplitude * beat * np.sin(TWO_PI * rate * time)
     divclk = VDD / 2 * (1 + np.tanh(4 * np.sin(TWO_PI * rate * (1 + divider_shift) / 32 * time + 0.3)))
@@ -106,9 +110,30 @@ def test_dco_fails_without_file_or_right_supply(tmp_path):
     assert_fails(run("dco", tmp_path, "--vdd", "2.4"), "0 whole cycles")
 
 
+# A fixed 5 ps record reads the tank low by tan(x)/x, x = pi f h: 1.000527
+# at 2.53 GHz and 1.002094 at 5.04 GHz. The divider compares the record's own
+# clocks and stays exact.
+def test_dco_corrects_a_trapezoidal_record(tmp_path):
+    write_dco(tmp_path / "dco_lo.txt", 2.53e9, 0.35, 0.0, 9e-3, seed=1, step=5e-12)
+    write_dco(tmp_path / "dco_hi.txt", 5.04e9, 0.30, 0.0, 9e-3, seed=2, step=5e-12)
+    result = figures(run("dco", tmp_path, "--step", "5e-12"))
+    assert result["f_lo_GHz"]    == pytest.approx(2.53 * 1.000527, rel=2e-6)
+    assert result["f_hi_GHz"]    == pytest.approx(5.04 * 1.002094, rel=2e-6)
+    assert result["div_err_ppm"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_dco_refuses_the_correction_on_a_variable_step(tmp_path):
+    write_dco(tmp_path / "dco_lo.txt", 2.53e9, 0.35, 0.0, 9e-3, seed=1)
+    write_dco(tmp_path / "dco_hi.txt", 5.04e9, 0.30, 0.0, 9e-3, seed=2)
+    assert_fails(run("dco", tmp_path, "--step", "5e-12"), "too few for the trapezoidal correction")
+    assert_fails(run("dco", tmp_path, "--step", "5ps"), "is not a number")
+    assert_fails(run("dco", tmp_path, "--step", "5"), "not a time step")
+    assert_fails(run("startup", tmp_path, "--step", "5e-12"), "for the dco, tune and push benches only")
+
+
 # ---------------------------------------------------------------- tune
-def write_tune(folder, name, rate, amplitude, seed, stage_shift=0.0):
-    time = irregular_time(30e-9, seed=seed)
+def write_tune(folder, name, rate, amplitude, seed, stage_shift=0.0, step=None):
+    time = irregular_time(30e-9, seed=seed) if step is None else regular_time(30e-9, step)
     tank = amplitude * np.sin(TWO_PI * rate * time)
     stage = VDD / 2 * (1 + np.tanh(4 * np.sin(TWO_PI * rate * (1 + stage_shift) / 4 * time + 0.7)))
     write(folder / f"tune_{name}.txt", ("time", "tank", "stage1"), time, tank, stage)
@@ -136,6 +161,18 @@ def test_tune_figures(tmp_path, cases):
     assert result["f_hi_max_GHz"]     == pytest.approx(5.89, rel=1e-6)
     assert result["vpp_min_mV"]       == pytest.approx(400.0, rel=1e-4)
     assert result["div_edge_err_ppm"] == pytest.approx(800.0, abs=5)
+
+
+# The highest code's edge, 2.28 GHz, and the lowest's, 5.89 GHz, are corrected
+# by 1.000428 and 1.002863 at 5 ps. The divider stays exact.
+def test_tune_corrects_a_trapezoidal_record(tmp_path):
+    cases = {"lo_00": 2.88e9, "lo_ff": 2.28e9, "hi_00": 5.89e9, "hi_ff": 4.48e9}
+    for seed, (name, rate) in enumerate(cases.items()):
+        write_tune(tmp_path, name, rate, 0.3, seed, step=5e-12)
+    result = figures(run("tune", tmp_path, "--step", "5e-12"))
+    assert result["f_lo_min_GHz"]     == pytest.approx(2.28 * 1.000428, rel=2e-6)
+    assert result["f_hi_max_GHz"]     == pytest.approx(5.89 * 1.002863, rel=2e-6)
+    assert result["div_edge_err_ppm"] == pytest.approx(0.0, abs=5)
 
 
 # A stage stuck at a rail gives no edge, and a stage that divides by 2 instead
@@ -195,8 +232,8 @@ def test_startup_fails_without_enable_edge(tmp_path):
 
 
 # ---------------------------------------------------------------- push
-def write_push(path, rate, vdd, vsw, seed):
-    time = irregular_time(40e-9, seed=seed)
+def write_push(path, rate, vdd, vsw, seed, step=None):
+    time = irregular_time(40e-9, seed=seed) if step is None else regular_time(40e-9, step)
     ripple = 1e-3 * np.sin(TWO_PI * 0.4e9 * time)
     tank = 0.3 * np.sin(TWO_PI * rate * time)
     write(path, ("time", "tank", "vdd", "vsw"), time, tank, vdd + ripple, vsw + 0.05 * ripple)
@@ -212,6 +249,16 @@ def test_push_figures(tmp_path):
     assert result["dvsw_dvdd"]         == pytest.approx(0.05, abs=1e-5)
     assert result["f_a_GHz"]           == pytest.approx(5.2, rel=1e-6)
     assert result["f_b_GHz"]           == pytest.approx(5.2018, rel=1e-6)
+
+
+# f tan(x)/x grows as about f (1 + x^2/3), so at 5.2 GHz and 5 ps a frequency
+# gains 0.22% and a difference of frequencies about 1 + x^2, 0.67%.
+def test_push_corrects_a_trapezoidal_record(tmp_path):
+    write_push(tmp_path / "push_a.txt", 5.2e9,    1.17, 0.800, seed=1, step=5e-12)
+    write_push(tmp_path / "push_b.txt", 5.2018e9, 1.23, 0.797, seed=2, step=5e-12)
+    result = figures(run("push", tmp_path, "--step", "5e-12", vdd=None))
+    assert result["f_a_GHz"]           == pytest.approx(5.2 * 1.002230, rel=2e-6)
+    assert result["pushing_MHz_per_V"] == pytest.approx(30.0 * 1.0067, rel=5e-4)
 
 
 def test_push_fails_on_equal_supplies(tmp_path):
