@@ -13,12 +13,13 @@
 * ---------------------------------------------------------------- one cell
 * cap and switch sizes are parameters of the lower cells only; the unit cell
 * is the default and is never given other values
-.subckt bank_cell LP LN VSS VSW DG side=6.525u wsw=40u ng=4
+.subckt bank_cell LP LN VSS VSW DG side=6.525u wsw=39u ng=3
 * side: 1.5 fF/um2 plus 40 aF/um of edge, 64.9 fF a side for the unit
 XCP     LP    X                 cap_cmim      w={side} l={side}
 XCN     LN    Y                 cap_cmim      w={side} l={side}
-* 2.5 um per LSB, about 20 Ohm for the unit; 10 um fingers, since the gate
-* carries DC only
+* about 2.5 um per LSB, about 20 Ohm for the unit. Three fingers of 13 um,
+* since the gate carries DC only. An odd count gives X and Y as many strips
+* and one outer strip each, so LP and LN see the same junctions and wiring.
 XSW     X     DG    Y     VSS   sg13_lv_nmos  w={wsw}  l=0.13u  ng={ng}
 * X and Y return to VSW within about 7 ns after the cell turns off, and to
 * VSS as fast after it turns on, so a code step settles in 20 ns. The PMOS
@@ -55,12 +56,14 @@ XR7     D7 G7 VSS VSW  bank_driver  size=8
 
 * lower bits, own cells, 1, 2, 4 and 8 LSB; each capacitor solves
 * swing = C^2 / (2 (C + Cp)) for its share of the unit's swing, with the Cp
-* of each cell taken from the model bench's per-bit capacitance on the
-* extracted bank at typical, mean of both bands
-XB0     LP LN VSS VSW G0  bank_cell  side=1.945u  wsw=2.5u  ng=1
-XB1     LP LN VSS VSW G1  bank_cell  side=2.545u  wsw=5u    ng=1
-XB2     LP LN VSS VSW G2  bank_cell  side=3.460u  wsw=10u   ng=1
-XB3     LP LN VSS VSW G3  bank_cell  side=4.720u  wsw=20u   ng=2
+* of each cell taken from the step_XX_lsb figures of layout/bank_step.sp on
+* the merged capacitance-only extraction at typical, 5.05 GHz. Bit 3 has
+* three fingers of 6.5 um, since an odd count balances X and Y and the
+* unit's frame holds fingers of 13 um at most.
+XB0     LP LN VSS VSW G0  bank_cell  side=1.955u  wsw=2.5u  ng=1
+XB1     LP LN VSS VSW G1  bank_cell  side=2.560u  wsw=5u    ng=1
+XB2     LP LN VSS VSW G2  bank_cell  side=3.480u  wsw=10u   ng=1
+XB3     LP LN VSS VSW G3  bank_cell  side=4.710u  wsw=19.5u ng=3
 
 * bit 4, one unit
 XB4     LP LN VSS VSW G4  bank_cell

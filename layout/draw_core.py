@@ -46,12 +46,12 @@ LABEL_TYPE = 25
 
 # ---------------------------------------------------------------- bank sizes
 # name: (capacitor side, switch width, switch fingers), as in cap_bank.spice
-UNIT  = (6.525, 40.0, 4)
+UNIT  = (6.525, 39.0, 3)
 LOWER = {
-    "bank_cell_b0": (1.945, 2.5,  1),
-    "bank_cell_b1": (2.545, 5.0,  1),
-    "bank_cell_b2": (3.460, 10.0, 1),
-    "bank_cell_b3": (4.720, 20.0, 2),
+    "bank_cell_b0": (1.955, 2.5,  1),
+    "bank_cell_b1": (2.560, 5.0,  1),
+    "bank_cell_b2": (3.480, 10.0, 1),
+    "bank_cell_b3": (4.710, 19.5, 3),
 }
 BIAS_W = 1.0     # X and Y bias devices: width, NMOS and PMOS lengths
 BIAS_L = {"nmos": 0.25, "pmos": 0.5}
@@ -71,9 +71,11 @@ SIDE   = [7, 6, 7, 5, 7, 6, 7]
 # The cell's own axis is y = 0, with X, LP above and Y, LN below. Every bank
 # cell has the unit's frame, so that the lower cells carry the unit's wiring.
 PITCH       = 10.0    # cell width
-BAR         = 5.6     # lower edge of the X strap, above the unit's 10 um fingers
-PLATE       = 6.3     # lower edge of the capacitor's Metal5 plate
-RAIL        = 14.5    # lower edge of the LP rail
+BAR         = 7.1     # lower edge of the X strap, above the unit's 13 um fingers
+STRAP       = 1.2     # height of the X strap, which holds the array up to Metal5
+STRAP_VIAS  = (14, 3) # columns and rows of that array
+PLATE       = 8.4     # lower edge of the capacitor's Metal5 plate
+RAIL        = 16.6    # lower edge of the LP rail
 RAIL_WIDTH  = 3.0
 GATE_X      = -1.62   # switch gate contact and DG stub
 BIAS_X      = 3.15    # bias devices, left (PMOS) and right (NMOS)
@@ -163,9 +165,10 @@ def gate_contact(drawing, cell, x, y):
 def switch(drawing, width, fingers):
     """The bank switch, fingers upright and centred on the origin.
 
-    Strips 0, 2, 4 are X and reach up to the X strap; strips 1, 3 are Y and
-    reach down to the Y strap. Poly bars at both ends of the fingers meet in a
-    poly column on the left, contacted once on the axis.
+    The finger count is odd, so that X and Y have as many strips each and one
+    outer strip each. Even strips are X and reach up to the X strap; odd
+    strips are Y and reach down to the Y strap. Poly bars at both ends of the
+    fingers meet in a poly column on the left, contacted once on the axis.
     """
     name = f"bank_switch_{width:g}_{fingers}"
     cell = drawing.layout.create_cell(name)
@@ -217,10 +220,11 @@ def bank_cell(drawing, name, side, width, fingers):
     """One differential cell: LP - cap - X - switch - Y - cap - LN.
 
     The lower half mirrors the upper half about the cell's axis, with Y for
-    X and LN for LP, but for the supply rails and the switch's odd strip
-    count, which gives X three strips to Y's two. PMOS bias devices sit left
-    of the switch in one NWell with the VSW tap, NMOS ones right of it beside
-    the VSS tap.
+    X and LN for LP, but for the supply rails and the switch's strips, which
+    alternate X and Y from the left. PMOS bias devices sit left of the switch
+    in one NWell with the VSW tap, NMOS ones right of it beside the VSS tap.
+    X and Y reach their capacitor's bottom plate through one via array at
+    every level across the strap.
     """
     cell = drawing.layout.create_cell(name)
     half = PITCH / 2
@@ -250,7 +254,7 @@ def bank_cell(drawing, name, side, width, fingers):
 
     for sign in (1, -1):
         # X and Y straps, drains of the bias devices
-        drawing.box(cell, "Metal1", -BIAS_X - BIAS_W / 2, sign * BAR, BIAS_X + BIAS_W / 2, sign * (BAR + 0.3))
+        drawing.box(cell, "Metal1", -BIAS_X - BIAS_W / 2, sign * BAR, BIAS_X + BIAS_W / 2, sign * (BAR + STRAP))
         for x, length in ((-BIAS_X, span), (BIAS_X, nspan)):
             drawing.box(cell, "Metal1", x - 0.15, sign * (BIAS_Y + length - 0.23), x + 0.15, sign * (BAR + 0.3))
 
@@ -265,7 +269,10 @@ def bank_cell(drawing, name, side, width, fingers):
         drawing.via(cell, "Metal1", "Metal2", stub, sign * npad)
 
         # X and Y to the capacitors' bottom plates
-        drawing.via(cell, "Metal1", "Metal5", 0.0, sign * (BAR + 0.6), 2, 2)
+        columns, rows = STRAP_VIAS
+        reach = 0.41 * columns / 2 - 0.06
+        drawing.via(cell, "Metal1", "Metal5", 0.0, sign * (BAR + STRAP / 2), columns, rows)
+        drawing.box(cell, "Metal5", -reach, sign * (BAR + STRAP / 2), reach, sign * (PLATE + 0.6))
 
     # DG on Metal2: the stub that the tracks reach, the right column, the link
     drawing.via(cell, "Metal1", "Metal2", GATE_X, 0.0)
