@@ -20,7 +20,8 @@ XCB2    SWB   SB                cap_cmim      w=67u   l=67u
 XCB3    SWB   SB                cap_cmim      w=67u   l=67u
 
 * ---------------------------------------------------------------- switch
-* 400 um gives about 2 Ohm at a gate of VSW, an L1 branch Q near 8
+* 400 um gives 3.2 to 4.1 Ohm at a gate of VSW, without its wiring. Fingers
+* of 10 um halve the wiring's share but add as much to the device at fast.
 XSW     SA    GSW   SB    VSS   sg13_lv_nmos  w=400u  l=0.13u  ng=20
 
 * ---------------------------------------------------------------- bias

@@ -697,6 +697,24 @@ def dco_core(drawing):
 # resistors and driver below it. Rows: VSW PMOS at y = -20, NMOS tops at -28,
 # VDD PMOS at -43, with Metal3 tracks between them.
 BLOCK_SIDE = 67.0
+
+# The switch's S/D carry the tank's RF current, about 11 mA peak at 5 GHz,
+# taken as DC against the limits at 105 C of the kit's "SG13G2 Process
+# Specification", section 2.15 "Maximum Current Densities": 0.4 mA a via of
+# Via1 to Via4 and 2 mA/um of Metal2 to Metal5. Each side's field, Metal1 to
+# Metal5 as long as the switch (10.4 um) and 29 um wide under the plates,
+# holds 63 columns of 25 vias a level (630 mA), and its Metal5 runs into the
+# plates along its whole length (20 mA). The kit's array rule V1.b1 wants
+# wider spaces beyond 3 columns, so the field is arrays of 3 columns. Each
+# via is about 9 Ohm in the kit's extraction, so the field's width is what
+# keeps its vias near 0.02 Ohm a side.
+FINGER      = 20.0
+FINGERS     = 20
+S_D_BAR     = (10.9, 40.0)    # Metal1 field, inner and outer edge either side
+FIELD_EDGE  = 11.2            # Metal2 to Metal5, 0.6 um off the gate's Metal2
+VIA_COLUMNS = 3
+VIA_PITCH   = 0.41
+ARRAY_STEP  = 1.32            # three columns and more than the 0.29 um of V1.b1
 CHANNEL    = {"BANDB": -22.6, "GSW": -23.4, "BAND": -24.2, "SBIAS": -25.0,
               "BANDV": -35.4, "LCT": -36.2, "BAND2": -37.0}
 
@@ -706,16 +724,22 @@ def ind_switch(drawing):
     right, three 6.7 pF blocks a side, bias resistors and driver below."""
     top = drawing.layout.create_cell("ind_switch")
 
-    # switch, drawn upright and turned so that SA faces left and SB right
+    # switch, drawn upright and turned so that SA faces left and SB right,
+    # with a substrate tie above and below
     body = drawing.layout.create_cell("band_switch")
-    fingers(drawing, body, "nmos", 400, 0.13, 20, 0.0, 0.0, True, 20.6, -1.2)
-    drawing.place(top, body, 10.0, 0.0, rotation=90)
-    tie = drawing.pcell("ptap1", w="0.78u", l="20u")
-    drawing.place(top, tie, 10.0, 11.6, rotation=90)
+    ends = fingers(drawing, body, "nmos", 400, 0.13, FINGERS, 0.0, 0.0, True, FINGER + 0.6, -1.2)
+    drawing.place(top, body, FINGER / 2, 0.0, rotation=90)
+    low, high = min(ends.top.left, ends.bottom.left), max(ends.top.right, ends.bottom.right)
+    tie = drawing.pcell("ptap1", w="0.78u", l=f"{FINGER:g}u")
+    ties = (high + 1.2 + 0.39, low - 1.2 - 0.39)
+    for y in ties:
+        drawing.place(top, tie, FINGER / 2, y - 0.39, rotation=90)
+        stack(drawing, top, "Metal1", "Metal4", 0.4, y)
+    wire(drawing, top, "Metal4", 0.4, ties[0], 0.4, -9.85)
 
     # DC blocks: Metal5 plates SA and SB, TopMetal1 plates SWA and SWB
     block = drawing.pcell("cmim", w=f"{BLOCK_SIDE:g}u", l=f"{BLOCK_SIDE:g}u")
-    rows = [15.0 - BLOCK_SIDE - 68.4 * k for k in range(3)]
+    rows = [(low + high - BLOCK_SIDE) / 2 + 68.4 * (1 - k) for k in range(3)]
     for sign, port in ((-1, "SWA"), (1, "SWB")):
         inner, outer = sign * 13.0, sign * (13.0 + BLOCK_SIDE)
         for y in rows:
@@ -724,10 +748,18 @@ def ind_switch(drawing):
         drawing.box(top, "TopMetal1", inner + sign * 0.11, rows[-1] + 0.11, outer - sign * 0.11, rows[0] + BLOCK_SIDE - 0.11)
         drawing.label(top, "TopMetal1", port, (inner + outer) / 2, rows[1] + BLOCK_SIDE / 2)
 
-        # plate to the switch's bar
-        stack(drawing, top, "Metal1", "Metal5", sign * 11.6, 5.25)
-        drawing.box(top, "Metal5", sign * 11.25, 4.9, sign * 12.45, 5.6)
-        drawing.box(top, "Metal1", sign * 11.95, 4.94, sign * 10.75 if sign < 0 else 10.9, 5.56)
+    # S/D fields, Metal1 to Metal5 along the switch's whole length and under
+    # the plates, via arrays at every level, Metal5 run into the plates
+    rows = int((high - low - 0.29) / VIA_PITCH) + 1
+    arrays = int((S_D_BAR[1] - FIELD_EDGE - 1.1) / ARRAY_STEP) + 1
+    for sign in (-1, 1):
+        inner, outer = sign * S_D_BAR[0], sign * S_D_BAR[1]
+        drawing.box(top, "Metal1", inner, low, outer, high)
+        for layer in ("Metal2", "Metal3", "Metal4", "Metal5"):
+            drawing.box(top, layer, sign * FIELD_EDGE, low, outer, high)
+        for k in range(arrays):
+            x = sign * (FIELD_EDGE + 0.6 + k * ARRAY_STEP)
+            drawing.via(top, "Metal1", "Metal5", x, (low + high) / 2, VIA_COLUMNS, rows)
 
     # bias resistors, SA and SB above, SBIAS below
     resistor = drawing.pcell("rppd", w="0.5u", l="9.4u")
@@ -774,8 +806,7 @@ def ind_switch(drawing):
     ground_tap = drawing.pcell("ptap1", w="0.78u", l="8u")
     drawing.place(top, ground_tap, -0.5, -34.6, rotation=90)
     drawing.box(top, "Metal1", d1n.bottom.left, -34.2, d5n.bottom.right, -32.9)
-    stack(drawing, top, "Metal1", "Metal4", -6.4, 11.99)
-    wire(drawing, top, "Metal4", -6.4, 11.99, -6.4, -34.21)
+    wire(drawing, top, "Metal4", -6.4, -9.85, -6.4, -34.21)
     stack(drawing, top, "Metal1", "Metal4", -6.4, -34.21)
     drawing.label(top, "Metal1", "VSS", -4.0, -34.21)
 
@@ -787,7 +818,7 @@ def ind_switch(drawing):
     drawing.label(top, "Metal1", "VDD", -2.5, -45.5)
 
     # tracks
-    extent = {"BANDB": (-7.34, -4.84), "GSW": (-4.6, 10.45), "BAND": (-9.4, -8.4), "SBIAS": (-0.5, 1.8),
+    extent = {"BANDB": (-7.34, -4.84), "GSW": (-4.6, FINGER / 2 + 0.45), "BAND": (-9.4, -8.4), "SBIAS": (-0.5, 1.8),
               "BANDV": (-2.6, 0.9), "LCT": (-0.15, 3.0), "BAND2": (-9.4, 0.9)}
     for net, (x1, x2) in extent.items():
         wire(drawing, top, "Metal3", x1, CHANNEL[net], x2, CHANNEL[net], 0.4)
@@ -823,7 +854,7 @@ def ind_switch(drawing):
         stack(drawing, top, "Metal1", "Metal4", x, y)
         wire(drawing, top, "Metal4", x, y, x, CHANNEL["GSW"])
         stack(drawing, top, "Metal3", "Metal4", x, CHANNEL["GSW"])
-    for x, y in ((-1.34, -30.45), (10.45, 0.2), (-0.6, -8.45)):
+    for x, y in ((-1.34, -30.45), (FINGER / 2 + 0.45, 0.2), (-0.6, -8.45)):
         wire(drawing, top, "Metal2", x, y, x, CHANNEL["GSW"])
         stack(drawing, top, "Metal2", "Metal3", x, CHANNEL["GSW"])
 

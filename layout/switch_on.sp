@@ -2,9 +2,10 @@ Morsil switch_on: series resistance of the band switch branch, BAND high
 * ----------------------------------------------------------------------------
 * switch_on.sp : the band switch alone, on, between SWA and SWB at 5.05 GHz
 * ----------------------------------------------------------------------------
-* A 1 V source across SWA and SWB through 0 V sensors, both ends biased at
-* 0.6 V through 1 H, as L1 would hold them. R = Re(V/I) is the switch with its
-* DC blocks and their wiring, the loss that sets the L1 branch's Q.
+* A 1 V source across SWA and SWB through 0 V sensors, both ends at 0.6 V as
+* L1 would hold them. R = Re(V/I) is the switch with its DC blocks and their
+* wiring, the loss that sets the L1 branch's Q. Sign-off runs it on the
+* extraction with wiring resistance.
 .param vdd = 1.2
 .include ../circuits/bias.spice
 .include ../circuits/ind_switch.spice
