@@ -11,10 +11,13 @@ the difference in LSB. The enable bench takes its LSB as the mean step,
 (f(0x00) - f(0xFF)) / 255, from two settled runs. The code_step bench takes
 it as the settled step from 0x7F to 0x80 itself. The band_toggle bench
 prints the time from each BAND edge after which the frequency stays within
-1 LSB (mean step of the new band) of its final value. The vsw_step bench
-prints the dip of VSW under a load pulse and its overshoot past the final
-level as a share of the dip, which shows the regulator's phase margin. The run folder is $SIGNOFF_DIR, or the working
-directory when that is unset. On any failure the script prints the reason on
+1 LSB (mean step of the new band) of its final value. The band_change bench
+prints the smallest cycle swing of the tank from 5 ns after each BAND edge
+to the next edge or the end, so that a tank that stops reads near zero. The
+vsw_step bench prints the dip of VSW under a load pulse and its overshoot
+past the final level as a share of the dip, which shows the regulator's
+phase margin. The run folder is $SIGNOFF_DIR, or the working directory when
+that is unset. On any failure the script prints the reason on
 stderr, exits with status 1 and prints no figure.
 """
 
@@ -47,6 +50,12 @@ TOGGLE_END     = 650e-9
 TOGGLE_FINAL   = 30e-9     # last part of each band's stretch
 TOGGLE_SPAN    = 5e-9      # sliding window
 TOGGLE_STRIDE  = 1e-9
+
+CHANGE_END     = 300e-9    # band_change record
+CHANGE_SKIP    = 5e-9      # after each BAND edge
+CHANGE_EDGES   = (50e-9, 175e-9)
+EDGE_TOLERANCE = 1e-9
+LONGEST_CYCLE  = 1e-9      # a stretch without a crossing is cut into pieces of this
 
 LOAD_START     = 20e-9     # vsw_step load pulse
 LOAD_STOP      = 25e-9
@@ -177,6 +186,68 @@ def band_toggle(folder, vdd):
     ]
 
 
+# ---------------------------------------------------------------- band change
+def smallest_swing(time, tank, start, stop):
+    """Smallest peak-to-peak swing of a whole cycle from start to stop.
+
+    A cycle runs from one rising zero crossing to the next. A stretch longer
+    than LONGEST_CYCLE without a crossing, where the tank has stopped, is
+    cut into pieces of at least that length, each judged as a cycle.
+    """
+    edges = crossings(time, tank, 0.0, "rise")
+    edges = edges[(edges > start) & (edges < stop)]
+    bounds = [start, *edges, stop]
+    swings = []
+    for index, (first, last) in enumerate(zip(bounds[:-1], bounds[1:])):
+        whole = 0 < index < len(bounds) - 2
+        if last - first <= LONGEST_CYCLE:
+            pieces = [(first, last)] if whole else []
+        else:
+            count = int((last - first) / LONGEST_CYCLE)
+            cuts = np.linspace(first, last, count + 1)
+            pieces = list(zip(cuts[:-1], cuts[1:]))
+        for low, high in pieces:
+            inside = (time >= low) & (time <= high)
+            if inside.sum() < 2:
+                raise MeasureError(f"fewer than 2 samples from {low * 1e9:.3f} to {high * 1e9:.3f} ns")
+            swings.append(float(tank[inside].max() - tank[inside].min()))
+    if not swings:
+        raise MeasureError(f"no whole cycle from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return min(swings)
+
+
+def band_edges(time, band):
+    """The rising and the falling BAND edge, checked against the deck's times."""
+    level = (band.max() + band.min()) / 2
+    rises = crossings(time, band, level, "rise")
+    falls = crossings(time, band, level, "fall")
+    if len(rises) != 1 or len(falls) != 1:
+        raise MeasureError(f"{len(rises)} rising and {len(falls)} falling BAND edges, one of each needed")
+    for found, planned, name in ((rises[0], CHANGE_EDGES[0], "rising"), (falls[0], CHANGE_EDGES[1], "falling")):
+        if abs(found - planned) > EDGE_TOLERANCE:
+            raise MeasureError(f"{name} BAND edge at {found * 1e9:.3f} ns, not near {planned * 1e9:.3f} ns")
+    return rises[0], falls[0]
+
+
+def band_change(folder, vdd):
+    path = folder / "band_change.txt"
+    time, tank, band = read_table(path, ("time", "tank", "band"))
+    if time[-1] < CHANGE_END:
+        raise MeasureError(f"{path}: record ends at {time[-1] * 1e9:.3f} ns, before "
+                           f"{CHANGE_END * 1e9:.3f} ns")
+    try:
+        rise, fall = band_edges(time, band)
+        after_rise = smallest_swing(time, tank, rise + CHANGE_SKIP, fall)
+        after_fall = smallest_swing(time, tank, fall + CHANGE_SKIP, time[-1])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return [
+        ("vpp_min_mV",  min(after_rise, after_fall) * 1e3),
+        ("vpp_rise_mV", after_rise * 1e3),
+        ("vpp_fall_mV", after_fall * 1e3),
+    ]
+
+
 # ---------------------------------------------------------------- VSW regulator
 def vsw_step(folder, vdd):
     path = folder / "vsw_step.txt"
@@ -205,7 +276,8 @@ def vsw_step(folder, vdd):
 
 
 # ---------------------------------------------------------------- main
-BENCHES = {"enable": enable, "code_step": code_step, "band_toggle": band_toggle, "vsw_step": vsw_step}
+BENCHES = {"enable": enable, "code_step": code_step, "band_toggle": band_toggle, "band_change": band_change,
+           "vsw_step": vsw_step}
 
 
 def main(argv=None):

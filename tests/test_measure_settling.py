@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_measure_settling.py : tests of the enable and code_step figures
+# test_measure_settling.py : tests of the settling and band change figures
 # ----------------------------------------------------------------------------
 """Runs measure.settling on synthetic tank records written into tmp_path."""
 
@@ -264,3 +264,77 @@ def test_vsw_step_rising_rail_fails(tmp_path):
 def test_vsw_step_short_record_fails(tmp_path):
     vsw_record(tmp_path, overshoot=0.1, stop=50e-9)
     assert_fails(run("vsw_step", tmp_path, vdd=None), "does not hold")
+
+
+# ---------------------------------------------------------------- band change records
+def change_record(folder, rise_dip, fall_dip, rise=50e-9, fall=175e-9, stop=300e-9):
+    """A 2.6 GHz tank of 800 mVpp whose swing drops to each dip for 10 ns, 8 ns after each edge."""
+    time = np.arange(0.0, stop + STEP / 2, STEP)
+    swing = np.full_like(time, 0.8)
+    swing[(time >= rise + 8e-9) & (time < rise + 18e-9)] = rise_dip
+    swing[(time >= fall + 8e-9) & (time < fall + 18e-9)] = fall_dip
+    tank = swing / 2 * np.sin(2 * math.pi * 2.6e9 * time)
+    band = np.where((time >= rise) & (time < fall), VDD, 0.0)
+    write(folder / "band_change.txt", ("time", "tank", "band"), time, tank, band)
+
+
+def test_band_change_known_answer(tmp_path):
+    change_record(tmp_path, rise_dip=0.15, fall_dip=0.5)
+    result = figures(run("band_change", tmp_path, vdd=None))
+    assert result["vpp_min_mV"] == pytest.approx(150.0, abs=2.0)
+    assert result["vpp_rise_mV"] == pytest.approx(150.0, abs=2.0)
+    assert result["vpp_fall_mV"] == pytest.approx(500.0, abs=5.0)
+
+
+def test_band_change_worse_edge_either_way(tmp_path):
+    change_record(tmp_path, rise_dip=0.5, fall_dip=0.15)
+    result = figures(run("band_change", tmp_path, vdd=None))
+    assert result["vpp_min_mV"] == pytest.approx(150.0, abs=2.0)
+    assert result["vpp_rise_mV"] == pytest.approx(500.0, abs=5.0)
+
+
+def test_band_change_stopped_tank_reads_near_zero(tmp_path):
+    change_record(tmp_path, rise_dip=0.0, fall_dip=0.8)
+    result = figures(run("band_change", tmp_path, vdd=None))
+    assert result["vpp_min_mV"] < 1.0
+
+
+def test_band_change_dip_before_the_skip_is_not_judged(tmp_path):
+    change_record(tmp_path, rise_dip=0.8, fall_dip=0.8)
+    path = tmp_path / "band_change.txt"
+    time, tank, band = np.loadtxt(path, skiprows=1, unpack=True)
+    tank[(time > 51e-9) & (time < 54e-9)] = 0.0
+    write(path, ("time", "tank", "band"), time, tank, band)
+    result = figures(run("band_change", tmp_path, vdd=None))
+    assert result["vpp_min_mV"] == pytest.approx(800.0, abs=8.0)
+
+
+def test_band_change_swapped_edges_fail(tmp_path):
+    change_record(tmp_path, rise_dip=0.5, fall_dip=0.5)
+    path = tmp_path / "band_change.txt"
+    time, tank, band = np.loadtxt(path, skiprows=1, unpack=True)
+    write(path, ("time", "tank", "band"), time, tank, VDD - band)
+    assert_fails(run("band_change", tmp_path, vdd=None), "not near 50.000 ns")
+
+
+def test_band_change_missing_edge_fails(tmp_path):
+    change_record(tmp_path, rise_dip=0.5, fall_dip=0.5, rise=175e-9, fall=50e-9)
+    assert_fails(run("band_change", tmp_path, vdd=None), "0 rising and 0 falling BAND edges")
+
+
+def test_band_change_missing_record_fails(tmp_path):
+    assert_fails(run("band_change", tmp_path, vdd=None), "no such waveform file")
+
+
+def test_band_change_garbled_record_fails(tmp_path):
+    change_record(tmp_path, rise_dip=0.5, fall_dip=0.5)
+    path = tmp_path / "band_change.txt"
+    lines = path.read_text().splitlines()
+    lines[400] = "0.0 nan-ish 1.2"
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run("band_change", tmp_path, vdd=None), "unparsed line")
+
+
+def test_band_change_short_record_fails(tmp_path):
+    change_record(tmp_path, rise_dip=0.5, fall_dip=0.5, stop=250e-9)
+    assert_fails(run("band_change", tmp_path, vdd=None), "before 300.000 ns")
