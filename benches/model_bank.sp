@@ -17,6 +17,7 @@ Vdd     VDD   0     {vdd}
 Ven     EN    0     {vdd}
 Xref    IREF  0                                            reference_current
 XBIAS   VDD 0 IREF EN PB NB VSW                            bias
+XDIODE  VDD PB                                             tail_reference
 Xcode   D0 D1 D2 D3 D4 D5 D6 D7 BAND 0                     code_word    code={code} band=0 level={vdd}
 
 * ---------------------------------------------------------------- device under test

@@ -39,6 +39,7 @@ Xrefb   IREFB 0                                                        reference
 Vhigh   HIGHS 0     {vdd}
 Rhigh   HIGHS HIGH  1k
 XBIASB  VDD 0 IREFB EN PBB NBB VSWB                                    bias
+XDIODEB VDD PBB                                                        tail_reference
 * with BAND high the switch's bias ignores LCT, which sits at VSS here
 XSWB    VDD 0 VSWB 0 HIGH BRP BRN                                      ind_switch
 VBP     BRP   0     dc 0  ac 0.5

@@ -10,6 +10,13 @@ Rref    IREF  VSS   1meg
 Cref    IREF  VSS   1p
 .ends reference_current
 
+* ---------------------------------------------------------------- tail reference
+* The reference diode on PB is drawn in dco_core beside the tail. A bench of
+* the bias block without the core gives PB this copy of it.
+.subckt tail_reference VDD PB
+XP0     PB    PB    VDD   VDD   sg13_lv_pmos  w=16.8u   l=0.35u  ng=1
+.ends tail_reference
+
 * ---------------------------------------------------------------- static logic inputs
 * each bit through 1 kOhm, as from a logic driver
 .subckt code_word D0 D1 D2 D3 D4 D5 D6 D7 BAND VSS code=128 band=0 level=1.2

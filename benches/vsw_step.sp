@@ -16,6 +16,7 @@ Vdd     VDD   0     {vdd}
 Ven     EN    0     {vdd}
 Xref    IREF  0                                            reference_current
 XBIAS   VDD 0 IREF EN PB NB VSW                            bias
+XDIODE  VDD PB                                             tail_reference
 
 * ---------------------------------------------------------------- load
 Iload   VSW   0     pwl(0 0 20n 0 20.2n 200u 25n 200u 25.2n 0)

@@ -2,7 +2,8 @@
 * bias.spice : tail, CML and switch-rail bias from IREF
 * ----------------------------------------------------------------------------
 * PB is the gate of a PMOS diode on the 100 uA bench current, the reference of
-* the core's tail. NB feeds the tails of the CML buffer and dividers, which
+* the core's tail. The diode is drawn in dco_core beside the tail, and the
+* PMOS mirrors here keep their gates on PB. NB feeds the tails of the CML buffer and dividers, which
 * have no enable of their own, so NB is pulled to VSS while EN is low. VSW is
 * a supply-independent rail for every switch gate and off-state bias. A PMOS
 * source of its own into an NMOS replica and a resistor sets its level, VREF,
@@ -12,11 +13,11 @@
 .subckt bias VDD VSS IREF EN PB NB VSW
 
 * ---------------------------------------------------------------- tail reference
-* 16.8/0.35 um at 100 uA, so that the core's 300 um tail carries 1.79 mA;
-* 260 Ohm joins the diode to the IREF pin, so that PB can leave as a port of
-* its own. At 1.5 mA the high band at fast, code 0xFF, started from noise
-* only after its switch S/D had settled and was still settling 75 ns after EN.
-XP0     PB    PB    VDD   VDD   sg13_lv_pmos  w=16.8u l=0.35u  ng=4
+* The diode, 16.8/0.35 um at 100 uA, is dco_core's XP0, and the core's tail
+* of eighteen such fingers carries 1.8 mA. 260 Ohm joins PB to the IREF pin,
+* so that PB can leave as a port of its own. At 1.5 mA the high band at fast,
+* code 0xFF, started from noise only after its switch S/D had settled and was
+* still settling 75 ns after EN.
 XRPB    PB    IREF  VSS         rppd          w=1u    l=1u
 XCPB    VDD   PB                cap_cmim      w=10u   l=10u
 

@@ -1,10 +1,11 @@
 * ----------------------------------------------------------------------------
 * dco_core.spice : NMOS cross-coupled pair with switched PMOS tail
 * ----------------------------------------------------------------------------
-* The tail mirrors the bias block's PMOS diode (PB), whose source is also VDD,
-* so a supply step moves gate and source of the tail together. EN only opens
-* the series switch between the tail and the centre tap, so a rising EN
-* charges LCT and nothing else while PB stays biased. While EN is low a
+* The tail mirrors a PMOS diode on PB, drawn beside it, whose source is also
+* VDD, so a supply step moves gate and source of the tail together. The bias
+* block feeds the diode its 100 uA through PB. EN only opens the series
+* switch between the tail and the centre tap, so a rising EN charges LCT and
+* nothing else while PB stays biased. While EN is low a
 * replica of the pair holds LCT near its running level, so a rising EN moves
 * the tank common mode, and every node coupled to it, by little.
 
@@ -14,45 +15,51 @@
 * 48/0.15 um gives gm of about 9 mS per device at 0.9 mA, a pair of
 * -222 Ohm against a high-band tank near 500 Ohm; 3 um fingers keep the
 * gate resistance low
-XM1     LP    LN    VSS   VSS   sg13_lv_nmos  w=48u   l=0.15u  ng=16
-XM2     LN    LP    VSS   VSS   sg13_lv_nmos  w=48u   l=0.15u  ng=16
+XM1     LP    LN    VSS   VSS   sg13_lv_nmos  w=48u     l=0.15u  ng=16
+XM2     LN    LP    VSS   VSS   sg13_lv_nmos  w=48u     l=0.15u  ng=16
 
 * ---------------------------------------------------------------- tail
-* 17.9 times the 16.8/0.35 um bias diode for 1.79 mA; l of 0.35 um for
-* output resistance, width for at least 0.25 V of headroom at slow. A much
-* larger current only lifts the tank common mode into the tail's headroom,
-* which pushes.
-XMT     TD    PBF   VDD   VDD   sg13_lv_pmos  w=300u  l=0.35u  ng=20
+* The reference diode on the 100 uA bench current and the tail are one
+* device type with fingers of 16.8/0.35 um, drawn side by side, so the tail
+* carries 18 times the reference, 1.8 mA. l of 0.35 um for output
+* resistance, width for at least 0.25 V of headroom at slow. A much larger
+* current only lifts the tank common mode into the tail's headroom, which
+* pushes.
+XP0     PB    PB    VDD   VDD   sg13_lv_pmos  w=16.8u   l=0.35u  ng=1
+XMT     TD    PBF   VDD   VDD   sg13_lv_pmos  w=302.4u  l=0.35u  ng=18
 * gate filter, 1.25 kOhm and 8 pF to VDD, pole near 16 MHz. A rising EN
 * pulls the tail drain down by 0.37 V, and its Cgd kicks the gate; the large
 * capacitor keeps that kick to a few mV and the small resistor lets it
 * settle in about 10 ns, so the amplitude does not drift after enable.
-XRF     PB    PBF   VSS         rppd          w=0.5u  l=2.35u
-XCF1    VDD   PBF               cap_cmim      w=36u   l=37u
-XCF2    VDD   PBF               cap_cmim      w=36u   l=37u
-XCF3    VDD   PBF               cap_cmim      w=36u   l=37u
-XCF4    VDD   PBF               cap_cmim      w=36u   l=37u
+XRF     PB    PBF   VSS         rppd          w=0.5u    l=2.35u
+XCF1    VDD   PBF               cap_cmim      w=36u     l=37u
+XCF2    VDD   PBF               cap_cmim      w=36u     l=37u
+XCF3    VDD   PBF               cap_cmim      w=36u     l=37u
+XCF4    VDD   PBF               cap_cmim      w=36u     l=37u
 
 * ---------------------------------------------------------------- enable
-* under 20 mV at 1.8 mA, about 10 Ohm, so the switch is wide at minimum length
-XMS     LCT   ENB   TD    VDD   sg13_lv_pmos  w=360u  l=0.13u  ng=24
+* The switch's n-well is its source, TD, in a well of its own, so no body
+* effect raises its threshold. It drops 59, 55 and 50 mV (slow, typical,
+* fast) at 1.73 to 1.89 mA, 26 to 34 Ohm, in core_tail on the extraction
+* with resistance. With its well on VDD it dropped 84 to 99 mV.
+XMS     LCT   ENB   TD    TD    sg13_lv_pmos  w=360u    l=0.13u  ng=24
 * the inverter only drives the switch gate, 0.5 pF, in about 100 ps
-XMIP    ENB   EN    VDD   VDD   sg13_lv_pmos  w=8u    l=0.13u  ng=2
-XMIN    ENB   EN    VSS   VSS   sg13_lv_nmos  w=4u    l=0.13u  ng=1
+XMIP    ENB   EN    VDD   VDD   sg13_lv_pmos  w=8u      l=0.13u  ng=2
+XMIN    ENB   EN    VSS   VSS   sg13_lv_nmos  w=4u      l=0.13u  ng=1
 
 * ---------------------------------------------------------------- common-mode hold
-* 120 uA, 20/16.8 of the bias diode's 100 uA, into a replica at a quarter of
+* 120 uA, 20/16.8 of the reference diode's 100 uA, into a replica at a quarter of
 * the pair's current density, whose VGS lies near the tank common mode of the
 * running core. The transmission gate joins it to LCT only while EN is low,
 * and the replica's current stops while EN is high.
-XMH1    HS    PB    VDD   VDD   sg13_lv_pmos  w=20u   l=0.35u  ng=2
-XMH2    HOLD  EN    HS    VDD   sg13_lv_pmos  w=4u    l=0.13u  ng=1
-XMH3    HOLD  HOLD  VSS   VSS   sg13_lv_nmos  w=24u   l=0.15u  ng=2
-XMH4    HOLD  ENB   LCT   VSS   sg13_lv_nmos  w=4u    l=0.13u  ng=1
-XMH5    HOLD  EN    LCT   VDD   sg13_lv_pmos  w=8u    l=0.13u  ng=1
+XMH1    HS    PB    VDD   VDD   sg13_lv_pmos  w=20u     l=0.35u  ng=2
+XMH2    HOLD  EN    HS    VDD   sg13_lv_pmos  w=4u      l=0.13u  ng=1
+XMH3    HOLD  HOLD  VSS   VSS   sg13_lv_nmos  w=24u     l=0.15u  ng=2
+XMH4    HOLD  ENB   LCT   VSS   sg13_lv_nmos  w=4u      l=0.13u  ng=1
+XMH5    HOLD  EN    LCT   VDD   sg13_lv_pmos  w=8u      l=0.13u  ng=1
 
 * ---------------------------------------------------------------- centre tap
 * 1 pF shorts the second harmonic at LCT without slowing the tail's start
-XCT     LCT   VSS               cap_cmim      w=26u   l=26u
+XCT     LCT   VSS               cap_cmim      w=26u     l=26u
 
 .ends dco_core

@@ -15,6 +15,7 @@ Vdd     VDD   0     {vdd}
 Ven     EN    0     {vdd}
 Xref    IREF  0                                            reference_current
 Xbias   VDD 0 IREF EN PB NB VSW                            bias
+XDIODE  VDD PB                                             tail_reference
 
 * ---------------------------------------------------------------- drive
 VP      SP    0     sin(0.6 0.3 5g 0 0 0)

@@ -31,6 +31,7 @@ Ven     EN    0     {vdd}
 Vcm     CM    0     0.6
 Xref    IREF  0                                            reference_current
 Xbias   VDD 0 IREF EN PB NB VSW                            bias
+XDIODE  VDD PB                                             tail_reference
 
 * ---------------------------------------------------------------- banks
 XP00    B00_P B00_N CM                                     port

@@ -17,6 +17,7 @@ Vband   BAND  0     {vdd}
 Vlct    LCT   0     0.6
 Xref    IREF  0                                            reference_current
 Xbias   VDD 0 IREF EN PB NB VSW                            bias
+XDIODE  VDD PB                                             tail_reference
 
 * ---------------------------------------------------------------- port
 VP      SP    0     dc 0.6  ac 0.5

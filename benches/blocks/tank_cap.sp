@@ -54,6 +54,7 @@ XPAIR        VDD 0 PAIR_P PAIR_N LCT PB_PAIR EN            dco_core
 XPBUFFER     BUFFER_P BUFFER_N CM                          port
 XRBUFFER     IREF_BUFFER 0                                 reference_current
 XBBUFFER     VDD 0 IREF_BUFFER EN PB_BUFFER NB_BUFFER VSW_BUFFER  bias
+XDBUFFER     VDD PB_BUFFER                                 tail_reference
 XBUFFER      VDD 0 BUFFER_P BUFFER_N CKP CKN NB_BUFFER VSW_BUFFER cml_buffer
 Cckp         CKP   0     20f
 Cckn         CKN   0     20f
@@ -62,6 +63,7 @@ Cckn         CKN   0     20f
 XPOFFBRANCH  OFFBRANCH_P OFFBRANCH_N CM                    port
 XROFFBRANCH  IREF_OFFBRANCH 0                              reference_current
 XBOFFBRANCH  VDD 0 IREF_OFFBRANCH EN PB_OFFBRANCH NB_OFFBRANCH VSW_OFFBRANCH  bias
+XDOFFBRANCH  VDD PB_OFFBRANCH                              tail_reference
 XL1          OFFBRANCH_P SWA SWB OFFBRANCH_N 0             inductor_l1
 XSW          VDD 0 VSW_OFFBRANCH CM BAND SWA SWB           ind_switch
 
@@ -69,11 +71,13 @@ XSW          VDD 0 VSW_OFFBRANCH CM BAND SWA SWB           ind_switch
 XPBANK_00    BANK_00_P BANK_00_N CM                        port
 XRBANK_00    IREF_BANK_00 0                                reference_current
 XBBANK_00    VDD 0 IREF_BANK_00 EN PB_BANK_00 NB_BANK_00 VSW_BANK_00  bias
+XDBANK_00    VDD PB_BANK_00                                tail_reference
 XBANK_00     BANK_00_P BANK_00_N 0 VSW_BANK_00 0 0 0 0 0 0 0 0  cap_bank
 
 XPBANK_FF    BANK_FF_P BANK_FF_N CM                        port
 XRBANK_FF    IREF_BANK_FF 0                                reference_current
 XBBANK_FF    VDD 0 IREF_BANK_FF EN PB_BANK_FF NB_BANK_FF VSW_BANK_FF  bias
+XDBANK_FF    VDD PB_BANK_FF                                tail_reference
 XBANK_FF     BANK_FF_P BANK_FF_N 0 VSW_BANK_FF VDD VDD VDD VDD VDD VDD VDD VDD  cap_bank
 
 * ---------------------------------------------------------------- bank at the code
@@ -88,6 +92,7 @@ V7           D7    0     {vdd*(floor(code/128) - 2*floor(code/256))}
 XPBANK       BANK_P BANK_N CM                              port
 XRBANK       IREF_BANK 0                                   reference_current
 XBBANK       VDD 0 IREF_BANK EN PB_BANK NB_BANK VSW_BANK   bias
+XDBANK       VDD PB_BANK                                   tail_reference
 XBANK        BANK_P BANK_N 0 VSW_BANK D0 D1 D2 D3 D4 D5 D6 D7  cap_bank
 
 .control
