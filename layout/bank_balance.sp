@@ -27,6 +27,7 @@ Vdd     VDD   0     {vdd}
 Ven     EN    0     {vdd}
 Xref    IREF  0                                            reference_current
 Xbias   VDD 0 IREF EN PB NB VSW                            bias
+XDIODE  VDD PB                                             tail_reference
 
 * ---------------------------------------------------------------- banks, LP driven
 XSP00   P00_P P00_N                                        single

@@ -17,6 +17,7 @@ Vdd     VDD   0     {vdd}
 Ven     EN    0     {vdd}
 Xref    IREF  0                                            reference_current
 Xbias   VDD 0 IREF EN PB NB VSW                            bias
+XDIODE  VDD PB                                             tail_reference
 
 * ---------------------------------------------------------------- port
 VP      SP    0     dc 0.6  ac 0.5
