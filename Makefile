@@ -58,15 +58,16 @@ signoff: setup cosim draw rules merge
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # ---------------------------------------------------------------- runs outside CI
-# Both run on the extracted core of the last core sign-off run, with every
-# finger its own device, so that they also check the merge of make merge. The
-# corner crossings run the tune and startup benches, four at a time.
+# The corner crossings run the tune and startup benches, four at a time, on
+# the extracted core of the last core sign-off run, with every finger its own
+# device and the wiring's resistance. The band toggle runs on the merged
+# capacitance-only netlists that sign-off simulates.
 crossings: setup layout
 	bash tools/crossings.sh
 
-band-toggle: setup layout
+band-toggle: setup merge
 	$(PYTHON) tools/spice_run.py benches/blocks/band_toggle.sp --quiet --corner $(CORNER) \
-	    --extracted build/signoff/core/netlists \
+	    --extracted build/merged \
 	    --dir $(RUNS)/band_toggle_$(CORNER)
 	SIGNOFF_DIR=$(RUNS)/band_toggle_$(CORNER) $(PYTHON) -m measure.settling band_toggle
 
@@ -86,7 +87,7 @@ plots: setup
 	$(PLOT) divided-clock $(RUN)/spec/dco/$(CORNER) --corner $(CORNER) \
 	    --netlist "extracted core, merged fingers" --run-name "$(RUN_NAME)"
 	$(PLOT) band-toggle $(RUNS)/band_toggle_$(CORNER) --corner $(CORNER) \
-	    --netlist "extracted core, every finger" --run-name "$(TOGGLE_RUN_NAME)"
+	    --netlist "extracted core, merged fingers" --run-name "$(TOGGLE_RUN_NAME)"
 	$(PYTHON) layout/plot_core.py build/layout/dco_core.gds doc/plots/core.png \
 	    --beside build/layout/ind_switch.gds --beside build/layout/cap_bank.gds --columns 2 \
 	    --title "Drawn tank core at one scale, x and y in um, build/layout/*.gds of make layout"

@@ -241,3 +241,139 @@ design failures named are the numbered notes of ``doc/design_failures.md``.
      - Judged over the dco bench's 50 ns window at 0x80 and the startup
        bench's last 20 ns at 0xFF.
      - own rows am_ripple_dco and am_ripple_startup
+
+4. Review of the extracted core
+-------------------------------
+
+The release that met every row on the capacitance-only extraction of the
+drawn core was reviewed in a fresh clone, by reading its circuits, layout,
+model, logic and flow and by short runs of its own benches. A review of the
+plan's next steps added P1 to P5. Findings D1, D2, D4, D8 and D10 are mended
+in the drawn blocks. The others are open and belong to later work on the
+assembled tank, the test mode and the fine bank, as the last column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - Wiring resistance. With resistance extracted, the band switch's
+       branch reads 70.8 to 71.9 Ohm, since each DC block reached the
+       switch through one via a level, and the high band does not start.
+       The tail's feed and LCT output each pass one via stack (45 and
+       46 Ohm), so the tail carries 0.99 to 1.15 mA.
+     - fatal
+     - ``signoff/core.toml`` extracts every block with resistance. Via
+       fields join the DC blocks to the switch along its whole length, the
+       tail's feed and LCT output are straps with via arrays (0.45 and
+       0.69 Ohm), and the bank's strap to each capacitor plate is an array
+       (notes 30 to 33).
+     - ``signoff/core.toml``: core_tail, switch_on_wired, bank_q, and the
+       planted fault switch_single_via
+   * - D2
+     - Bank balance. At 0x00 the merged bank puts 376.3 fF on LP against
+       348.9 fF on LN, since every switch had an even finger count.
+     - serious
+     - Odd finger counts, so X and Y each take one outer strip (note 30).
+     - own row bank_balance (``signoff/core.toml``)
+   * - D3
+     - The three drawn blocks are joined by ideal nets, and about 100 um of
+       LP, LN, LCT, SWA and SWB is neither drawn nor extracted.
+     - serious
+     - Open. The tank is to be drawn as one cell with its spine and judged
+       at the inductor pads.
+     - open
+   * - D4
+     - Band change. At slow, 0xFF, a rising BAND leaves the tank below
+       10 mVpp for about 40 ns, since GSW rises while source and drain
+       still sit at LCT.
+     - serious
+     - The band switch sequences its edges from BAND (note 34). Limited
+       pulls lower source and drain, and a detector on their mean closes
+       the switch with its gate at VDD about 40 ns after the edge. A
+       falling BAND opens the switch at once.
+     - own row band_change_vpp (band_change), ``make band-toggle``
+   * - D5
+     - A dead tank passes the count, since the CML divide-by-2 free-runs
+       at 2.45 to 2.75 GHz with a silent input.
+     - serious
+     - Open. A swing detector is to hold the divider off.
+     - open
+   * - D6
+     - The agree bench fits and compares at trapezoidal 5 ps, whose error
+       stays in the model.
+     - serious
+     - Open for the agree bench. The dco, tune and push benches now correct
+       the trapezoidal error with f tan(x)/x, checked against one 1 ps run
+       a band (README section 4.8).
+     - open for agree_converged
+   * - D7
+     - ``make sim`` and ``make tester`` run the schematic, 6 to 22% above
+       the product.
+     - serious
+     - Open.
+     - open
+   * - D8
+     - The EN switch has its n-well on VDD and drops 84 to 99 mV. The tail
+       mirror gives 15.8 to 17.3 against the drawn 17.9, from unequal
+       finger widths. The CML tails lack headroom at slow.
+     - minor
+     - The EN switch sits in its own n-well on its source (50 to 59 mV).
+       The reference diode moved into dco_core beside the tail, one finger
+       of the tail's width against eighteen (note 32). The CML tails are
+       open.
+     - core_tail (``signoff/core.toml``), which also prints the switch's
+       drop and the mirror ratio; CML tails open
+   * - D9
+     - dco_model keeps its divider phase through a short EN low pulse, the
+       reset test never raises TM_EN, the logic bench allows DONE 1 us
+       late, the flow's violators are not judged, and K_push comes from
+       the high band alone.
+     - minor
+     - Open.
+     - open
+   * - D10
+     - Comments and the README claim a 10 Ohm EN switch, a 1.79 mA tail,
+       an on-resistance that holds over corners, a 25 ns band change, a Q
+       of 10 where the model gives 10.2 to 10.4, a drawn tank core, and DRC
+       clean without saying which rules were not run.
+     - minor
+     - The drawn blocks' claims are mended to measured figures. The
+       inductors have a Q of exactly 10 at both band centres. The README
+       says that antenna and density rules were not run. The claims on
+       CKDIV, the CML currents and VREF at slow are open.
+     - README, circuits
+   * - P1
+     - A fine bank of 63 units cannot meet its step and range rows at every
+       corner.
+     - serious
+     - Open. Seven fine bits are planned.
+     - open
+   * - P2
+     - No row judges the spine's resistance between the blocks.
+     - serious
+     - Open, with D3.
+     - open
+   * - P3
+     - A sequenced pull as strong as the old clamps starves the pair
+       during a band change.
+     - serious
+     - The pulls sink 0.07 to 0.12 mA a side, gated at VSW (note 34).
+     - band_change_vpp
+   * - P4
+     - Gear at 1 ps is no converged reference.
+     - serious
+     - The converged reference is trapezoidal at 1 ps with the same
+       correction (README section 4.8).
+     - open for agree_converged
+   * - P5
+     - CI over its budget once the new work lands.
+     - serious
+     - The dco, tune and push benches run at trapezoidal 5 ps with the
+       correction, which halves their time.
+     - two-core CI time in the README

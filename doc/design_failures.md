@@ -123,3 +123,32 @@ In Icarus 13 a `case` statement on a string variable with a loop in its default 
 ## 29. Tank stops for about 25 ns after BAND rises
 
 `make band-toggle CORNER=typical` on the extracted core showed the tank amplitude falling below 1 mV from about 57 to 82 ns after BAND rose at 50 ns, before the high band started again and came within 1 LSB of its final frequency 39 ns after the edge. A shorter run of the same deck that saved the switch's nodes (typical, merged extraction, 120 ns) gives the cause. The gate GSW reaches VSW, 0.78 V, within 2 ns, while source and drain still sit at the low band's bias of about 0.45 V. The switch is then only partly on, a resistance near the L1 branch's own reactance, which takes the tank's energy in about 4 ns. The clamps discharge source and drain through the 20 pF blocks with a time constant of about 15 ns, and the tank starts again once they are below about 0.1 V. After BAND falls the switch's source and drain return to LCT through 5 kOhm into 20 pF, and until they do the swing drives them below VSS, so the amplitude dips to 0.24 V and recovers over about 150 ns (1 LSB after 223 ns). The specification sets no limit on a band change, and the oscillator always starts again, so this is not fixed in the drawn switch. A fix would pull source and drain to VSS before the gate rises, for example by delaying GSW behind SBIAS, and would need the switch drawn and extracted again.
+
+## 30. Bank unbalanced on the extraction
+
+On the merged capacitance-only extraction at typical, 5.05 GHz, the bank put 375.9 fF on LP against 348.6 fF on LN at 0x00, 7.8% apart, and it was balanced at 0xFF. Every switch had an even finger count, so its X side took both outer strips, three strips to Y's two, with more junction and wiring. The schematic leans the other way, since the kit's model gives the source the larger junctions. The unit switch is now 39/0.13 um in three fingers of 13 um and bit 3 19.5/0.13 um in three fingers of 6.5 um, so X and Y each take one outer strip and as many strips. The width is 39 um rather than 40 um because 40/3 um is off the drawing grid. The lower capacitors were solved again from `layout/bank_step.sp` on the merged extraction, and the bank then reads 372.6 against 372.0 fF at 0x00 (0.17%). A trial with Metal2 doubling the switch strips raised the Q at 0xFF from 24.3 to 25.0 but added 33 fF between X and Y at 0x00, which cut the LSB by 11%, and it was dropped.
+
+## 31. Bank Q low with wiring resistance
+
+With resistance extracted, the bank's differential Q at 0xFF and 5.05 GHz read 17.85 at typical against 29.10 on the schematic. Setting the resistance of one net group to zero in the extracted netlist at a time took the Q to 27.33 for the X and Y wiring and to 18.63 for the LP and LN rails. The strap from each switch to its capacitor plate was one 2 x 2 via stack from Metal1 to Metal5, about 9 Ohm a side in every cell. It is now a strap with a 14 x 3 array at every level and a Metal5 joint along the plate, and the bank's frame grew by 2.1 um to hold it. The Q is now 21.13 to 25.34 over the corners against a row of 19.43, which is 80% of the schematic's 24.29 at fast.
+
+## 32. Tail starved with wiring resistance
+
+With resistance extracted, dco_core carried 0.995 to 1.148 mA against the row's 1.25 mA. The tail's VDD feed and the EN switch's LCT output each passed one via stack and 0.3 um of Metal4, 45 and 46 Ohm. Both are now Metal1 straps over the sources and drains, 1.8 um wide for the 2 mA/um of Metal2 to Metal5 and 1 mA/um of Metal1 at 105 C, with via arrays of 38 x 3 and 28 x 2. The feed then reads 0.45 Ohm and the output 0.69 Ohm, estimated by a DC solve of each net's extracted resistors with the tail current spread evenly over its fingers. Moving the LCT pin onto the strap first left the centre-tap capacitor 62.7 Ohm away through its old single stacks, and a TopMetal1 strap now joins them (4.86 Ohm).
+
+The EN switch had its n-well on VDD and dropped 84 to 99 mV. It now sits in an n-well of its own on its source, TD, and drops 50 to 59 mV (26 to 34 Ohm). A wider switch bought little: 504 um gave 28.8 Ohm against 34.0 Ohm at slow on the schematic. The tail mirror gave 15.8 to 17.3 against a drawn 17.9, because the tail's 15 um fingers and the diode's 4.2 um fingers differ. The reference diode moved from the bias block into dco_core beside the tail, as one finger of 16.8 um against eighteen for the tail, and the ratio now reads 17.21 to 18.81 on the resistance extraction. The remaining error at slow comes from the drain voltages, 0.38 V on the tail against 0.67 V on the diode. The tail current is read where it leaves LCT, since the core's supply now also carries the reference's 100 uA. One finger of 16.8 um needs about 16 mV less gate drive at 100 uA than four of 4.2 um, so the bias block's other mirrors on PB carry 13 to 14% more than before, and VSW rose from 0.876 to 0.903 V at slow on the schematic. This was kept, since every row that depends on it was run again. The first placement left the diode 0.5 um from the tail and broke the pSD spacing rule, and a 1 um gap mends it.
+
+## 33. Band switch branch with wiring resistance
+
+With resistance extracted, the band switch's branch from SWA to SWB read 70.8 to 71.9 Ohm, since each DC block reached the switch's bar through one via at each of Via1 to Via4. Each side now has a field from Metal1 to Metal5 along the whole length of the switch, which reaches under the blocks' plates with 21 arrays of 3 x 25 vias a level, and its Metal5 joins the plate along the whole length. The branch then read 3.31, 3.78 and 4.81 Ohm at slow, typical and fast, where the switch alone, with every wiring resistor set to zero, read 4.13 Ohm at fast. Fingers of 10 um halved the wiring's share but added as much to the device (4.79 Ohm), and Metal2 over every strip saved 0.14 Ohm for three times the capacitance between SA and SB, so both were dropped. The switch's gate was then moved from VSW, about 0.25 V above threshold, to VDD, which gives 1.5 to 1.6 Ohm on the schematic. The first via fields put three-column arrays 0.29 um apart, which the kit's deck takes as one large array and flags under V1.b1 to V4.b1, so the arrays now repeat every 1.32 um. A Metal2 field wider than 10 um also needs 0.6 um from the gate's Metal2 line under M2.f.
+
+## 34. Tank stops after a rising BAND
+
+At slow, 0xFF, a rising BAND left the tank below 10 mVpp for about 40 ns, from about 50 to 100 ns after the edge in the band_change bench on the merged extraction. GSW reached VSW while source and drain still sat at LCT, so the switch was only partly on and drained the tank. The 4/0.13 um clamps then pulled 44 pF of blocks to VSS, and that charge comes through L1 and L2 from the tail, so the pair was starved until the clamps let go. Four sequenced variants of the switch were run on the schematic, with the core and bank as their merged extraction, at slow:
+
+1. Two 6.6/0.5 um pulls and GSW as the NOR of BANDB and a detector on SA. The detector closed the switch with SA at 45 mV, but the tank fell from 1.5 to 0.3 Vpp within 2 ns of the edge. In the low band SA swings from 0.02 to 0.89 V, so each pull runs in triode at the bottom of every cycle, about 375 Ohm against an off branch of about 250 Ohm.
+2. GSW driven to VDD at once, without sequencing. The tank still stopped, and the high band started only once the clamps had brought source and drain below 10 mV, 40 ns later.
+3. Pulls of 4/0.13 um gated at VSW and a detector on SBIAS, the mean of source and drain. The pull's current dropped the swing to 0.65 Vpp, and closing the switch dipped it to 123 mVpp.
+4. Pulls of 1/0.5 um. The swing held at 1.34 Vpp, but DETB crossed the gate driver's threshold slowly, GSW crawled through the switch's partly-on range for about 8 ns, and the swing dipped to 187 mVpp.
+
+The design now has pulls of 2/0.5 um gated at VSW (0.07 to 0.12 mA a side), a detector with a second load that hysteresis removes, two inverters, and a NOR on VDD that drives GSW. The switch closes about 38 ns after the edge with source and drain near 0.28 V, where its gate at VDD turns it fully on.
