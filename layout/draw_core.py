@@ -777,8 +777,10 @@ def dco_core(drawing):
 
 # ---------------------------------------------------------------- band switch
 # Switch on the axis, its DC blocks in mirrored columns either side, its bias
-# resistors and driver below it. Rows: VSW PMOS at y = -20, NMOS tops at -28,
-# VDD PMOS at -43, with Metal3 tracks between them.
+# resistors, pulls and drivers below it. Rows: VSW PMOS at y = -20, NMOS tops
+# at -28, VDD PMOS at -43, with Metal3 tracks between them. The detector and
+# the gate driver on VDD sit below: the two long loads, a PMOS row, a Metal3
+# channel and an NMOS row, one inverter or NOR input a column.
 BLOCK_SIDE = 67.0
 
 # The switch's S/D carry the tank's RF current, about 11 mA peak at 5 GHz,
@@ -798,13 +800,25 @@ FIELD_EDGE  = 11.2            # Metal2 to Metal5, 0.6 um off the gate's Metal2
 VIA_COLUMNS = 3
 VIA_PITCH   = 0.41
 ARRAY_STEP  = 1.32            # three columns and more than the 0.29 um of V1.b1
-CHANNEL    = {"BANDB": -22.6, "GSW": -23.4, "BAND": -24.2, "SBIAS": -25.0,
+CHANNEL    = {"BANDB": -22.6, "PULL": -23.4, "BAND": -24.2, "SBIAS": -25.0, "GSW": -25.8,
               "BANDV": -35.4, "LCT": -36.2, "BAND2": -37.0}
+
+# detector and gate driver on VDD
+LOAD_Y     = -50.0     # active of the long loads, DETB bar above, VDD bar below
+DETB_BAR   = -48.9
+VDD_BAR    = -51.5     # also the PMOS row's source bar
+GSW_BAR    = -52.6     # XG2P's drains, under the VDD bar
+PMOS_Y     = -61.0     # PMOS active bottoms, drain bars 1.2 below
+NMOS_TOP   = -68.6     # NMOS active tops, drain bars 0.6 above
+VSS_BAR    = -73.8
+COLUMN     = {"I1": -7.0, "I2": -5.0, "G1": -2.0, "G2": 1.2, "DET": 6.0}
+GATE_TRACK = {"DETB": -63.0, "DET": -63.8, "DETC": -64.6, "BANDV": -65.4, "GSW": -66.2, "PULL": -67.0}
 
 
 def ind_switch(drawing):
     """The band switch: NMOS of 20 um fingers on the axis with SA left and SB
-    right, three 6.7 pF blocks a side, bias resistors and driver below."""
+    right, three 6.7 pF blocks a side, bias resistors, pulls, detector and
+    drivers below."""
     top = drawing.layout.create_cell("ind_switch")
 
     # switch, drawn upright and turned so that SA faces left and SB right,
@@ -852,22 +866,22 @@ def ind_switch(drawing):
         drawing.box(top, "Metal1", sign * 10.6 if sign < 0 else 10.9, -2.97, sign * 10.9 if sign < 0 else 11.2, 0.8)
     drawing.box(top, "Metal1", -3.23, -12.93, 3.23, -12.63)
 
-    # soft clamps either side of the axis, drains on the bias lines of SA
-    # and SB, sources joined to VSS
-    clamp_a = fingers(drawing, top, "nmos", 4, 0.13, 1, -1.9, -8.0, True,  -2.97, -10.0)
-    clamp_b = fingers(drawing, top, "nmos", 4, 0.13, 1,  1.1, -8.0, False, -2.97, -10.0)
-    drawing.box(top, "Metal1", -3.0, -2.97, clamp_a.top.right, -2.67)
-    drawing.box(top, "Metal1", clamp_b.top.left, -2.97, 3.0, -2.67)
-    drawing.box(top, "Metal1", clamp_a.bottom.left, -10.0, clamp_b.bottom.right, -9.7)
+    # pulls either side of the axis, drains on the bias lines of SA and SB,
+    # sources joined to VSS
+    pull_a = fingers(drawing, top, "nmos", 2, 0.5, 1, -1.9, -8.0, True,  -2.97, -10.0)
+    pull_b = fingers(drawing, top, "nmos", 2, 0.5, 1,  0.7, -8.0, False, -2.97, -10.0)
+    drawing.box(top, "Metal1", -3.0, -2.97, pull_a.top.right, -2.67)
+    drawing.box(top, "Metal1", pull_b.top.left, -2.97, 3.0, -2.67)
+    drawing.box(top, "Metal1", pull_a.bottom.left, -10.0, pull_b.bottom.right, -9.7)
     stack(drawing, top, "Metal1", "Metal4", 0.4, -9.85)
     wire(drawing, top, "Metal4", -6.4, -9.85, 0.4, -9.85)
-    drawing.box(top, "Metal2", clamp_a.gate.left, -8.6, clamp_b.gate.right, -8.3)
+    drawing.box(top, "Metal2", pull_a.gate.left, -8.6, pull_b.gate.right, -8.3)
 
     # driver rows
     d1p = fingers(drawing, top, "pmos", 2,   0.13, 1, -8.0, -20.0, False, -15.4, -21.2)
-    d2p = fingers(drawing, top, "pmos", 16,  0.13, 4, -5.5, -20.0, False, -15.4, -21.2)
+    d2p = fingers(drawing, top, "pmos", 4,   0.13, 1, -5.5, -20.0, False, -15.4, -21.2)
     d1n = fingers(drawing, top, "nmos", 1,   0.13, 1, -8.0, -29.0, False, -27.4, -33.2)
-    d2n = fingers(drawing, top, "nmos", 8,   0.13, 2, -6.2, -32.0, False, -27.4, -33.2)
+    d2n = fingers(drawing, top, "nmos", 2,   0.13, 1, -6.2, -30.0, False, -27.4, -33.2)
     d4n = fingers(drawing, top, "nmos", 0.5, 0.13, 1, -4.0, -28.5, False, -27.4, -33.2)
     d5n = fingers(drawing, top, "nmos", 2,   0.13, 1, -2.0, -30.0, False, -27.4, -33.2)
     d3n = fingers(drawing, top, "nmos", 2,   0.13, 1, -0.3, -30.0, False, -27.4, -33.2)
@@ -889,7 +903,7 @@ def ind_switch(drawing):
     ground_tap = drawing.pcell("ptap1", w="0.78u", l="8u")
     drawing.place(top, ground_tap, -0.5, -34.6, rotation=90)
     drawing.box(top, "Metal1", d1n.bottom.left, -34.2, d5n.bottom.right, -32.9)
-    wire(drawing, top, "Metal4", -6.4, -9.85, -6.4, -34.21)
+    wire(drawing, top, "Metal4", -6.4, -9.85, -6.4, VSS_BAR + 0.15)
     stack(drawing, top, "Metal1", "Metal4", -6.4, -34.21)
     drawing.label(top, "Metal1", "VSS", -4.0, -34.21)
 
@@ -901,8 +915,8 @@ def ind_switch(drawing):
     drawing.label(top, "Metal1", "VDD", -2.5, -45.5)
 
     # tracks
-    extent = {"BANDB": (-7.34, -4.84), "GSW": (-4.6, FINGER / 2 + 0.45), "BAND": (-9.4, -8.4), "SBIAS": (-0.5, 1.8),
-              "BANDV": (-2.6, 0.9), "LCT": (-0.15, 3.0), "BAND2": (-9.4, 0.9)}
+    extent = {"BANDB": (-7.34, -4.84), "PULL": (-4.6, 3.0), "BAND": (-9.4, -8.4), "SBIAS": (-0.5, 1.8),
+              "GSW": (-1.34, FINGER / 2 + 0.45), "BANDV": (-2.6, 0.9), "LCT": (-0.15, 3.0), "BAND2": (-9.4, 0.9)}
     for net, (x1, x2) in extent.items():
         wire(drawing, top, "Metal3", x1, CHANNEL[net], x2, CHANNEL[net], 0.4)
     drawing.label(top, "Metal3", "BAND", -8.9, CHANNEL["BAND"])
@@ -927,18 +941,27 @@ def ind_switch(drawing):
         stack(drawing, top, "Metal1", "Metal4", -7.34, y)
     wire(drawing, top, "Metal4", -7.34, -15.25, -7.34, -27.25)
     stack(drawing, top, "Metal3", "Metal4", -7.34, CHANNEL["BANDB"])
-    for x, y in ((-4.84, -20.45), (-5.54, -32.45)):
+    for x, y in ((-4.84, -20.45), (-5.54, -30.45)):
         wire(drawing, top, "Metal2", x, y, x, CHANNEL["BANDB"])
         stack(drawing, top, "Metal2", "Metal3", x, CHANNEL["BANDB"])
 
-    # GSW: second-stage drains, the switch's gate, D5N's gate
+    # PULL: second-stage drains, the pulls' gates, down to the detector
     drawing.box(top, "Metal1", d2n.top.right, -27.4, -4.45, -27.1)
+    drawing.box(top, "Metal1", d2p.top.right, -15.4, -3.67, -15.1)
     for x, y in ((-4.6, -27.25), (-3.82, -15.25)):
         stack(drawing, top, "Metal1", "Metal4", x, y)
-        wire(drawing, top, "Metal4", x, y, x, CHANNEL["GSW"])
-        stack(drawing, top, "Metal3", "Metal4", x, CHANNEL["GSW"])
-    for x, y in ((-1.34, -30.45), (FINGER / 2 + 0.45, 0.2), (-0.6, -8.45)):
-        wire(drawing, top, "Metal2", x, y, x, CHANNEL["GSW"])
+        wire(drawing, top, "Metal4", x, y, x, CHANNEL["PULL"])
+        stack(drawing, top, "Metal3", "Metal4", x, CHANNEL["PULL"])
+    wire(drawing, top, "Metal2", -0.6, -8.45, -0.6, CHANNEL["PULL"])
+    stack(drawing, top, "Metal2", "Metal3", -0.6, CHANNEL["PULL"])
+    stack(drawing, top, "Metal3", "Metal4", 3.0, CHANNEL["PULL"])
+    wire(drawing, top, "Metal4", 3.0, CHANNEL["PULL"], 3.0, GATE_TRACK["PULL"])
+
+    # GSW: the switch's gate down to the gate driver, D5N's gate
+    gate_x = FINGER / 2 + 0.45
+    wire(drawing, top, "Metal2", gate_x, 0.2, gate_x, GATE_TRACK["GSW"])
+    wire(drawing, top, "Metal2", -1.34, -30.45, -1.34, CHANNEL["GSW"])
+    for x in (-1.34, gate_x):
         stack(drawing, top, "Metal2", "Metal3", x, CHANNEL["GSW"])
 
     # BANDV: D4N and D4P drains, D3N's gate
@@ -946,7 +969,7 @@ def ind_switch(drawing):
     drawing.box(top, "Metal1", d4p.top.right, -38.4, -2.45, -38.1)
     for y in (-27.25, -38.25):
         stack(drawing, top, "Metal1", "Metal4", -2.6, y)
-    wire(drawing, top, "Metal4", -2.6, -27.25, -2.6, -38.25)
+    wire(drawing, top, "Metal4", -2.6, -27.25, -2.6, GATE_TRACK["BANDV"])
     stack(drawing, top, "Metal3", "Metal4", -2.6, CHANNEL["BANDV"])
     wire(drawing, top, "Metal2", d3n.gate.left, -30.45, 0.9, -30.45)
     wire(drawing, top, "Metal2", 0.9, -30.45, 0.9, CHANNEL["BANDV"])
@@ -960,7 +983,7 @@ def ind_switch(drawing):
         stack(drawing, top, "Metal2", "Metal3", x, CHANNEL["SBIAS"])
     drawing.box(top, "Metal1", d3p.top.right, -38.4, 1.95, -38.1)
     stack(drawing, top, "Metal1", "Metal4", 1.8, -38.25)
-    wire(drawing, top, "Metal4", 1.8, -38.25, 1.8, CHANNEL["SBIAS"])
+    wire(drawing, top, "Metal4", 1.8, VSS_BAR + 0.15, 1.8, CHANNEL["SBIAS"])
     stack(drawing, top, "Metal3", "Metal4", 1.8, CHANNEL["SBIAS"])
 
     # LCT: D3N and D3P sources
@@ -968,7 +991,113 @@ def ind_switch(drawing):
         drawing.via(top, "Metal1", "Metal2", -0.15, y)
     wire(drawing, top, "Metal2", -0.15, -33.05, -0.15, -44.05)
     stack(drawing, top, "Metal2", "Metal3", -0.15, CHANNEL["LCT"])
+
+    gate_driver(drawing, top)
     return top
+
+
+def gate_driver(drawing, top):
+    """The detector's loads, inverters and the NOR on VDD that drives GSW.
+    Each column holds a PMOS above the channel and an NMOS below it, gates
+    contacted on the left, drains on the right."""
+
+    # long loads, DETB above, VDD below
+    xdl = fingers(drawing, top, "pmos", 0.5, 8.0, 1, -10.0, LOAD_Y, False, DETB_BAR, VDD_BAR)
+    xdh = fingers(drawing, top, "pmos", 0.5, 8.0, 1, -0.5,  LOAD_Y, True,  DETB_BAR, VDD_BAR)
+    drawing.box(top, "Metal1", xdl.top.left, DETB_BAR, 4.2, DETB_BAR + 0.3)
+    drawing.box(top, "Metal1", xdl.bottom.left, VDD_BAR, xdh.bottom.right, VDD_BAR + 0.3)
+
+    # PMOS row
+    x = COLUMN
+    xi1p = fingers(drawing, top, "pmos", 1,  0.13, 1, x["I1"], PMOS_Y, True,  VDD_BAR, PMOS_Y - 1.2)
+    xi2p = fingers(drawing, top, "pmos", 4,  0.13, 1, x["I2"], PMOS_Y, True,  VDD_BAR, PMOS_Y - 1.2)
+    xg1p = fingers(drawing, top, "pmos", 32, 0.13, 4, x["G1"], PMOS_Y, True,  VDD_BAR, PMOS_Y - 1.2)
+    xg2p = fingers(drawing, top, "pmos", 32, 0.13, 4, x["G2"], PMOS_Y, False, GSW_BAR, PMOS_Y - 1.2)
+
+    # NMOS row
+    xi1n = fingers(drawing, top, "nmos", 0.5, 0.13, 1, x["I1"],  NMOS_TOP - 0.5, False, NMOS_TOP + 0.6, VSS_BAR)
+    xi2n = fingers(drawing, top, "nmos", 2,   0.13, 1, x["I2"],  NMOS_TOP - 2.0, False, NMOS_TOP + 0.6, VSS_BAR)
+    xg1n = fingers(drawing, top, "nmos", 4,   0.13, 1, x["G1"],  NMOS_TOP - 4.0, False, NMOS_TOP + 0.6, VSS_BAR)
+    xg2n = fingers(drawing, top, "nmos", 4,   0.13, 1, x["G2"],  NMOS_TOP - 4.0, False, NMOS_TOP + 0.6, VSS_BAR)
+    xdet = fingers(drawing, top, "nmos", 2,   0.13, 1, x["DET"], NMOS_TOP - 2.0, False, NMOS_TOP + 0.6, VSS_BAR)
+
+    # wells and taps: the VDD well takes in the one above, VSS bar on a tie
+    drawing.box(top, "NWell", -10.31, PMOS_Y - 0.31, xdh.bottom.right + 0.38, -38.69)
+    ground_tap = drawing.pcell("ptap1", w="0.78u", l="8u")
+    drawing.place(top, ground_tap, 1.5, VSS_BAR - 1.2, rotation=90)
+    drawing.box(top, "Metal1", xi1n.bottom.left, VSS_BAR - 0.8, xg2n.bottom.right, VSS_BAR + 0.3)
+
+    # VDD: the tap above to the source bar
+    for y in (-45.5, VDD_BAR + 0.15):
+        drawing.via(top, "Metal1", "Metal2", -0.91, y)
+    wire(drawing, top, "Metal2", -0.91, -45.5, -0.91, VDD_BAR + 0.15)
+
+    # VSS: the rail from above, XDL's gate, the NMOS sources
+    gate_y = LOAD_Y - 0.45
+    wire(drawing, top, "Metal2", -6.4, gate_y, xdl.gate.center().x, gate_y)
+    stack(drawing, top, "Metal2", "Metal4", -6.4, gate_y)
+    stack(drawing, top, "Metal1", "Metal4", -6.4, VSS_BAR + 0.15)
+
+    # inverter and NOR columns: each gate from the PMOS's contact on the
+    # left down to the NMOS's, each inverter's drains joined on Metal1
+    pairs = ((xi1p, xi1n, "DETB"), (xi2p, xi2n, "DET"), (xg1p, xg1n, "BANDV"), (xg2p, xg2n, "DETC"))
+    for column, (pmos, nmos, net) in zip(("I1", "I2", "G1", "G2"), pairs):
+        left, n_gate = x[column] - 0.2, nmos.gate.bottom + 0.15
+        wire(drawing, top, "Metal2", left, PMOS_Y - 0.45, pmos.gate.left + 0.15, PMOS_Y - 0.45)
+        wire(drawing, top, "Metal2", left, PMOS_Y - 0.45, left, n_gate)
+        wire(drawing, top, "Metal2", left, n_gate, nmos.gate.center().x, n_gate)
+        stack(drawing, top, "Metal2", "Metal3", left, GATE_TRACK[net])
+    for pmos, nmos, net in ((xi1p, xi1n, "DET"), (xi2p, xi2n, "DETC")):
+        drain = nmos.top.center().x
+        drawing.box(top, "Metal1", nmos.top.left, PMOS_Y - 1.2, nmos.top.right, NMOS_TOP + 0.9)
+        stack(drawing, top, "Metal1", "Metal3", drain, GATE_TRACK[net])
+
+    # GN: the NOR's series PMOS
+    drawing.box(top, "Metal1", xg1p.bottom.left, PMOS_Y - 1.2, xg2p.bottom.right, PMOS_Y - 0.9)
+
+    # GSW: XG2P's drains and both NMOS drains to the switch's gate line
+    bridge = x["G2"] + 2.8
+    drawing.box(top, "Metal1", xg2p.top.right, GSW_BAR, bridge + 0.15, GSW_BAR + 0.3)
+    drawing.box(top, "Metal1", xg1n.top.left, NMOS_TOP + 0.6, bridge + 0.15, NMOS_TOP + 0.9)
+    for y in (GSW_BAR + 0.15, NMOS_TOP + 0.75):
+        drawing.via(top, "Metal1", "Metal2", bridge, y)
+    wire(drawing, top, "Metal2", bridge, GSW_BAR + 0.15, bridge, NMOS_TOP + 0.75)
+    stack(drawing, top, "Metal2", "Metal3", bridge, GATE_TRACK["GSW"])
+    stack(drawing, top, "Metal2", "Metal3", FINGER / 2 + 0.45, GATE_TRACK["GSW"])
+
+    # DETB: loads, XDET's drain, XI1's gates
+    stack(drawing, top, "Metal1", "Metal4", 4.0, DETB_BAR + 0.15)
+    wire(drawing, top, "Metal4", 4.0, DETB_BAR + 0.15, 4.0, GATE_TRACK["DETB"])
+    stack(drawing, top, "Metal3", "Metal4", 4.0, GATE_TRACK["DETB"])
+    drain = xdet.top.center().x
+    drawing.box(top, "Metal1", drain - 0.15, GATE_TRACK["DETB"] + 0.15, drain + 0.15, NMOS_TOP + 0.9)
+    stack(drawing, top, "Metal1", "Metal3", drain, GATE_TRACK["DETB"])
+
+    # DET: XDH's gate
+    wire(drawing, top, "Metal2", xdh.gate.center().x, gate_y, 5.0, gate_y)
+    stack(drawing, top, "Metal2", "Metal4", 5.0, gate_y)
+    wire(drawing, top, "Metal4", 5.0, gate_y, 5.0, GATE_TRACK["DET"])
+    stack(drawing, top, "Metal3", "Metal4", 5.0, GATE_TRACK["DET"])
+
+    # BANDV and PULL from the rows above, PULL to XDET's gate
+    stack(drawing, top, "Metal3", "Metal4", -2.6, GATE_TRACK["BANDV"])
+    stack(drawing, top, "Metal3", "Metal4", 3.0, GATE_TRACK["PULL"])
+    left, n_gate = x["DET"] - 0.2, xdet.gate.bottom + 0.15
+    wire(drawing, top, "Metal2", left, GATE_TRACK["PULL"], left, n_gate)
+    wire(drawing, top, "Metal2", left, n_gate, xdet.gate.center().x, n_gate)
+    stack(drawing, top, "Metal2", "Metal3", left, GATE_TRACK["PULL"])
+
+    # SBIAS: XDET's source to the line from D3P
+    source = xdet.bottom.center().x
+    stack(drawing, top, "Metal1", "Metal4", source, VSS_BAR + 0.15)
+    wire(drawing, top, "Metal4", 1.8, VSS_BAR + 0.15, source, VSS_BAR + 0.15)
+
+    # tracks
+    ends = {"DETB": (x["I1"] - 0.2, drain), "DET": (xi1n.top.center().x, 5.0),
+            "DETC": (xi2n.top.center().x, x["G2"] - 0.2), "BANDV": (-2.6, x["G1"] - 0.2),
+            "GSW": (bridge, FINGER / 2 + 0.45), "PULL": (3.0, left)}
+    for net, (x1, x2) in ends.items():
+        wire(drawing, top, "Metal3", x1, GATE_TRACK[net], x2, GATE_TRACK[net], 0.4)
 
 
 # ---------------------------------------------------------------- main
