@@ -97,8 +97,12 @@ plots: setup
 # plots need matplotlib too, which only python3 has.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
+# The kit's PCell library writes its code into the temporary folder and
+# deletes it after loading, so two draws at once, as in the planted faults,
+# each get a folder of their own.
 draw:
-	$(KLAYOUT_PYTHON) layout/draw_core.py
+	folder=$$(mktemp -d) && TMPDIR=$$folder $(KLAYOUT_PYTHON) layout/draw_core.py; \
+	    status=$$?; rm -rf "$$folder"; exit $$status
 
 rules: draw
 	$(KLAYOUT_PYTHON) layout/check_rules.py build/layout/*.gds
