@@ -90,7 +90,7 @@ plots: setup
 	    --netlist "extracted core, merged fingers" --run-name "$(TOGGLE_RUN_NAME)"
 	$(PYTHON) layout/plot_core.py build/layout/dco_core.gds doc/plots/core.png \
 	    --beside build/layout/ind_switch.gds --beside build/layout/cap_bank.gds --columns 2 \
-	    --title "Drawn tank core at one scale, x and y in um, build/layout/*.gds of make layout"
+	    --title "Drawn tank core blocks at one scale, x and y in um, build/layout/*.gds of make draw, commit $(shell git rev-parse --short HEAD)"
 
 # ---------------------------------------------------------------- layout
 # The kit's PCells need the klayout module, which $(PYTHON_EXE) has. The

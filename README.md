@@ -1,6 +1,6 @@
 # Morsil
 
-Morsil is a dual-band digitally controlled LC oscillator on IHP SG13G2 for the clock ADPLL of a multi-rate network PHY. One tank covers 2.45 to 2.65 GHz and 4.90 to 5.20 GHz. An NMOS switch between the halves of L1 puts L1 in parallel with L2 for the high band, and an 8-bit binary bank of cap_cmim capacitors tunes within each band. A CML buffer, a CML divide-by-2 and four TSPC stages give the tank frequency divided by 32, which a test-mode counter measures against a 100 MHz tester clock. The tank core (pair and tail, band switch and bank) is drawn, and every transistor row of the specification is judged on its extracted netlist.
+Morsil is a dual-band digitally controlled LC oscillator on IHP SG13G2 for the clock ADPLL of a multi-rate network PHY. One tank covers 2.45 to 2.65 GHz and 4.90 to 5.20 GHz. An NMOS switch between the halves of L1 puts L1 in parallel with L2 for the high band, and an 8-bit binary bank of cap_cmim capacitors tunes within each band. A CML buffer, a CML divide-by-2 and four TSPC stages give the tank frequency divided by 32, which a test-mode counter measures against a 100 MHz tester clock. The three blocks of the tank core (pair and tail, band switch and bank) are drawn, each is signed off alone on its extraction with wiring resistance, and every transistor row of the specification is judged on their capacitance-only extraction. The wiring between the three blocks is not drawn yet, and `circuits/tank_core.spice` joins them by ideal nets.
 
 A real-number model in SystemVerilog gives the tank frequency and the divided clock from the band, the code and the supply, with parameters fitted to the extracted core at each corner. The test-mode counter is synthesisable SystemVerilog and runs through the kit's stock OpenROAD flow on sg13g2_stdcell.
 
@@ -26,7 +26,7 @@ The blocks and their nets are shown below. Every analog block is one hand-writte
                   TCLK (100 MHz), TM_EN, GATE, RST_N --> tm_counter --> COUNT[12:0], DONE
 ```
 
-The drawn tank core is shown below at one scale, made by `layout/plot_core.py` from the GDS of `make layout`. The pair and tail with the tail's filter capacitors are at the top left, the band switch between its two DC blocks at the top right, and the bank below.
+The drawn tank core is shown below at one scale, made by `layout/plot_core.py` from the GDS of `make layout`. The pair, tail and reference with the tail's filter capacitors are at the top left, the band switch between its two DC blocks with its driver and detector below it at the top right, and the bank below. The three blocks are shown side by side, since the wiring between them is not drawn yet.
 
 ![Drawn tank core](doc/plots/core.png)
 
@@ -153,7 +153,7 @@ Four of the five planted faults of section 8 were caught in the run. bank_missin
 
 ### 4.5 Corner crossings
 
-`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on commit ba13875. Its circuits are those of this release, whose tank benches instantiate the same chain from the bias to the divide-by-2 as the product's own `dco_tank` instead of as a copy. These runs take the extraction of the core sign-off run with every finger as its own device, not the merged netlists of CI, and so also check the merge. Every figure lies within its limit, as the table below shows.
+`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on commit ba13875, with every finger as its own device. That run predates the drawn blocks' mending for wiring resistance, balance and the band change, the tail of 1.8 mA and the inductors' Q of 10, and it was not run again for this release. Its figures are kept below as the last record of the crossings, and every figure lay within its limit there.
 
 | crossing | low band | high band | vpp min | divider | t90 lo, hi | ripple |
 |---|---|---|---|---|---|---|
@@ -164,7 +164,15 @@ Four of the five planted faults of section 8 were caught in the run. bank_missin
 
 ### 4.6 Band toggle
 
-`make band-toggle CORNER=typical` flipped BAND while the extracted core ran at code 0x80, outside CI, on commit c6e5bba, whose circuits are those of this release, and with the extraction that keeps every finger. BAND rose at 50 ns and fell at 350 ns. The tank came within 1 LSB of the new band's settled frequency 39 ns after the rising edge and 223 ns after the falling edge. After the rising edge the tank stops for about 25 ns before the high band starts, and after the falling edge its amplitude dips and recovers over about 150 ns (note 29). The specification sets no limit on a band change. The plot below shows the run.
+The commands of `make band-toggle` ran at the three corners, side by side after one `make merge`, outside CI, on commit 159e4fb, whose circuits are those of this release. They flip BAND while the oscillator runs at code 0x80 on the merged extraction of the drawn blocks. BAND rose at 50 ns and fell at 350 ns. The table below gives the time from each edge after which the tank frequency stays within 1 LSB of the new band's settled frequency. The tank kept running through both edges at every corner. After a rising edge the switch closes about 40 ns after the edge (section 7.3). After a falling edge the switch opens at once, and the frequency settles as source and drain return to LCT through their bias, with an amplitude dip that recovers over about 100 ns. The band_change bench holds the swing through both edges at every corner (section 4.2). The specification sets no limit on the settling time.
+
+| corner | rising BAND, to 1 LSB | falling BAND, to 1 LSB |
+|---|---|---|
+| typical | 33 ns | 224 ns |
+| slow | 54 ns | 225 ns |
+| fast | 32 ns | 201 ns |
+
+The plot below shows the run at typical.
 
 ![Band toggle](doc/plots/band_toggle.png)
 
@@ -195,7 +203,7 @@ The tank and the divided clock CKDIV from the dco bench at typical, code 0x80, a
 The test-mode counter measures the oscillator's frequency against the 100 MHz TCLK. Its gate is 16 or 4,096 TCLK cycles, and it counts the rising edges of the divided clock CKDIV, which runs at the tank frequency over 32. A measurement runs as follows.
 
 1. Hold RST_N high and TM_EN low, and run TCLK.
-2. Set BAND and the code, raise EN and let the tank settle, which takes 200 ns after EN, 20 ns after a code step (section 4.2) and about 250 ns after a change of BAND (section 4.6).
+2. Set BAND and the code, raise EN and let the tank settle, which takes 200 ns after EN, 20 ns after a code step (section 4.2), 60 ns after a rising BAND and 250 ns after a falling BAND (section 4.6).
 3. Set GATE, low for 16 cycles or high for 4,096 cycles, and raise TM_EN.
 4. Wait for DONE, then read COUNT. DONE rises about 0.25 us after TM_EN with the short gate and about 41 us after it with the long gate.
 5. Drop TM_EN for 1 ns or more, which clears DONE and COUNT, before the next measurement.
@@ -225,8 +233,8 @@ The other targets are listed below.
 | target | what it does |
 |---|---|
 | `make sim CORNER=slow BAND=1 CODE=0x80` | schematic oscillator at one corner, band and code; prints f_GHz, vpp_mV and t90_ns |
-| `make layout` | draws the three core blocks, measures the project's own rules (LU.b and wide-line spacing) and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, one row a block) |
-| `make merge` | draws and extracts the core and joins parallel fingers into build/merged, the netlists that `signoff/morsil.toml` simulates |
+| `make layout` | draws the three core blocks, measures the project's own rules (LU.b and wide-line spacing) and runs `signoff run signoff/core.toml` (DRC, LVS, extraction with wiring resistance, the rows of each block) |
+| `make merge` | draws the core, extracts it without wiring resistance and joins parallel fingers into build/merged, the netlists that `signoff/morsil.toml` simulates |
 | `make pex CORNER=slow BAND=1 CODE=0x80` | the oscillator with the three core blocks as the merged extraction that sign-off simulates; prints frequency, swing and start-up |
 | `make model` | dco_model over all 256 codes of both bands with `logic/dco_typical.txt`; prints the table, the band edges, the reversals and the largest step over the mean step |
 | `make agree CORNER=slow` | the agree bench at one corner on the merged extraction, through `signoff sim` |
@@ -234,7 +242,7 @@ The other targets are listed below.
 | `make logic` | the counter's self-checking bench around dco_model, its saturation variant and the reset test, in Icarus; prints each case, failures and reset_unknowns |
 | `make flow` | tm_counter through the stock OpenROAD flow and timing at the slow and fast libraries; prints route_violations, setup_slack_ns and hold_slack_ns |
 | `make crossings` | tune and startup benches at the four corner crossings on the extracted core, four runs at a time |
-| `make band-toggle CORNER=typical` | BAND flipped while the extracted core runs; time to 1 LSB of the new band |
+| `make band-toggle CORNER=typical` | BAND flipped while the oscillator runs on the merged extraction; time to 1 LSB of the new band |
 | `make tester CODE=0x3F BAND=0` | whole circuit with the counter in d_cosim, 16-cycle gate; prints the count and the tank frequency |
 | `make plots RUN=DIR CORNER=typical RUN_NAME=NAME` | the tuning, start-up, divided-clock and band-toggle plots from a sign-off run folder and the band-toggle run, and the plot of the drawn core |
 | `make cosim` | compiles tm_counter for ngspice's Icarus bridge into build/logic |
@@ -246,21 +254,23 @@ Runs by hand go to `build/runs/`, one folder a run. `tools/spice_run.py` puts th
 
 ### 7.1 Tank and tuning
 
-L2 is 4.7 nH with a centre tap and L1 is 3.7 nH in two halves, both lumped models with a Q of 10.3 at 2.55 and 5.05 GHz (`circuits/inductors.spice`). They were sized for the extracted core, whose fixed capacitance in the low band is 685 fF against 408 fF on the schematic, most of it from the Metal5 plates of the DC blocks (`doc/design_failures.md`, note 23). A rising code adds capacitance, so frequency falls as the code rises.
+L2 is 4.7 nH with a centre tap and L1 is 3.7 nH in two halves, both lumped models with a Q of exactly 10 at 2.55 and 5.05 GHz, the centres of the two bands (`circuits/inductors.spice`). They were sized for the extracted core, whose fixed capacitance in the low band is 685 fF against 408 fF on the schematic, most of it from the Metal5 plates of the DC blocks (`doc/design_failures.md`, note 23). A rising code adds capacitance, so frequency falls as the code rises.
 
 ### 7.2 Core and bias
 
-The NMOS pair (48/0.15 um each) runs from a 1.79 mA PMOS tail mirrored from the bias block's PMOS diode, whose source is VDD too, so a supply step moves gate and source of the tail together. The tail gate is filtered by 1.25 kOhm and 8 pF. EN drives a series PMOS switch between the tail and the centre tap, and PB stays biased while EN is low, so a rising EN charges LCT and nothing else. While EN is low a 120 uA replica of the pair holds LCT near its running level, so a rising EN moves the tank common mode by little.
+The NMOS pair (48/0.15 um each) runs from a PMOS tail of eighteen 16.8/0.35 um fingers, mirrored from a diode of one such finger that carries the 100 uA reference. The diode is drawn beside the tail in dco_core, and its gate PB also feeds the bias block's mirrors. Both sources sit on VDD, so a supply step moves gate and source of the tail together. The tail carries 1.73 to 1.90 mA over the corners on the extraction with wiring resistance, a mirror ratio of 17.2 to 18.8 against the drawn 18 (section 4.3). The tail gate is filtered by 1.25 kOhm and 8 pF. EN drives a series PMOS switch between the tail and the centre tap, in an n-well of its own on its source, which drops 50 to 59 mV at the tail current. PB stays biased while EN is low, so a rising EN charges LCT and nothing else. While EN is low a 120 uA replica of the pair holds LCT near its running level, so a rising EN moves the tank common mode by little.
 
 VSW, the rail for every switch gate and off-state bias, is regulated. A PMOS source into a wide NMOS replica of the switches and a 12.5 kOhm rppd resistor sets its reference VREF, which tracks the NMOS threshold, and a one-pole regulator with 10 pF copies VREF onto VSW, because a code step draws about 1 pC from VSW. NB, the reference of the CML tails, is pulled to VSS while EN is low, since the CML blocks have no enable pin of their own.
 
 ### 7.3 Band switch
 
-The band switch is a 400/0.13 um NMOS between the halves of L1, with 20 pF DC blocks on each side. Its source and drain sit at VSS when it is on. When it is off they sit at LCT through a transmission gate, so they follow the tank common mode through the blocks and through their bias alike. Two 4/0.13 um clamps gated with the switch return source and drain to VSS within about 10 ns of a common-mode step in the high band. Wider clamps put the 40 pF of the blocks on the tank common mode and made the amplitude ring as a limit cycle (note 16).
+The band switch is a 400/0.13 um NMOS between the halves of L1, with 20 pF DC blocks on each side. Its source and drain sit at VSS when it is on, with its gate at VDD, which gives 2.16 to 2.31 Ohm from SWA to SWB on the extraction with wiring resistance. When it is off they sit at LCT through a transmission gate, so they follow the tank common mode through the blocks and through their bias alike.
+
+A change of BAND while the tank runs is sequenced in the block itself. On a rising BAND, two pulls of 2/0.5 um gated at VSW lower source and drain with 0.07 to 0.12 mA a side, little enough that the pair keeps its current, since that charge comes through L1 and L2 from the tail. A detector on SBIAS, the mean of source and drain, closes the switch once the mean falls near 0.28 V, where the gate at VDD turns the switch fully on. This takes about 40 ns. The detector has hysteresis, so GSW rises in one edge instead of crossing the switch's partly-on range slowly, where it drains the tank fastest. In the high band the pulls hold source and drain at VSS. On a falling BAND the gate falls at once and source and drain return to LCT through their bias after it. The tank keeps at least 590 mVpp through either edge at every corner (section 4.2), where a switch closed at once stopped it for about 40 ns at slow (note 34).
 
 ### 7.4 Bank
 
-The bank has eight binary bits. Bits 4 to 7 repeat one unit cell of 16 LSB 1, 2, 4 and 8 times, and one driver a bit serves all of its cells. Bits 0 to 3 have cells of their own, whose capacitors were solved from the extracted bank so that each carries its share of the unit's swing (note 22). The off cells' switch nodes return to VSW within about 7 ns, so a code step settles within 20 ns.
+The bank has eight binary bits. Bits 4 to 7 repeat one unit cell of 16 LSB 1, 2, 4 and 8 times, and one driver a bit serves all of its cells. Bits 0 to 3 have cells of their own, whose capacitors were solved from the extracted bank so that each carries its share of the unit's swing (notes 22 and 30). Every switch has an odd finger count, so its two switch nodes X and Y each take one outer strip, and LP and LN see the same capacitance within 0.17% at 0x00, 0x80 and 0xFF. The off cells' switch nodes return to VSW within about 7 ns, so a code step settles within 20 ns.
 
 ### 7.5 Clock path and test mode
 
@@ -268,7 +278,7 @@ A two-stage CML buffer (a 0.6 mA preamplifier and a 1.4 mA driver) drives the CK
 
 ### 7.6 Layout
 
-`layout/draw_core.py` draws cap_bank, dco_core and ind_switch, each as its own top cell in build/layout, with the kit's PCells and wires drawn by the script, without a router. The pair is one row of 3 um fingers in an ABBA pattern with a dummy at each end, and the DC-gated devices (tail, enable switch, band switch and bank switches) have fingers of 10 to 20 um. `layout/check_rules.py` measures LU.b and the wide-line spacing rules on the drawn GDS and fails on a violation. DRC, LVS and extraction run through `signoff run signoff/core.toml`, which holds one row on each block alone. `layout/merge_fingers.py` joins the parallel fingers of the extracted netlists into one kit device with a multiplier each, which gives the same frequencies as the fingers one by one at a cost close to the schematic's (note 25). Section 1 shows the three blocks.
+`layout/draw_core.py` draws cap_bank, dco_core and ind_switch, each as its own top cell in build/layout, with the kit's PCells and wires drawn by the script, without a router. The pair is one row of 3 um fingers in an ABBA pattern with a dummy at each end, and the DC-gated devices (tail, enable switch, band switch and bank switches) have fingers of 10 to 20 um. Every path that carries the tail current or the tank's RF current has via arrays at every level along its width, and its widths meet the kit's DC current-density limits at 105 C (SG13G2 Process Specification, section 2.15). The tail's VDD feed and the EN switch's LCT output are Metal1 straps with arrays of 38 x 3 and 28 x 2 vias, the band switch's source and drain join the plates of their DC blocks through via fields along the switch's whole length, and each bank cell joins its switch to its capacitor plates through a 14 x 3 array a level. `layout/check_rules.py` measures LU.b and the wide-line spacing rules on the drawn GDS and fails on a violation. DRC, LVS and extraction with wiring resistance run through `signoff run signoff/core.toml`, whose rows judge each block alone on that extraction. The kit's antenna and density rules are not run. `layout/merge_fingers.py` joins the parallel fingers of a capacitance-only extraction (`make merge`) into one kit device with a multiplier each, which gives the same frequencies as the fingers one by one at a cost close to the schematic's (note 25). Section 1 shows the three blocks.
 
 ### 7.7 Model
 
@@ -293,7 +303,7 @@ tm_counter has two clock domains. The CKDIV domain counts while its two-flop syn
 
 ## 8. Verification
 
-The benches are plain ngspice decks in `benches/`, listed below with what they print. The startup bench starts the oscillation from a seeded Gaussian current across the tank (`tank_noise` in `benches/stimulus.spice`) and never from an initial condition. The benches that measure the settled oscillation hold EN high from the operating point and start the tank with a kick of 0.2 pC (`tank_kick`), which settles in about 25 ns. Benches that judge an absolute frequency use 2 ps steps with gear integration, the others 5 ps. The agree bench uses trapezoidal integration at 5 ps, whose error its anchors carry into the fit (note 27 of the design failures). The startup, push, pn, enable and code_step decks instantiate `dco_tank`, the part of `dco_top` from the bias to the divide-by-2, without the TSPC stages, which they do not read. Each of them loads the divide-by-2 with the 10 fF a side of the TSPC divider's input pair.
+The benches are plain ngspice decks in `benches/`, listed below with what they print. The startup bench starts the oscillation from a seeded Gaussian current across the tank (`tank_noise` in `benches/stimulus.spice`) and never from an initial condition. The benches that measure the settled oscillation hold EN high from the operating point and start the tank with a kick of 0.2 pC (`tank_kick`), which settles in about 25 ns. The dco, tune and push benches, which judge an absolute frequency, integrate with the trapezoidal rule at a fixed 5 ps. That rule lowers an LC frequency f by a known amount, and the post script corrects each frequency by f tan(x)/x with x = pi f h, at less than half the cost of gear at 2 ps (section 4.8). It refuses a record whose steps are not that step. The other decks use gear at 5 ps. The agree bench uses trapezoidal integration at 5 ps without the correction, whose error its anchors carry into the fit (note 27 of the design failures). The startup, push, pn, enable, code_step and band_change decks instantiate `dco_tank`, the part of `dco_top` from the bias to the divide-by-2, without the TSPC stages, which they do not read. Each of them loads the divide-by-2 with the 10 fF a side of the TSPC divider's input pair.
 
 | bench | what it simulates | figures |
 |---|---|---|
@@ -305,6 +315,7 @@ The benches are plain ngspice decks in `benches/`, listed below with what they p
 | pn | transient, .ac and .noise at 0x80 in both bands | pn_lo_dBc, pn_hi_dBc (estimates) |
 | enable | rising EN at 0x00 in both bands, against the same code started settled | settle_lsb |
 | code_step | code 0x7F to 0x80 and back in both bands, against settled codes | settle_lsb |
+| band_change | BAND rising at 50 ns and falling at 175 ns at 0xFF, EN high, 300 ns | vpp_min_mV, vpp_rise_mV, vpp_fall_mV |
 | vsw_step | bias block, 1 pC drawn from VSW in 5 ns | overshoot_pct |
 | model | small-signal bank and tank runs, then dco_model over 256 codes of both bands in Icarus | reversals, largest step over the mean step |
 | repeat | tm_counter in d_cosim, two measurements and one with the divided clock stopped | count_second, done_dead |
@@ -322,17 +333,28 @@ The agree bench fits the model at its corner (section 7.7) and then steps one tr
 
 The logic bench runs tm_counter around dco_model with `logic/dco_typical.txt`, and each measurement must read COUNT within one count of the model's F_TANK over 32 times the gate, with DONE no earlier than the gate's length and at most 1 us later, and both held afterwards. Its cases are both gates at 0x00 and 0xFF of both bands, a second measurement after a 1 ns TM_EN low, TM_EN dropped in the middle of a gate, GATE changed during a count with each gate, RST_N during a count and after DONE, the divided clock stopped before a measurement and lost in the middle of one. A second run raises the high band's scale so that code 0x00 runs at 6.6 GHz and checks that the long gate saturates at 8,191. The reset test starts three counters with every input unknown, one with both clocks running, one with the divided clock parked low and one with both clocks parked. It counts the unknown bits of COUNT and DONE while RST_N is low and again after RST_N rises with TM_EN low, with GATE unknown throughout.
 
+`signoff/core.toml` judges each drawn block alone on its extraction with wiring resistance, with the benches below.
+
+| bench | block | what it simulates | figures |
+|---|---|---|---|
+| bank | cap_bank | small-signal bank at eight codes, 5.05 GHz | step_ratio, lsb_fF, step_XX_lsb |
+| balance | cap_bank | LP and LN each driven alone, the other at AC ground, at 0x00, 0x80 and 0xFF, 5.05 GHz | balance_pct, lp_XX_fF, ln_XX_fF |
+| quality | cap_bank | differential admittance at 0xFF, 5.05 GHz | q_ff, c_ff_fF, r_series_ohm |
+| core | dco_core | DC operating point with EN high, LP, LN and LCT joined as by L2 | tail_mA, switch_drop_mV, mirror_ratio |
+| switch | ind_switch | SWA to SWB with the switch on, 5.05 GHz | r_on_ohm |
+
 The planted faults are listed below. Each is a patch that signoff applies to a copy of the project.
 
 | fault | configuration | what it plants | caught by |
 |---|---|---|---|
 | bank_missing_via | core | a via of the bank unit cell left out of the layout | LVS |
+| switch_single_via | core | one side of the band switch joined to its DC blocks by a single via stack, as in the earlier release | switch_on_wired |
 | bank_msb_seven_units | morsil | bit 7 built from seven unit cells, in schematic and layout | model bench, monotonic_lo |
 | switch_gate_open | morsil | the band-switch gate left unconnected, in schematic and layout | dco bench, function_typical_hi |
 | switch_bias_vdd | morsil | the band-switch S/D bias returned to VDD, schematic only | not caught, listed miss (note 26) |
 | gate_select_inverted | morsil | GATE read the wrong way round, 16 cycles for high and 4,096 for low | logic bench, logic_bench |
 
-The waveform, model, agree and flow measurements (`measure/`), the layout scripts, the logic bench's script and the plot generator are product code with tests in `tests/`. The short benches of single blocks in `benches/blocks/` are run by hand and are not part of CI, except `counter_repeat.sp`, which the repeat bench runs. The plan's design review and the project's answers to it, C1 to C12 included, are in `doc/design_review.rst`, and each design failure met so far is in `doc/design_failures.md` with its cause and fix.
+The waveform, model, agree and flow measurements (`measure/`), the layout scripts, the logic bench's script and the plot generator are product code with tests in `tests/`. The short benches of single blocks in `benches/blocks/` are run by hand and are not part of CI, except `counter_repeat.sp`, which the repeat bench runs. The plan's design review and the project's answers to it, C1 to C12 and D1 to D10 included, are in `doc/design_review.rst`, and each design failure met so far is in `doc/design_failures.md` with its cause and fix.
 
 ## 9. Open items
 
