@@ -38,11 +38,13 @@ XRB     SB    SBIAS VSS         rppd          w=0.5u  l=9.4u
 
 * ---------------------------------------------------------------- pulls
 * Gated at VSW, which sits about 0.25 V above the NMOS threshold at every
-* corner, 2/0.5 um sinks 0.07 to 0.12 mA a side. The charge comes through
-* L1 and L2 from the tail, so a pull of a few mA starved the pair and
-* stopped the tank. In the high band they hold source and drain at VSS.
-XKA     SA    PULL  VSS   VSS   sg13_lv_nmos  w=2u    l=0.5u   ng=1
-XKB     SB    PULL  VSS   VSS   sg13_lv_nmos  w=2u    l=0.5u   ng=1
+* corner, 4/0.25 um sinks 0.33 to 0.39 mA a side. The charge comes
+* through L1 and L2 from the tail, so a pull of a few mA starved the pair
+* and stopped the tank. In the high band they hold source and drain at VSS
+* and return them within about 10 ns after the tank starts, where pulls of
+* 2/0.5 um left the amplitude settling for 50 ns.
+XKA     SA    PULL  VSS   VSS   sg13_lv_nmos  w=4u    l=0.25u  ng=1
+XKB     SB    PULL  VSS   VSS   sg13_lv_nmos  w=4u    l=0.25u  ng=1
 
 * ---------------------------------------------------------------- pull driver on VSW
 * BAND arrives at VDD levels, which hold a VSW-sourced PMOS off

@@ -293,10 +293,10 @@ assembled tank, the test mode and the fine bank, as the last column says.
        10 mVpp for about 40 ns, since GSW rises while source and drain
        still sit at LCT.
      - serious
-     - The band switch sequences its edges from BAND (note 34). Limited
-       pulls lower source and drain, and a detector on their mean closes
-       the switch with its gate at VDD about 40 ns after the edge. A
-       falling BAND opens the switch at once.
+     - The band switch sequences its edges from BAND (notes 34 and 35).
+       Limited pulls lower source and drain, and a detector on their mean
+       closes the switch with its gate at VDD 11 to 15 ns after the edge.
+       A falling BAND opens the switch at once.
      - own row band_change_vpp (band_change), ``make band-toggle``
    * - D5
      - A dead tank passes the count, since the CML divide-by-2 free-runs
@@ -363,7 +363,8 @@ assembled tank, the test mode and the fine bank, as the last column says.
      - A sequenced pull as strong as the old clamps starves the pair
        during a band change.
      - serious
-     - The pulls sink 0.07 to 0.12 mA a side, gated at VSW (note 34).
+     - The pulls sink 0.33 to 0.39 mA a side, gated at VSW (notes 34
+       and 35).
      - band_change_vpp
    * - P4
      - Gear at 1 ps is no converged reference.

@@ -868,8 +868,8 @@ def ind_switch(drawing):
 
     # pulls either side of the axis, drains on the bias lines of SA and SB,
     # sources joined to VSS
-    pull_a = fingers(drawing, top, "nmos", 2, 0.5, 1, -1.9, -8.0, True,  -2.97, -10.0)
-    pull_b = fingers(drawing, top, "nmos", 2, 0.5, 1,  0.7, -8.0, False, -2.97, -10.0)
+    pull_a = fingers(drawing, top, "nmos", 4, 0.25, 1, -1.9, -8.0, True,  -2.97, -10.0)
+    pull_b = fingers(drawing, top, "nmos", 4, 0.25, 1,  0.7, -8.0, False, -2.97, -10.0)
     drawing.box(top, "Metal1", -3.0, -2.97, pull_a.top.right, -2.67)
     drawing.box(top, "Metal1", pull_b.top.left, -2.97, 3.0, -2.67)
     drawing.box(top, "Metal1", pull_a.bottom.left, -10.0, pull_b.bottom.right, -9.7)

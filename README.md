@@ -164,7 +164,7 @@ Four of the five planted faults of section 8 were caught in the run. bank_missin
 
 ### 4.6 Band toggle
 
-The commands of `make band-toggle` ran at the three corners, side by side after one `make merge`, outside CI, on commit 159e4fb, whose circuits are those of this release. They flip BAND while the oscillator runs at code 0x80 on the merged extraction of the drawn blocks. BAND rose at 50 ns and fell at 350 ns. The table below gives the time from each edge after which the tank frequency stays within 1 LSB of the new band's settled frequency. The tank kept running through both edges at every corner. After a rising edge the switch closes about 40 ns after the edge (section 7.3). After a falling edge the switch opens at once, and the frequency settles as source and drain return to LCT through their bias, with an amplitude dip that recovers over about 100 ns. The band_change bench holds the swing through both edges at every corner (section 4.2). The specification sets no limit on the settling time.
+The commands of `make band-toggle` ran at the three corners, side by side after one `make merge`, outside CI, on commit 159e4fb, whose circuits are those of this release. They flip BAND while the oscillator runs at code 0x80 on the merged extraction of the drawn blocks. BAND rose at 50 ns and fell at 350 ns. The table below gives the time from each edge after which the tank frequency stays within 1 LSB of the new band's settled frequency. The tank kept running through both edges at every corner. After a rising edge the switch closes 11 to 15 ns after the edge (section 7.3). After a falling edge the switch opens at once, and the frequency settles as source and drain return to LCT through their bias, with an amplitude dip that recovers over about 100 ns. The band_change bench holds the swing through both edges at every corner (section 4.2). The specification sets no limit on the settling time.
 
 | corner | rising BAND, to 1 LSB | falling BAND, to 1 LSB |
 |---|---|---|
@@ -197,6 +197,17 @@ The start-up of both bands from the startup bench at typical is shown below. The
 The tank and the divided clock CKDIV from the dco bench at typical, code 0x80, are shown below, with 32.000 tank cycles to one CKDIV cycle in both bands.
 
 ![Divided clock](doc/plots/divided_clock.png)
+
+### 4.8 Integration step
+
+The dco, tune and push benches integrate at a fixed trapezoidal step of 5 ps and correct each frequency by f tan(x)/x, x = pi f h (section 8). The correction was checked against one converged run a band, outside CI, on commit aedcf1e, with this release's dco deck and inductors and the merged extraction of the blocks as drawn before this release's mending. The dco deck ran at typical, code 0x80, on the merged extraction, with the trapezoidal rule at 5 ps and at 1 ps, both corrected. The table below gives the results and the wall time of one band's run.
+
+| band | gear, 2 ps | trapezoidal 5 ps, corrected | trapezoidal 1 ps, corrected | 5 ps against 1 ps | time at 5 ps | time at gear 2 ps |
+|---|---|---|---|---|---|---|
+| low | not run | 2.564507 GHz | 2.564381 GHz | +0.005% | 63 s | not run |
+| high | 5.020209 GHz | 5.027182 GHz | 5.026363 GHz | +0.016% | 59 s | 130 s |
+
+Gear at 2 ps, the step of the earlier release, reads 0.12% below the converged figure in the high band. The agree bench still fits and compares uncorrected trapezoidal frequencies, and its own converged reference is open (section 9).
 
 ## 5. Test mode
 
@@ -266,7 +277,7 @@ VSW, the rail for every switch gate and off-state bias, is regulated. A PMOS sou
 
 The band switch is a 400/0.13 um NMOS between the halves of L1, with 20 pF DC blocks on each side. Its source and drain sit at VSS when it is on, with its gate at VDD, which gives 2.16 to 2.31 Ohm from SWA to SWB on the extraction with wiring resistance. When it is off they sit at LCT through a transmission gate, so they follow the tank common mode through the blocks and through their bias alike.
 
-A change of BAND while the tank runs is sequenced in the block itself. On a rising BAND, two pulls of 2/0.5 um gated at VSW lower source and drain with 0.07 to 0.12 mA a side, little enough that the pair keeps its current, since that charge comes through L1 and L2 from the tail. A detector on SBIAS, the mean of source and drain, closes the switch once the mean falls near 0.28 V, where the gate at VDD turns the switch fully on. This takes about 40 ns. The detector has hysteresis, so GSW rises in one edge instead of crossing the switch's partly-on range slowly, where it drains the tank fastest. In the high band the pulls hold source and drain at VSS. On a falling BAND the gate falls at once and source and drain return to LCT through their bias after it. The tank keeps at least 590 mVpp through either edge at every corner (section 4.2), where a switch closed at once stopped it for about 40 ns at slow (note 34).
+A change of BAND while the tank runs is sequenced in the block itself. On a rising BAND, two pulls of 4/0.25 um gated at VSW lower source and drain with 0.33 to 0.39 mA a side over the corners, little enough that the pair keeps most of its current, since that charge comes through L1 and L2 from the tail. A detector on SBIAS, the mean of source and drain, closes the switch once the mean falls near 0.28 V, where the gate at VDD turns the switch fully on. This takes 11 to 15 ns. The detector has hysteresis, so GSW rises in one edge instead of crossing the switch's partly-on range slowly, where it drains the tank fastest. In the high band the pulls hold source and drain at VSS, and they return them within about 10 ns when the tank's common mode moves as it starts. On a falling BAND the gate falls at once and source and drain return to LCT through their bias after it. The tank keeps its swing through either edge at every corner (band_change_vpp, section 4.2), where a switch closed at once stopped it for about 40 ns at slow (notes 34 and 35).
 
 ### 7.4 Bank
 

@@ -151,4 +151,8 @@ At slow, 0xFF, a rising BAND left the tank below 10 mVpp for about 40 ns, from a
 3. Pulls of 4/0.13 um gated at VSW and a detector on SBIAS, the mean of source and drain. The pull's current dropped the swing to 0.65 Vpp, and closing the switch dipped it to 123 mVpp.
 4. Pulls of 1/0.5 um. The swing held at 1.34 Vpp, but DETB crossed the gate driver's threshold slowly, GSW crawled through the switch's partly-on range for about 8 ns, and the swing dipped to 187 mVpp.
 
-The design now has pulls of 2/0.5 um gated at VSW (0.07 to 0.12 mA a side), a detector with a second load that hysteresis removes, two inverters, and a NOR on VDD that drives GSW. The switch closes about 38 ns after the edge with source and drain near 0.28 V, where its gate at VDD turns it fully on.
+The fifth variant, with pulls of 2/0.5 um gated at VSW (0.07 to 0.12 mA a side), a detector with a second load that its output removes, two inverters and a NOR on VDD that drives GSW, held the swing above 513 mVpp at every corner. The switch closed about 38 ns after the edge with source and drain near 0.28 V, where its gate at VDD turns it fully on. Note 35 gives the pulls' final size.
+
+## 35. Slow amplitude settling in the high band with weak pulls
+
+The first CI run with the sequenced band switch (`.ci/run` on a fresh clone of commit 159e4fb) failed am_ripple_dco at 3.05% at typical and 4.28% at slow, against 2%, while every other row was met. The cycle amplitude of the high band fell monotonically from 1338 mVpp at 5 ns to 1160 mVpp at 75 ns, with a time constant of about 16 ns. A run of the dco deck's high band at slow that probed the switch's nodes showed the cause. When the tank starts, its common mode moves, and the DC blocks pass the step to source and drain, which sat 85 mV below VSS at 5 ns and came back with the same time constant. The 2/0.5 um pulls held them with far less conductance than the earlier 4/0.13 um clamps. Pulls of 4/0.5 um gave 2.15% at slow, and pulls of 4/0.25 um give 0.67% at slow and 1.58% at typical in the same deck with the switch as schematic. The stronger pulls sink 0.33 to 0.39 mA a side during a band change, and the band_change bench's swing at slow fell from 591 to 330 mVpp, still above its 200 mVpp.
