@@ -164,13 +164,13 @@ Four of the five planted faults of section 8 were caught in the run. bank_missin
 
 ### 4.6 Band toggle
 
-The commands of `make band-toggle` ran at the three corners, side by side after one `make merge`, outside CI, on commit 159e4fb, whose circuits are those of this release. They flip BAND while the oscillator runs at code 0x80 on the merged extraction of the drawn blocks. BAND rose at 50 ns and fell at 350 ns. The table below gives the time from each edge after which the tank frequency stays within 1 LSB of the new band's settled frequency. The tank kept running through both edges at every corner. After a rising edge the switch closes 11 to 15 ns after the edge (section 7.3). After a falling edge the switch opens at once, and the frequency settles as source and drain return to LCT through their bias, with an amplitude dip that recovers over about 100 ns. The band_change bench holds the swing through both edges at every corner (section 4.2). The specification sets no limit on the settling time.
+The commands of `make band-toggle` ran at the three corners, side by side after one `make merge`, outside CI, on commit 8c919b7, whose circuits are those of this release. They flip BAND while the oscillator runs at code 0x80 on the merged extraction of the drawn blocks. BAND rose at 50 ns and fell at 350 ns. The table below gives the time from each edge after which the tank frequency stays within 1 LSB of the new band's settled frequency. The tank kept running through both edges at every corner. After a rising edge the switch closes 11 to 15 ns after the edge (section 7.3). After a falling edge the switch opens at once, and the frequency settles as source and drain return to LCT through their bias, with an amplitude dip that recovers over about 100 ns. The band_change bench holds the swing through both edges at every corner (section 4.2). The specification sets no limit on the settling time.
 
 | corner | rising BAND, to 1 LSB | falling BAND, to 1 LSB |
 |---|---|---|
-| typical | 33 ns | 224 ns |
-| slow | 54 ns | 225 ns |
-| fast | 32 ns | 201 ns |
+| typical | 18 ns | 224 ns |
+| slow | 28 ns | 226 ns |
+| fast | 17 ns | 200 ns |
 
 The plot below shows the run at typical.
 
@@ -214,7 +214,7 @@ Gear at 2 ps, the step of the earlier release, reads 0.12% below the converged f
 The test-mode counter measures the oscillator's frequency against the 100 MHz TCLK. Its gate is 16 or 4,096 TCLK cycles, and it counts the rising edges of the divided clock CKDIV, which runs at the tank frequency over 32. A measurement runs as follows.
 
 1. Hold RST_N high and TM_EN low, and run TCLK.
-2. Set BAND and the code, raise EN and let the tank settle, which takes 200 ns after EN, 20 ns after a code step (section 4.2), 60 ns after a rising BAND and 250 ns after a falling BAND (section 4.6).
+2. Set BAND and the code, raise EN and let the tank settle, which takes 200 ns after EN, 20 ns after a code step (section 4.2), 30 ns after a rising BAND and 230 ns after a falling BAND (section 4.6).
 3. Set GATE, low for 16 cycles or high for 4,096 cycles, and raise TM_EN.
 4. Wait for DONE, then read COUNT. DONE rises about 0.25 us after TM_EN with the short gate and about 41 us after it with the long gate.
 5. Drop TM_EN for 1 ns or more, which clears DONE and COUNT, before the next measurement.
@@ -374,12 +374,16 @@ Every item not yet met or built stands in `signoff/pending` with its reason, and
 | item | state | reason |
 |---|---|---|
 | fault switch_bias_vdd | listed miss | the patch changes the schematic of a drawn block alone, so the run stops on the mismatch with its extraction (note 26) |
+| wiring between the drawn blocks | not drawn | `circuits/tank_core.spice` joins the three blocks by ideal nets, so LP, LN, LCT, SWA and SWB between them are neither extracted nor judged (review findings D3 and P2) |
 | buffer, dividers and bias block | schematics | not drawn, judged with estimated wire loads |
-| band change | no limit | the tank stops for about 25 ns after BAND rises and dips for about 150 ns after it falls (section 4.6, note 29) |
-| band switch on-resistance | stretch goal missed | 2.62 to 4.12 Ohm against 2.8 Ohm (section 4.3), since a wider switch adds its off capacitance to the low band, whose top at slow is 2.8089 GHz against the 2.7295 GHz of its margin row |
-| core extraction | run twice | `make test` extracts the core once for `signoff/core.toml` and once more for the merged netlists of `signoff/morsil.toml` |
+| dead tank | not built | with a silent input the CML divide-by-2 free-runs, so a tank that never starts still gives a count (D5) |
+| agree bench | uncorrected | it fits and compares trapezoidal 5 ps frequencies without the correction of section 4.8, and has no converged reference of its own (D6) |
+| `make sim` and `make tester` | schematic | they run the schematic of the drawn blocks, whose frequencies lie 6 to 22% above the extraction's (D7) |
+| CML tails at slow | below their design currents | the three CML tails sit below VDSAT at slow (D8) |
+| model and logic | review findings D9 | the model keeps its divider phase through a short EN low pulse, the reset test never raises TM_EN, and K_push comes from the high band alone |
+| antenna and density rules | not run | `signoff/core.toml` runs the kit's DRC deck without them |
 
-The model meets its agreement row at every corner, but in the low band it reads up to 0.31% low in the middle of the code range at slow, between the anchors that pin both ends (section 4.7). The row keeps 0.19% of margin there.
+Moving the tail's reference diode into dco_core left the bias block's other mirrors on PB 13 to 14% above their earlier currents, and VSW at 0.903 V instead of 0.876 V at slow on the schematic (note 32). Every row was run again with it.
 
 ## 10. CI
 
