@@ -65,7 +65,7 @@ The real-number model `dco_model` has the ports below. It reads its parameters f
 
 ## 3. Operating conditions
 
-The sign-off corners are given below. The specification's ranges are 1.08 to 1.32 V and -40 to 105 C. The inductors are lumped models with a Q of 10.3 outside the drawn core.
+The sign-off corners are given below. The specification's ranges are 1.08 to 1.32 V and -40 to 105 C. The inductors are lumped models with a Q of exactly 10 at 2.55 and 5.05 GHz, outside the drawn core.
 
 | corner | devices | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ The counter's flow times the standard cells at their slow library (1.08 V, 125 C
 
 ## 4. Results
 
-The figures in sections 4.1 to 4.4 come from one sign-off run, `.ci/run` on a fresh clone of commit b5c2efb, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, benches and logic of this release are the same as in that run. An earlier run of commit c6e5bba, whose agree bench had the same sources written out bit by bit, gave the same figures to every printed digit.
+The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit 8c919b7, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, benches and logic of this release are the same as in that run.
 
 ### 4.1 Specification
 
@@ -85,36 +85,36 @@ The table below gives each row of the specification with its worst value over th
 
 | row | limit | worst | corner | range over corners | from |
 |---|---|---|---|---|---|
-| band_lo_bottom | at most 2.45 GHz | 2.4185 GHz | fast | 2.2965 to 2.4185 GHz | extracted core |
-| band_lo_top | at least 2.65 GHz | 2.8089 GHz | slow | 2.8089 to 2.8371 GHz | extracted core |
-| band_hi_bottom | at most 4.90 GHz | 4.5362 GHz | fast | 4.1914 to 4.5362 GHz | extracted core |
-| band_hi_top | at least 5.20 GHz | 6.108 GHz | slow | 6.108 to 6.2055 GHz | extracted core |
-| swing | at least 400 mVpp | 865.4 mVpp | fast | 865 to 963 mVpp | extracted core |
-| startup_lo | at most 50 ns | 7.89 ns | fast | 7.18 to 7.89 ns | extracted core |
-| startup_hi | at most 50 ns | 14.55 ns | fast | 10.95 to 14.55 ns | extracted core |
-| pushing | at most 50 MHz/V | 16.05 MHz/V | slow | 0.82 to 16.05 MHz/V | extracted core |
-| function_typical_lo | 2.45 to 2.65 GHz | 2.5636 GHz | typical | | extracted core |
-| function_typical_hi | 4.90 to 5.20 GHz | 5.0207 GHz | typical | | extracted core |
-| function_divider | at most 1000 ppm | 0.80 ppm | fast | 0.43 to 0.80 ppm | extracted core |
-| power | at most 18 mW | 7.24 mW | typical | | extracted core |
-| count_lo | at most 1 count | 0.516 | slow | 0.040 to 0.516 | extracted core and RTL |
-| count_hi | at most 1 count | 0.531 | fast | 0.027 to 0.531 | extracted core and RTL |
+| band_lo_bottom | at most 2.45 GHz | 2.3984 GHz | fast | 2.2801 to 2.3984 GHz | extracted core |
+| band_lo_top | at least 2.65 GHz | 2.7683 GHz | slow | 2.7683 to 2.7977 GHz | extracted core |
+| band_hi_bottom | at most 4.90 GHz | 4.5344 GHz | fast | 4.1888 to 4.5344 GHz | extracted core |
+| band_hi_top | at least 5.20 GHz | 6.0774 GHz | slow | 6.0774 to 6.1685 GHz | extracted core |
+| swing | at least 400 mVpp | 1067.2 mVpp | fast | 1067 to 1137 mVpp | extracted core |
+| startup_lo | at most 50 ns | 7.72 ns | fast | 7.01 to 7.72 ns | extracted core |
+| startup_hi | at most 50 ns | 9.68 ns | slow | 8.18 to 9.68 ns | extracted core |
+| pushing | at most 50 MHz/V | 13.48 MHz/V | slow | 1.88 to 13.48 MHz/V | extracted core |
+| function_typical_lo | 2.45 to 2.65 GHz | 2.5380 GHz | typical | | extracted core |
+| function_typical_hi | 4.90 to 5.20 GHz | 5.0134 GHz | typical | | extracted core |
+| function_divider | at most 1000 ppm | 2.50 ppm | typical | 0.33 to 2.50 ppm | extracted core |
+| power | at most 18 mW | 7.94 mW | typical | | extracted core |
+| count_lo | at most 1 count | 0.819 | fast | 0.387 to 0.819 | extracted core and RTL |
+| count_hi | at most 1 count | 0.463 | fast | 0.017 to 0.463 | extracted core and RTL |
 | monotonic_lo | 0 reversals | 0 | all | | model, extracted bank |
 | monotonic_hi | 0 reversals | 0 | all | | model, extracted bank |
-| step_lo | at most 3 x mean | 1.749 | slow | 1.514 to 1.749 | model, extracted bank |
-| step_hi | at most 3 x mean | 1.833 | slow | 1.683 to 1.833 | model, extracted bank |
+| step_lo | at most 3 x mean | 1.896 | slow | 1.709 to 1.896 | model, extracted bank |
+| step_hi | at most 3 x mean | 1.792 | fast | 1.754 to 1.792 | model, extracted bank |
 | monotonic_lo_mismatch | 0 reversals | 0 | typical, 10 samples | | model, extracted bank |
 | monotonic_hi_mismatch | 0 reversals | 0 | typical, 10 samples | | model, extracted bank |
-| step_lo_mismatch | at most 3 x mean | 1.672 | typical, sample 8 | | model, extracted bank |
-| step_hi_mismatch | at most 3 x mean | 1.784 | typical, sample 7 | | model, extracted bank |
-| model_agreement | at most 0.5% | 0.307% | slow | 0.185 to 0.307% | model against extracted core |
+| step_lo_mismatch | at most 3 x mean | 1.914 | typical, sample 9 | | model, extracted bank |
+| step_hi_mismatch | at most 3 x mean | 1.893 | typical, sample 6 | | model, extracted bank |
+| model_agreement | at most 0.5% | 0.309% | slow | 0.188 to 0.309% | model against extracted core |
 | logic_bench | 0 failures | 0 | no corner | | RTL in Icarus, model at typical |
 | logic_reset | 0 unknowns | 0 | no corner | | RTL in Icarus |
 | flow_route | 0 violations | 0 | slow and fast libraries | | stock flow |
 | flow_setup | slack at least 0 | 0.999 ns | slow and fast libraries | | stock flow, 5% derate |
 | flow_hold | slack at least 0 | 0.121 ns | slow and fast libraries | | stock flow, 5% derate |
-| phase_noise_lo (stretch) | at most -110 dBc/Hz | -116.7 dBc/Hz | fast | -119.1 to -116.7 dBc/Hz | estimate, extracted core |
-| phase_noise_hi (stretch) | at most -104 dBc/Hz | -108.4 dBc/Hz | fast | -111.5 to -108.4 dBc/Hz | estimate, extracted core |
+| phase_noise_lo (stretch) | at most -110 dBc/Hz | -117.1 dBc/Hz | fast | -119.6 to -117.1 dBc/Hz | estimate, extracted core |
+| phase_noise_hi (stretch) | at most -104 dBc/Hz | -109.9 dBc/Hz | fast | -112.4 to -109.9 dBc/Hz | estimate, extracted core |
 
 The phase-noise figures are estimates from .noise and the tank's Q by Leeson's model (section 8), not a periodic noise analysis. The model's agreement at each corner is given in section 4.7.
 
@@ -124,32 +124,43 @@ The project's own rows guard the steady state, the settling and the divider. The
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| band_switch_held | at most 100 mV | 37.5 mV | fast | extracted core |
-| divider_edges | at most 1000 ppm | 54.8 ppm | slow | extracted core |
-| am_ripple_dco | at most 2% | 1.30% | fast | extracted core |
-| am_ripple_startup | at most 2% | 1.02% | fast | extracted core |
-| band_lo_top_margin | at least 2.7295 GHz | 2.8089 GHz | slow | extracted core |
-| enable_settle | at most 1 LSB | 0.149 LSB | slow | extracted core |
-| code_settle | at most 0.25 LSB | 0.103 LSB | slow | extracted core |
-| vsw_stable | at most 10% | 0.0078% | fast | schematic bias block |
+| band_switch_held | at most 100 mV | 29.0 mV | fast | extracted core |
+| divider_edges | at most 1000 ppm | 55.3 ppm | slow | extracted core |
+| am_ripple_dco | at most 2% | 1.51% | typical | extracted core |
+| am_ripple_startup | at most 2% | 0.75% | typical | extracted core |
+| band_lo_top_margin | at least 2.7295 GHz | 2.7683 GHz | slow | extracted core |
+| enable_settle | at most 1 LSB | 0.166 LSB | slow | extracted core |
+| code_settle | at most 0.25 LSB | 0.025 LSB | slow | extracted core |
+| band_change_vpp | at least 200 mVpp | 300.8 mVpp | slow | extracted core (300.8 to 617.9 mVpp) |
+| vsw_stable | at most 10% | 0.0088% | fast | schematic bias block |
 | repeat_count | 12 to 13 counts | 13 | typical | RTL in Icarus |
 | repeat_dead_done | 0 | 0 | typical | RTL in Icarus |
 
 ### 4.3 Drawn core
 
-`signoff/core.toml` judges each drawn block alone. Its results in the same run are listed below. All three blocks are DRC clean and match their schematics in LVS.
+`signoff/core.toml` judges each drawn block alone on its extraction with wiring resistance. Its results in the same run are listed below. All three blocks pass the kit's DRC deck, whose antenna and density rules were not run, and match their schematics in LVS.
 
-| block | devices, ports in LVS | area | wiring capacitance | row | worst | limit |
-|---|---|---|---|---|---|---|
-| cap_bank | 165, 12 | 8235 um2 | 743.5 fF | bank_step | 0.912 x mean, slow | 0 to 3 |
-| dco_core | 17, 7 | 14741 um2 | 259.4 fF | core_tail | 1.585 mA, slow | at least 1.25 mA |
-| ind_switch | 20, 7 | 33046 um2 | 402.1 fF | switch_on (stretch) | 4.12 Ohm, fast | at most 2.8 Ohm |
+| block | devices, ports in LVS | area | wiring | row | worst | range | limit |
+|---|---|---|---|---|---|---|---|
+| cap_bank | 165, 12 | 8884 um2 | 798.6 fF, 1330 resistors | bank_step | 1.054 x mean, slow | 1.054 to 1.131 | 0 to 3 |
+| cap_bank | | | | bank_balance | 0.166%, slow | 0.152 to 0.166% | at most 1% |
+| cap_bank | | | | bank_q | 23.66, fast | 23.66 to 27.21 | at least 19.43 |
+| dco_core | 18, 7 | 14997 um2 | 276 fF, 457 resistors | core_tail | 1.728 mA, slow | 1.728 to 1.895 mA | at least 1.25 mA |
+| ind_switch | 31, 7 | 33046 um2 | 483.1 fF, 252 resistors | switch_on_wired | 2.308 Ohm, fast | 2.161 to 2.308 Ohm | at most 4.5 Ohm |
+| ind_switch | | | | switch_on (stretch) | 2.308 Ohm, fast | 2.161 to 2.308 Ohm | at most 2.8 Ohm |
 
-The band switch's on-resistance misses its stretch goal at every corner (2.62 to 4.12 Ohm). A wider switch adds its off capacitance to the low band, whose top margin is 2.8089 GHz at slow against 2.7295 GHz.
+The bank_q limit is 80% of the schematic's Q at its worst corner, 24.288 at fast (`signoff sim signoff/core.toml quality --corner fast --schematic` on commit 3903732). The same rows on the resistance extraction of the earlier release, commit 6cc1331, are given below against this release. They show what the capacitance-only extraction had hidden (notes 30 to 33).
+
+| row | earlier release | this release |
+|---|---|---|
+| core_tail | 0.995 to 1.148 mA | 1.728 to 1.895 mA |
+| switch_on_wired | 70.8 to 71.9 Ohm | 2.161 to 2.308 Ohm |
+| bank_q | 17.85 at typical | 23.66 to 27.21 |
+| bank_balance | 8.07% at typical | 0.152 to 0.166% |
 
 ### 4.4 Planted faults
 
-Four of the five planted faults of section 8 were caught in the run. bank_missing_via failed LVS, bank_msb_seven_units failed monotonic_lo with one reversal, switch_gate_open failed function_typical_hi at 2.56165 GHz, and gate_select_inverted failed logic_bench with 16 failures. switch_bias_vdd was not caught, because the run stopped on the patched schematic of a drawn block, and it stands as a listed miss.
+Five of the six planted faults of section 8 were caught in the run. bank_missing_via failed LVS, switch_single_via failed switch_on_wired at 37.8 to 38.0 Ohm, bank_msb_seven_units failed monotonic_lo with one reversal, switch_gate_open failed function_typical_hi at 2.5346 GHz, and gate_select_inverted failed logic_bench with 16 failures. switch_bias_vdd was not caught, because the run stopped on the patched schematic of a drawn block, and it stands as a listed miss.
 
 ### 4.5 Corner crossings
 
@@ -178,13 +189,7 @@ The plot below shows the run at typical.
 
 ### 4.7 Curves
 
-The agree bench's largest model error at each corner of the CI run is given below. In the low band the model reads low in the middle of the code range at every corner, since the anchors pin both ends, and in the high band the error changes sign along the codes.
-
-| corner | largest error | where | low band, range | high band, range |
-|---|---|---|---|---|
-| typical | -0.220% | low band, 0x55 | -0.220 to -0.033% | -0.106 to 0.069% |
-| slow | -0.307% | low band, 0x55 | -0.307 to -0.037% | -0.041 to 0.189% |
-| fast | -0.185% | low band, 0x55 | -0.185 to -0.038% | -0.152 to 0.007% |
+The agree bench's largest model error in the CI run is 0.309% at slow, and 0.188 to 0.309% over the corners.
 
 The plot below shows the frequency against the code in both bands at typical, from dco_model with that corner's fit, and the agree bench's transistor points on the extracted core.
 
@@ -387,16 +392,14 @@ Moving the tail's reference diode into dco_core left the bias block's other mirr
 
 ## 10. CI
 
-`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit b5c2efb and took 82 minutes 50 seconds of wall time (156 CPU minutes) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
+`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit 8c919b7 and took 87 minutes 35 seconds of wall time (5255 s) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
 
 | part | time |
 |---|---|
-| Python tests (295 passed) | 74 s |
-| `signoff/core.toml`: DRC 13 s, LVS 9 s, extraction 9 s, rows 22 s, faults 3 s | 56 s |
-| `signoff/morsil.toml`: specification rows | 4561 s |
-| `signoff/morsil.toml`: planted faults | 301 s |
-| `.ci/run` in all, installation included | 82 min 50 s |
+| Python tests (315 passed) | 115 s |
+| `signoff/core.toml`: DRC 13 s, LVS 14 s, extraction with resistance 15 s, rows 101 s, faults 7 s | about 150 s |
+| `signoff/morsil.toml`: specification rows | 4841 s |
+| `signoff/morsil.toml`: planted faults | 180 s |
+| `.ci/run` in all, installation included | 87 min 35 s |
 
-Among the commands that signoff runs, the agree bench took 7.6 to 9.0 minutes of wall time a corner, the count bench 6.4 to 10.6 minutes a corner, the flow 80 seconds and the logic bench less than a second, from the start and end times of their logs. The agree bench took 8.5 to 9.6 CPU minutes a corner when run alone (note 27), within the 35 CPU minutes of the plan for its three corners.
-
-The run of commit c6e5bba, with the same figures, took 88 minutes 49 seconds. Runs without the agree, logic and flow benches, on the same circuits, took 48 minutes (commit ba13875), 65 minutes (fc1ded7) and 72 minutes (2686841) on this machine. Their wall time varied by up to half from one run to the next, so the margin of 11 to 17 minutes in the two runs of this release may not hold for a slower run.
+An earlier run on commit 159e4fb, with weaker band-switch pulls, took 77 minutes and failed am_ripple_dco (note 35). The band toggle ran on other cores during part of the landing run. Runs of the same circuits have varied by up to half in wall time, so the margin of 12 minutes may not hold for a slower run.

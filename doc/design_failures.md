@@ -155,4 +155,4 @@ The fifth variant, with pulls of 2/0.5 um gated at VSW (0.07 to 0.12 mA a side),
 
 ## 35. Slow amplitude settling in the high band with weak pulls
 
-The first CI run with the sequenced band switch (`.ci/run` on a fresh clone of commit 159e4fb) failed am_ripple_dco at 3.05% at typical and 4.28% at slow, against 2%, while every other row was met. The cycle amplitude of the high band fell monotonically from 1338 mVpp at 5 ns to 1160 mVpp at 75 ns, with a time constant of about 16 ns. A run of the dco deck's high band at slow that probed the switch's nodes showed the cause. When the tank starts, its common mode moves, and the DC blocks pass the step to source and drain, which sat 85 mV below VSS at 5 ns and came back with the same time constant. The 2/0.5 um pulls held them with far less conductance than the earlier 4/0.13 um clamps. Pulls of 4/0.5 um gave 2.15% at slow, and pulls of 4/0.25 um give 0.67% at slow and 1.58% at typical in the same deck with the switch as schematic. The stronger pulls sink 0.33 to 0.39 mA a side during a band change, and the band_change bench's swing at slow fell from 591 to 330 mVpp, still above its 200 mVpp.
+The first CI run with the sequenced band switch (`.ci/run` on a fresh clone of commit 159e4fb) failed am_ripple_dco at 3.05% at typical and 4.28% at slow, against 2%, while every other row was met. The cycle amplitude of the high band fell monotonically from 1338 mVpp at 5 ns to 1160 mVpp at 75 ns, with a time constant of about 16 ns. A run of the dco deck's high band at slow that probed the switch's nodes showed the cause. When the tank starts, its common mode moves, and the DC blocks pass the step to source and drain, which sat 85 mV below VSS at 5 ns and came back with the same time constant. The 2/0.5 um pulls held them with far less conductance than the earlier 4/0.13 um clamps. Pulls of 4/0.5 um gave 2.15% at slow, and pulls of 4/0.25 um give 0.67% at slow and 1.58% at typical in the same deck with the switch as schematic. The stronger pulls sink 0.33 to 0.39 mA a side during a band change, and the band_change bench's swing at slow fell from 591 to 301 mVpp in the CI run, still above its 200 mVpp.
