@@ -156,3 +156,7 @@ The fifth variant, with pulls of 2/0.5 um gated at VSW (0.07 to 0.12 mA a side),
 ## 35. Slow amplitude settling in the high band with weak pulls
 
 The first CI run with the sequenced band switch (`.ci/run` on a fresh clone of commit 159e4fb) failed am_ripple_dco at 3.05% at typical and 4.28% at slow, against 2%, while every other row was met. The cycle amplitude of the high band fell monotonically from 1338 mVpp at 5 ns to 1160 mVpp at 75 ns, with a time constant of about 16 ns. A run of the dco deck's high band at slow that probed the switch's nodes showed the cause. When the tank starts, its common mode moves, and the DC blocks pass the step to source and drain, which sat 85 mV below VSS at 5 ns and came back with the same time constant. The 2/0.5 um pulls held them with far less conductance than the earlier 4/0.13 um clamps. Pulls of 4/0.5 um gave 2.15% at slow, and pulls of 4/0.25 um give 0.67% at slow and 1.58% at typical in the same deck with the switch as schematic. The stronger pulls sink 0.33 to 0.39 mA a side during a band change, and the band_change bench's swing at slow fell from 591 to 301 mVpp in the CI run, still above its 200 mVpp.
+
+## 36. Drawing the sequenced switch's driver
+
+The first drawing of the detector and gate driver in ind_switch broke four ways, each found by `signoff run signoff/core.toml`. XDET's drain strip met the Metal1 pad of its via stack on the DETB track by only a sliver, so DRC flagged M1.b and the Metal1 area, LVS left the drain floating, and with GSW held low the switch read 5.78 to 8.80 Ohm. A 0.3 um Metal1 strap up to the track's centre mends it. The implants of XG1P and XG2P came within 0.30 um of each other against pSD.b's 0.31 um, and the XG2 column moved by 0.2 um. A new VDD well that only touched the edge of the old one failed the kit's nBuLay notch rule NBL.b, and one rectangle now covers both. Two planted faults that redraw the layout side by side failed at random, since the kit's PCell library writes its code into the temporary folder and deletes it after loading, so each removed the other's file. `make draw` now gives every draw a temporary folder of its own.
