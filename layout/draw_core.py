@@ -118,6 +118,16 @@ class Drawing:
         stack = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
         self.place(parent, stack, x, y)
 
+    def place_device(self, cell, device, left, bottom):
+        """Places a device with its active's lower left at (left, bottom),
+        returning the active and the device's Metal1 strips and gates there."""
+        active = self.extent(device, "Activ")
+        dx, dy = left - active.left, bottom - active.bottom
+        self.place(cell, device, dx, dy)
+        strips = [box.moved(dx, dy) for box in self.boxes(device, "Metal1")]
+        gates = [box.moved(dx, dy) for box in self.boxes(device, "GatPoly")]
+        return active, strips, gates
+
     def region(self, cell, layer):
         return db.Region(cell.begin_shapes_rec(self.index[layer])).merged()
 
@@ -173,12 +183,9 @@ def switch(drawing, width, fingers):
     name = f"bank_switch_{width:g}_{fingers}"
     cell = drawing.layout.create_cell(name)
     device = mos(drawing, "nmos", width, 0.13, fingers)
-    active = drawing.extent(device, "Activ")
-    left, half = -active.width() / 2, active.height() / 2
-    dx, dy = left - active.left, -half - active.bottom
-    drawing.place(cell, device, dx, dy)
-    strips = [box.moved(dx, dy) for box in drawing.boxes(device, "Metal1")]
-    gates = [box.moved(dx, dy) for box in drawing.boxes(device, "GatPoly")]
+    extent = drawing.extent(device, "Activ")
+    left, half = -extent.width() / 2, extent.height() / 2
+    active, strips, gates = drawing.place_device(cell, device, left, -half)
 
     # strips to straps
     for n, strip in enumerate(strips):
@@ -435,11 +442,7 @@ def fingers(drawing, cell, kind, width, length, count, x, y, up_even, top_bar, b
     """
     total = count + 2 if dummies else count
     device = mos(drawing, kind, width / count * total, length, total)
-    active = drawing.extent(device, "Activ")
-    dx, dy = x - active.left, y - active.bottom
-    drawing.place(cell, device, dx, dy)
-    strips = [box.moved(dx, dy) for box in drawing.boxes(device, "Metal1")]
-    gates = [box.moved(dx, dy) for box in drawing.boxes(device, "GatPoly")]
+    active, strips, gates = drawing.place_device(cell, device, x, y)
     top = y + active.height()
 
     offset = 1 if dummies else 0
@@ -496,11 +499,8 @@ def pair(drawing, cell, y0):
     two vias, and the bars and their joints carry via arrays.
     """
     device = mos(drawing, "nmos", 3.0 * 34, 0.15, 34)
-    active = drawing.extent(device, "Activ")
-    dx, dy = -active.width() / 2 - active.left, y0 - active.bottom
-    drawing.place(cell, device, dx, dy)
-    strips = [box.moved(dx, dy) for box in drawing.boxes(device, "Metal1")]
-    gates = [box.moved(dx, dy) for box in drawing.boxes(device, "GatPoly")]
+    width = drawing.extent(device, "Activ").width()
+    active, strips, gates = drawing.place_device(cell, device, -width / 2, y0)
     top, half = y0 + active.height(), active.width() / 2
     ln_y, lp_y, vss_y, a_y, b_y = top + 0.65, top + 1.6, y0 - 1.2, y0 - 1.8, y0 - 2.4
     bar = 0.35
@@ -601,11 +601,7 @@ def dco_core(drawing):
     # left dummy sits on VDD, the right one on PB with its gate joined to the
     # real gate, so that both are shorted and LVS drops them
     reference = mos(drawing, "pmos", 16.8 * 3, 0.35, 3)
-    active = drawing.extent(reference, "Activ")
-    dx, dy = REFERENCE_X - active.left, ROW - active.bottom
-    drawing.place(top, reference, dx, dy)
-    strips = [box.moved(dx, dy) for box in drawing.boxes(reference, "Metal1")]
-    gates = [box.moved(dx, dy) for box in drawing.boxes(reference, "GatPoly")]
+    active, strips, gates = drawing.place_device(top, reference, REFERENCE_X, ROW)
     row_top = ROW + active.height()
     drawing.box(top, "Metal1", strips[0].left, row_top, strips[1].right, hi + 0.3)
     c = gates[0].center().x
