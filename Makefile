@@ -58,10 +58,11 @@ signoff: setup cosim draw rules merge
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # ---------------------------------------------------------------- runs outside CI
-# The corner crossings run the tune and startup benches, four at a time, on
-# the extracted core of the last core sign-off run, with every finger its own
-# device and the wiring's resistance. The band toggle runs on the merged
-# capacitance-only netlists that sign-off simulates.
+# The corner crossings run the tune and startup benches and the band change
+# at 0x80 and 0xFF, four at a time, on the extracted core of the last core
+# sign-off run, with every finger its own device and the wiring's resistance.
+# The band toggle runs on the merged capacitance-only netlists that sign-off
+# simulates.
 crossings: setup layout
 	bash tools/crossings.sh
 
@@ -140,12 +141,17 @@ agree: setup merge
 	signoff sim signoff/morsil.toml agree --corner $(CORNER)
 
 # logic/dco_typical.txt is generated: the parameters that the agree bench fits
-# at typical, which make model and the logic bench read.
+# at typical, which make model and the logic bench read. signoff sim exits
+# with an error while the committed file misses its row, which is why the
+# file is written again, so its status is not taken here. The script refuses
+# a run folder without a fit and a comparison.
 AGREE_TYPICAL := build/signoff/morsil.sim.agree/spec/agree/typical
 
-typical-parameters: CORNER = typical
-typical-parameters: agree
-	tools/typical_parameters.sh $(AGREE_TYPICAL) > logic/dco_typical.txt
+typical-parameters: setup merge
+	rm -rf $(AGREE_TYPICAL)
+	-signoff sim signoff/morsil.toml agree --corner typical
+	tools/typical_parameters.sh $(AGREE_TYPICAL) > logic/dco_typical.txt.new
+	mv logic/dco_typical.txt.new logic/dco_typical.txt
 
 # ---------------------------------------------------------------- logic and flow
 logic:

@@ -64,3 +64,20 @@ grep -E '^(lo|hi) [0-9]+ [0-9.]+$' "$folder/modelled.log" > "$folder/modelled.tx
 
 python3 -m measure.agree compare "$folder/points.txt" "$folder/modelled.txt" > "$folder/compare.log"
 cat "$folder/fit.log" "$folder/compare.log"
+
+# ---------------------------------------------------------------- committed parameters
+# make model and the logic bench read the typical fit committed in
+# logic/dco_typical.txt, which a circuit change leaves behind. It need not
+# meet this run's anchors at another corner or after a change, so it is
+# judged at the stepped codes alone.
+committed=$root/logic/dco_typical.txt
+[ -s "$committed" ] || fail "no committed parameters in $committed"
+vvp -n "$folder/dco_model_points.vvp" +dco_parameters="$committed" \
+    +points="$folder/points.txt" > "$folder/committed.log" \
+    || fail "dco_model did not read $committed, see $folder/committed.log"
+grep -E '^(lo|hi) [0-9]+ [0-9.]+$' "$folder/committed.log" > "$folder/committed.txt" \
+    || fail "dco_model printed no frequency, see $folder/committed.log"
+
+python3 -m measure.agree compare "$folder/points.txt" "$folder/committed.txt" --committed \
+    > "$folder/committed_compare.log"
+cat "$folder/committed_compare.log"

@@ -82,13 +82,15 @@ RE      SE    EN    1k
 .ends enable_edge
 
 * ---------------------------------------------------------------- tank noise
-* Gaussian current across the tank, 2.2 uA rms held for 10 ps steps. Its
-* one-sided density, 2 sigma^2 dt = 1.0e-22 A^2/Hz up to about 50 GHz, is the
+* Gaussian current across the tank, 1.556 uA rms held for 20 ps steps. Its
+* one-sided density, 2 sigma^2 dt = 1.0e-22 A^2/Hz up to about 25 GHz, is the
 * noise current of pair, tail and tank that the pn bench's .noise run gives
 * at typical. It starts the oscillation in the startup bench, with a fixed
-* seed. Each new sample is a breakpoint, which holds the time step near 2 ps.
+* seed. Each new sample is a breakpoint, after which the time step starts
+* small again, so holds of 20 ps take 30% less time than holds of 10 ps at
+* the same density.
 .subckt tank_noise LP LN
-Inoise  LP    LN    trrandom(2 10p 0 2.2u 0)
+Inoise  LP    LN    trrandom(2 20p 0 1.556u 0)
 .ends tank_noise
 
 * ---------------------------------------------------------------- tank kick

@@ -6,7 +6,7 @@
     python3 -m measure.agree codes
     python3 -m measure.agree fit BASE ANCHOR_FOLDER --vdd VOLTS --out PARAMETERS
     python3 -m measure.agree points STEP_LO STEP_HI ANCHOR_FOLDER --out POINTS
-    python3 -m measure.agree compare POINTS MODELLED
+    python3 -m measure.agree compare POINTS MODELLED [--committed]
 
 codes prints the eight code words of the stepped runs, in their order.
 
@@ -26,6 +26,11 @@ codes (`band code hertz` lines) and prints every stepped code's error and the
 largest, max_error_pct, in percent of the transistor frequency. The model
 must meet its own anchors within 0.01%, or the fit and the model do not hold
 the same equation.
+
+compare --committed judges a model whose parameters were fitted elsewhere,
+the committed typical file, against the same points. It reads the stepped
+codes alone, since such a model need not meet this run's anchors, and prints
+only the largest error, committed_error_pct.
 
 Any missing, garbled or unmeasurable input stops a command with status 1
 before it writes or prints anything.
@@ -224,7 +229,8 @@ def read_lines(path, fields, what):
     return rows
 
 
-def compare(points_path, modelled_path):
+def model_errors(points_path, modelled_path, anchored):
+    """(band, code, percent) of each stepped code, after the anchors are checked if anchored."""
     measured = read_lines(points_path, 4, "points")
     modelled = {}
     for band, code, value in read_lines(modelled_path, 3, "model"):
@@ -234,6 +240,8 @@ def compare(points_path, modelled_path):
     for kind, band, code, value in measured:
         if kind not in ("step", "anchor"):
             raise MeasureError(f"{points_path}: unknown kind {kind!r}")
+        if kind == "anchor" and not anchored:
+            continue
         if (band, code) not in modelled:
             raise MeasureError(f"{modelled_path}: no model frequency at {band} {code:#04x}")
         error = (modelled[band, code] / value - 1) * 100
@@ -242,15 +250,24 @@ def compare(points_path, modelled_path):
     wanted = len(BANDS) * len(CODES)
     if len(errors) != wanted:
         raise MeasureError(f"{points_path}: {len(errors)} stepped codes, {wanted} needed")
+    if not anchored:
+        return errors
     if len(anchor_errors) != len(BANDS) * len(ANCHOR_CODES):
         raise MeasureError(f"{points_path}: {len(anchor_errors)} anchors, {len(BANDS) * len(ANCHOR_CODES)} needed")
     worst_anchor = max(abs(error) for _, _, error in anchor_errors)
     if worst_anchor > ANCHOR_LIMIT:
         raise MeasureError(f"the model misses its own anchors by {worst_anchor:.4f}%, so the fit and "
                            f"the model differ")
+    return errors
+
+
+def compare(points_path, modelled_path, committed=False):
+    errors = model_errors(points_path, modelled_path, anchored=not committed)
+    band, code, error = max(errors, key=lambda item: abs(item[2]))
+    if committed:
+        return [("committed_error_pct", abs(error))]
 
     figures = [(f"error_{band}_{code:02x}_pct", error) for band, code, error in errors]
-    band, code, error = max(errors, key=lambda item: abs(item[2]))
     figures += [("worst_code", code), ("worst_band_hi", int(band == "hi")), ("max_error_pct", abs(error))]
     return figures
 
@@ -278,6 +295,7 @@ def main(argv=None):
     comparing = commands.add_parser("compare")
     comparing.add_argument("points", type=Path)
     comparing.add_argument("modelled", type=Path)
+    comparing.add_argument("--committed", action="store_true")
     arguments = parser.parse_args(argv)
 
     try:
@@ -291,7 +309,7 @@ def main(argv=None):
             lines = points(arguments.step_lo, arguments.step_hi, arguments.anchors)
             arguments.out.write_text("".join(f"{kind} {band} {code} {value:.6f}\n" for kind, band, code, value in lines))
         else:
-            _print(compare(arguments.points, arguments.modelled))
+            _print(compare(arguments.points, arguments.modelled, arguments.committed))
     except MeasureError as error:
         print(f"measure.agree {arguments.command}: {error}", file=sys.stderr)
         return 1

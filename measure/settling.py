@@ -8,17 +8,22 @@
 The enable and code_step benches compare the tank frequency in a window
 after an event with the frequency of a run that started settled, and print
 the difference in LSB. The enable bench takes its LSB as the mean step,
-(f(0x00) - f(0xFF)) / 255, from two settled runs. The code_step bench takes
-it as the settled step from 0x7F to 0x80 itself. The band_toggle bench
-prints the time from each BAND edge after which the frequency stays within
-1 LSB (mean step of the new band) of its final value. The band_change bench
-prints the smallest cycle swing of the tank from 5 ns after each BAND edge
-to the next edge or the end, so that a tank that stops reads near zero. The
-vsw_step bench prints the dip of VSW under a load pulse and its overshoot
-past the final level as a share of the dip, which shows the regulator's
-phase margin. The run folder is $SIGNOFF_DIR, or the working directory when
-that is unset. On any failure the script prints the reason on
-stderr, exits with status 1 and prints no figure.
+(f(0x00) - f(0xFF)) / 255, from two settled runs. It judges a rising EN in
+each band, and a rising EN after BAND has fallen with EN low against the low
+band, and prints the worst of the three as settle_lsb. The code_step bench
+takes its LSB as the settled step from 0x7F to 0x80 itself. The band_toggle
+bench prints the time from each BAND edge after which the frequency stays
+within 1 LSB (mean step of the new band) of its final value. The band_change
+bench prints the smallest cycle swing of the tank from 5 ns after each BAND
+edge to the next edge or the end, so that a tank that stops reads near zero.
+It also prints settle_lsb, the change of the tank frequency from 20 to 30
+ns, in the low band before the rising edge, to 200 to 210 ns after the
+falling edge. Its LSB is the low band's mean step from that run at 0x00 and
+a settled run at 0xFF. The vsw_step bench prints the dip of VSW under a load
+pulse and its overshoot past the final level as a share of the dip, which
+shows the regulator's phase margin. The run folder is $SIGNOFF_DIR, or the
+working directory when that is unset. On any failure the script prints the
+reason on stderr, exits with status 1 and prints no figure.
 """
 
 import argparse
@@ -51,9 +56,12 @@ TOGGLE_FINAL   = 30e-9     # last part of each band's stretch
 TOGGLE_SPAN    = 5e-9      # sliding window
 TOGGLE_STRIDE  = 1e-9
 
-CHANGE_END     = 300e-9    # band_change record
+CHANGE_END     = 340e-9    # band_change record
 CHANGE_SKIP    = 5e-9      # after each BAND edge
-CHANGE_EDGES   = (50e-9, 175e-9)
+CHANGE_DELAY   = 200e-9    # after the falling BAND edge
+CHANGE_SPAN    = 10e-9
+CHANGE_EDGES   = (30e-9, 130e-9)
+CHANGE_BEFORE  = (20e-9, 30e-9)      # low band, settled, before the rising edge
 EDGE_TOLERANCE = 1e-9
 LONGEST_CYCLE  = 1e-9      # a stretch without a crossing is cut into pieces of this
 
@@ -63,6 +71,7 @@ VSW_FINAL      = 20e-9     # last part of the record
 VSW_BAND       = 2e-3      # settled within 2 mV
 
 BANDS          = ("lo", "hi")
+ENABLE_CASES   = (("lo", "lo"), ("hi", "hi"), ("fall", "lo"))    # record, settled band
 
 
 # ---------------------------------------------------------------- helpers
@@ -85,8 +94,8 @@ def _in_lsb(difference, lsb, what):
 
 
 # ---------------------------------------------------------------- enable
-def enable_band(folder, band, vdd):
-    path = folder / f"enable_{band}.txt"
+def enable_case(folder, record, band, vdd):
+    path = folder / f"enable_{record}.txt"
     time, tank, enable = read_table(path, ("time", "tank", "en"))
     edges = crossings(time, enable, vdd / 2, "rise")
     if not len(edges):
@@ -104,17 +113,19 @@ def enable_band(folder, band, vdd):
     f_top = _tank_frequency(folder / f"enable_held_{band}_00.txt", HELD_START, HELD_STOP)
     f_bottom = _tank_frequency(folder / f"enable_held_{band}_ff.txt", HELD_START, HELD_STOP)
     lsb = (f_top - f_bottom) / CODES
-    return _in_lsb(f_enabled - f_top, lsb, f"enable, band {band}"), f_enabled, f_top
+    return _in_lsb(f_enabled - f_top, lsb, f"enable, {record} against band {band}"), f_enabled
 
 
 def enable(folder, vdd):
-    results = {band: enable_band(folder, band, vdd) for band in BANDS}
+    results = {record: enable_case(folder, record, band, vdd) for record, band in ENABLE_CASES}
     return [
-        ("settle_lsb",    max(error for error, _, _ in results.values())),
-        ("settle_lo_lsb", results["lo"][0]),
-        ("settle_hi_lsb", results["hi"][0]),
-        ("f_lo_GHz",      results["lo"][1] / 1e9),
-        ("f_hi_GHz",      results["hi"][1] / 1e9),
+        ("settle_lsb",      max(error for error, _ in results.values())),
+        ("settle_lo_lsb",   results["lo"][0]),
+        ("settle_hi_lsb",   results["hi"][0]),
+        ("settle_fall_lsb", results["fall"][0]),
+        ("f_lo_GHz",        results["lo"][1] / 1e9),
+        ("f_hi_GHz",        results["hi"][1] / 1e9),
+        ("f_fall_GHz",      results["fall"][1] / 1e9),
     ]
 
 
@@ -232,6 +243,8 @@ def band_edges(time, band):
 def band_change(folder, vdd):
     path = folder / "band_change.txt"
     time, tank, band = read_table(path, ("time", "tank", "band"))
+
+    # CHANGE_END lies past the settling window of a falling edge as late as EDGE_TOLERANCE allows.
     if time[-1] < CHANGE_END:
         raise MeasureError(f"{path}: record ends at {time[-1] * 1e9:.3f} ns, before "
                            f"{CHANGE_END * 1e9:.3f} ns")
@@ -239,12 +252,20 @@ def band_change(folder, vdd):
         rise, fall = band_edges(time, band)
         after_rise = smallest_swing(time, tank, rise + CHANGE_SKIP, fall)
         after_fall = smallest_swing(time, tank, fall + CHANGE_SKIP, time[-1])
+        f_before = frequency(time, tank, *CHANGE_BEFORE)
+        f_after = frequency(time, tank, fall + CHANGE_DELAY, fall + CHANGE_DELAY + CHANGE_SPAN)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
+
+    f_bottom = _tank_frequency(folder / "band_change_held_ff.txt", HELD_START, HELD_STOP)
+    lsb = (f_before - f_bottom) / CODES
     return [
-        ("vpp_min_mV",  min(after_rise, after_fall) * 1e3),
-        ("vpp_rise_mV", after_rise * 1e3),
-        ("vpp_fall_mV", after_fall * 1e3),
+        ("vpp_min_mV",   min(after_rise, after_fall) * 1e3),
+        ("vpp_rise_mV",  after_rise * 1e3),
+        ("vpp_fall_mV",  after_fall * 1e3),
+        ("settle_lsb",   _in_lsb(f_after - f_before, lsb, "band change, low band")),
+        ("f_before_GHz", f_before / 1e9),
+        ("f_after_GHz",  f_after / 1e9),
     ]
 
 

@@ -238,39 +238,112 @@ def test_compare_fails_when_the_model_misses_its_anchors(tmp_path):
         compare(points_path, modelled_path)
 
 
+@pytest.mark.parametrize("committed", [False, True])
 @pytest.mark.parametrize("damage, text", [
     (lambda p, m: m.write_text("\n".join(m.read_text().splitlines()[1:])), "no model frequency"),
     (lambda p, m: p.write_text("\n".join(p.read_text().splitlines()[1:])), "15 stepped codes"),
     (lambda p, m: p.write_text(p.read_text().replace("step lo 19", "step lo nineteen")), "unparsed line"),
+    (lambda p, m: m.write_text(m.read_text().replace("hi 170 ", "hi 170 x")), "unparsed line"),
     (lambda p, m: m.unlink(), "no such model file"),
+    (lambda p, m: p.unlink(), "no such points file"),
     (lambda p, m: m.write_text(""), "no model"),
 ])
-def test_compare_fails_on_damaged_input(tmp_path, damage, text):
+def test_compare_fails_on_damaged_input(tmp_path, damage, text, committed):
     points_path, modelled_path = write_compare(tmp_path, {})
     damage(points_path, modelled_path)
     with pytest.raises(MeasureError, match=text):
+        compare(points_path, modelled_path, committed)
+
+
+# ---------------------------------------------------------------- committed parameters
+def test_committed_error_known_answer(tmp_path):
+    # 4% above the transistors reads 3.846% if taken against the model
+    for offset in (4.0, -4.0):
+        figures = compare(*write_compare(tmp_path, {("lo", 0x2C): offset}), committed=True)
+        assert figures == [("committed_error_pct", pytest.approx(4.0, rel=1e-6))]
+
+
+def test_committed_error_picks_the_worst_in_either_order(tmp_path):
+    for first, second in ((0.2, -0.3), (0.3, -0.2)):
+        errors = {("lo", 0x55): first, ("hi", 0xD3): second}
+        figures = dict(compare(*write_compare(tmp_path, errors), committed=True))
+        assert figures["committed_error_pct"] == pytest.approx(max(abs(first), abs(second)), rel=1e-6)
+
+
+def test_committed_error_leaves_the_anchors_out(tmp_path):
+    points_path, modelled_path = write_compare(tmp_path, {("hi", 0x80): 0.1})
+    modelled_path.write_text(modelled_path.read_text().replace("lo 0 3000000000.0", "lo 0 3030000000.0"))
+    assert dict(compare(points_path, modelled_path, committed=True))["committed_error_pct"] == \
+        pytest.approx(0.1, rel=1e-6)
+    with pytest.raises(MeasureError, match="misses its own anchors"):
+        compare(points_path, modelled_path)
+
+    points_path.write_text("".join(line + "\n" for line in points_path.read_text().splitlines()
+                                   if not line.startswith("anchor")))
+    assert dict(compare(points_path, modelled_path, committed=True))["committed_error_pct"] == \
+        pytest.approx(0.1, rel=1e-6)
+    with pytest.raises(MeasureError, match="0 anchors, 4 needed"):
         compare(points_path, modelled_path)
 
 
+def test_main_prints_the_committed_error_alone(tmp_path, capsys):
+    points_path, modelled_path = write_compare(tmp_path, {("hi", 0xEC): -0.25})
+    assert main(["compare", str(points_path), str(modelled_path), "--committed"]) == 0
+    assert capsys.readouterr().out == "committed_error_pct = 0.250000\n"
+
+    modelled_path.unlink()
+    assert main(["compare", str(points_path), str(modelled_path), "--committed"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no such model file" in captured.err
+
+
 # ---------------------------------------------------------------- dco_model in Icarus
-def test_dco_model_meets_the_fit_at_every_point(tmp_path):
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is needed for the model"
+    path = tmp_path_factory.mktemp("icarus") / "points.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(path), str(ROOT / "logic/dco_model.sv"),
+                    str(ROOT / "logic/dco_model_points.sv")], check=True, timeout=120)
+    return path
+
+
+def model_points(program, parameters, points_path):
+    done = subprocess.run(["vvp", "-n", str(program), f"+dco_parameters={parameters}", f"+points={points_path}"],
+                          capture_output=True, text=True, timeout=120)
+    found = [line.split() for line in done.stdout.splitlines() if line.split()[:1] in (["lo"], ["hi"])]
+    return done, found
+
+
+def test_dco_model_meets_the_fit_at_every_point(tmp_path, program):
     truth = known() | {"k_push": 0.004}
     parameters = write_parameters(tmp_path / "parameters.txt", truth)
     lines = [f"step {band} {code} 1.0" for band in ("lo", "hi") for code in (*CODES, 0, 255)]
     (tmp_path / "points.txt").write_text("\n".join(lines) + "\n")
 
-    program = tmp_path / "points.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "logic/dco_model.sv"),
-                    str(ROOT / "logic/dco_model_points.sv")], check=True, timeout=120)
-    done = subprocess.run(["vvp", "-n", str(program), f"+dco_parameters={parameters}",
-                           f"+points={tmp_path / 'points.txt'}"], capture_output=True, text=True, timeout=120)
+    done, found = model_points(program, parameters, tmp_path / "points.txt")
     assert done.returncode == 0, done.stdout + done.stderr
-    found = [line.split() for line in done.stdout.splitlines() if line.split()[:1] in (["lo"], ["hi"])]
     assert len(found) == len(lines)
     for band, code, value in found:
         assert float(value) == pytest.approx(model_frequency(band, int(code), truth), rel=1e-9)
+
+
+# The agree bench feeds dco_model the committed parameters file, and a file it
+# cannot read must stop the run before any frequency is printed.
+@pytest.mark.parametrize("damage", [
+    lambda path: path.unlink(),
+    lambda path: path.write_text(""),
+    lambda path: path.write_text(path.read_text().replace("scale_hi ", "scale_hi x")),
+    lambda path: path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n"),
+])
+def test_dco_model_stops_on_a_damaged_parameters_file(tmp_path, program, damage):
+    parameters = write_parameters(tmp_path / "parameters.txt", known())
+    (tmp_path / "points.txt").write_text("step lo 19 1.0\nstep hi 236 1.0\n")
+    damage(parameters)
+    done, found = model_points(program, parameters, tmp_path / "points.txt")
+    assert done.returncode != 0
+    assert found == []
 
 
 def test_main_prints_the_codes(capsys):

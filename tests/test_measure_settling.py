@@ -20,8 +20,8 @@ STEP = 2e-12
 
 
 # ---------------------------------------------------------------- helpers
-def tank(stop, pieces):
-    """A sine whose frequency is each (until, hertz) in turn, with a continuous phase."""
+def phase(stop, pieces):
+    """The phase of a sine whose frequency is each (until, hertz) in turn."""
     time = np.arange(0.0, stop + STEP / 2, STEP)
     hertz = np.empty_like(time)
     start = 0.0
@@ -29,8 +29,13 @@ def tank(stop, pieces):
         hertz[(time >= start) & (time < until)] = value
         start = until
     hertz[time >= start] = pieces[-1][1]
-    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(hertz[:-1] * STEP)])
-    return time, 0.3 * np.sin(phase)
+    return time, 2 * math.pi * np.concatenate([[0.0], np.cumsum(hertz[:-1] * STEP)])
+
+
+def tank(stop, pieces):
+    """A sine of 600 mVpp whose frequency is each (until, hertz) in turn, with a continuous phase."""
+    time, angle = phase(stop, pieces)
+    return time, 0.3 * np.sin(angle)
 
 
 def write(path, names, *columns):
@@ -63,66 +68,126 @@ def assert_fails(done, text):
 
 
 # ---------------------------------------------------------------- enable records
-F_TOP    = 3.000e9
-F_BOTTOM = 2.235e9         # LSB of 3.0 MHz
-LSB      = (F_TOP - F_BOTTOM) / 255
+ENABLE_BANDS = {"lo": (3.000e9, 3.0e6), "hi": (5.000e9, 8.0e6)}    # 0x00, LSB
+ENABLE_CASES = (("lo", "lo"), ("hi", "hi"), ("fall", "lo"))       # record, settled band
 
 
-def enable_records(folder, offsets, edge=0.5e-9, bottom=F_BOTTOM, stop=212e-9):
-    for band, offset in offsets.items():
-        time, signal = tank(stop, [(edge + 199e-9, F_TOP + 20 * LSB), (1.0, F_TOP + offset * LSB)])
-        enable = np.where(time < edge, 0.0, VDD)
-        write(folder / f"enable_{band}.txt", ("time", "tank", "en"), time, signal, enable)
-        write_tank(folder / f"enable_held_{band}_00.txt", 45e-9, [(1.0, F_TOP)])
-        write_tank(folder / f"enable_held_{band}_ff.txt", 45e-9, [(1.0, bottom)])
+def enable_records(folder, offsets, edge=0.5e-9, stop=212e-9, fall_edge=10e-9, fall_stop=222e-9, sign=1):
+    """Runs that drift by 20 LSB until 199 ns after EN rises, then miss the settled 0x00 by each offset."""
+    timing = {"lo": (edge, stop), "hi": (edge, stop), "fall": (fall_edge, fall_stop)}
+    for record, band in ENABLE_CASES:
+        top, lsb = ENABLE_BANDS[band]
+        rise, end = timing[record]
+        time, signal = tank(end, [(rise + 199e-9, top + 20 * lsb), (1.0, top + offsets[record] * lsb)])
+        enable = np.where(time < rise, 0.0, VDD)
+        write(folder / f"enable_{record}.txt", ("time", "tank", "en"), time, signal, enable)
+    for band, (top, lsb) in ENABLE_BANDS.items():
+        write_tank(folder / f"enable_held_{band}_00.txt", 45e-9, [(1.0, top)])
+        write_tank(folder / f"enable_held_{band}_ff.txt", 45e-9, [(1.0, top - sign * 255 * lsb)])
+
+
+SETTLED = {"lo": 0.0, "hi": 0.0, "fall": 0.0}
 
 
 def test_enable_known_answer(tmp_path):
-    enable_records(tmp_path, {"lo": 0.5, "hi": -1.5})
+    enable_records(tmp_path, {"lo": 0.5, "hi": -1.5, "fall": 0.75})
     result = figures(run("enable", tmp_path))
     assert result["settle_lo_lsb"] == pytest.approx(0.5, abs=0.02)
     assert result["settle_hi_lsb"] == pytest.approx(1.5, abs=0.02)
+    assert result["settle_fall_lsb"] == pytest.approx(0.75, abs=0.02)
     assert result["settle_lsb"] == pytest.approx(1.5, abs=0.02)
+    assert result["f_hi_GHz"] == pytest.approx(4.988, abs=1e-4)
 
 
 def test_enable_worst_in_either_band(tmp_path):
-    enable_records(tmp_path, {"lo": 2.0, "hi": 0.25})
+    enable_records(tmp_path, {"lo": 2.0, "hi": 0.25, "fall": 0.5})
     result = figures(run("enable", tmp_path))
     assert result["settle_lsb"] == pytest.approx(2.0, abs=0.02)
     assert result["settle_hi_lsb"] == pytest.approx(0.25, abs=0.02)
 
 
+def test_enable_fall_known_answer(tmp_path):
+    # The fall run is judged against the low band, whose LSB is 3 MHz. The
+    # high band's 8 MHz would read 0.47 LSB, its 5 GHz hundreds of LSB.
+    enable_records(tmp_path, {"lo": 0.25, "hi": -0.5, "fall": -1.25})
+    result = figures(run("enable", tmp_path))
+    assert result["settle_fall_lsb"] == pytest.approx(1.25, abs=0.02)
+    assert result["settle_lsb"] == pytest.approx(1.25, abs=0.02)
+    assert result["settle_lo_lsb"] == pytest.approx(0.25, abs=0.02)
+    assert result["f_fall_GHz"] == pytest.approx(2.99625, abs=1e-4)
+
+
+def test_enable_fall_below_the_bands(tmp_path):
+    enable_records(tmp_path, {"lo": 0.1, "hi": 0.75, "fall": 0.3})
+    result = figures(run("enable", tmp_path))
+    assert result["settle_lsb"] == pytest.approx(0.75, abs=0.02)
+    assert result["settle_fall_lsb"] == pytest.approx(0.3, abs=0.02)
+
+
 def test_enable_window_follows_the_edge(tmp_path):
     # The drift ends 199 ns after the edge, so a window taken from time zero
     # instead of from an edge at 3 ns would still see it.
-    enable_records(tmp_path, {"lo": 0.0, "hi": 0.0}, edge=3e-9, stop=215e-9)
+    enable_records(tmp_path, SETTLED, edge=3e-9, stop=215e-9)
     result = figures(run("enable", tmp_path))
     assert result["settle_lsb"] < 0.05
 
 
+def test_enable_fall_window_follows_its_own_edge(tmp_path):
+    # EN of the fall run rises at 12 ns. A window 200 ns after the other
+    # runs' edge at 0.5 ns, or after 10 ns, would still see the drift.
+    enable_records(tmp_path, SETTLED, fall_edge=12e-9, fall_stop=225e-9)
+    result = figures(run("enable", tmp_path))
+    assert result["settle_fall_lsb"] < 0.05
+
+
 def test_enable_rising_code_must_lower_frequency(tmp_path):
-    enable_records(tmp_path, {"lo": 0.0, "hi": 0.0}, bottom=F_TOP + 100e6)
+    enable_records(tmp_path, SETTLED, sign=-1)
     assert_fails(run("enable", tmp_path), "not positive")
 
 
 def test_enable_without_edge_fails(tmp_path):
-    enable_records(tmp_path, {"lo": 0.0, "hi": 0.0}, edge=1.0)
+    enable_records(tmp_path, SETTLED, edge=1.0)
     assert_fails(run("enable", tmp_path), "never rises")
 
 
+def test_enable_fall_without_edge_fails(tmp_path):
+    enable_records(tmp_path, SETTLED, fall_edge=1.0)
+    assert_fails(run("enable", tmp_path), "enable_fall.txt: en never rises")
+
+
 def test_enable_missing_record_fails(tmp_path):
-    enable_records(tmp_path, {"lo": 0.0, "hi": 0.0})
+    enable_records(tmp_path, SETTLED)
     (tmp_path / "enable_held_hi_ff.txt").unlink()
     assert_fails(run("enable", tmp_path), "no such waveform file")
 
 
+def test_enable_missing_fall_record_fails(tmp_path):
+    enable_records(tmp_path, SETTLED)
+    (tmp_path / "enable_fall.txt").unlink()
+    assert_fails(run("enable", tmp_path), "enable_fall.txt: no such waveform file")
+
+
+def test_enable_garbled_fall_record_fails(tmp_path):
+    enable_records(tmp_path, SETTLED)
+    path = tmp_path / "enable_fall.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = "1.0e-9 0.1 garbled"
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run("enable", tmp_path), "unparsed line")
+
+
 def test_enable_short_record_fails(tmp_path):
-    enable_records(tmp_path, {"lo": 0.0, "hi": 0.0}, edge=5e-9)
+    enable_records(tmp_path, SETTLED, edge=5e-9)
     assert_fails(run("enable", tmp_path), "before the window")
 
 
+def test_enable_short_fall_record_fails(tmp_path):
+    enable_records(tmp_path, SETTLED, fall_stop=215e-9)
+    assert_fails(run("enable", tmp_path), "enable_fall.txt: record ends at 215.000 ns, before the window")
+
+
 def test_enable_without_supply_fails(tmp_path):
-    enable_records(tmp_path, {"lo": 0.0, "hi": 0.0})
+    enable_records(tmp_path, SETTLED)
     assert_fails(run("enable", tmp_path, vdd=None), "no supply")
 
 
@@ -267,15 +332,26 @@ def test_vsw_step_short_record_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- band change records
-def change_record(folder, rise_dip, fall_dip, rise=50e-9, fall=175e-9, stop=300e-9):
-    """A 2.6 GHz tank of 800 mVpp whose swing drops to each dip for 10 ns, 8 ns after each edge."""
-    time = np.arange(0.0, stop + STEP / 2, STEP)
+F_CHANGE = 2.60e9          # low band, 0x00
+F_BANDS  = 5.00e9          # high band
+
+
+def change_record(folder, rise_dip, fall_dip, rise=30e-9, fall=130e-9, stop=340e-9, pieces=((1.0, F_CHANGE),),
+                  bottom=F_CHANGE - 255 * LSB_LO, held_stop=45e-9):
+    """A tank of 800 mVpp whose swing drops to each dip for 10 ns, 8 ns after each edge, and a held 0xFF run."""
+    time, angle = phase(stop, pieces)
     swing = np.full_like(time, 0.8)
     swing[(time >= rise + 8e-9) & (time < rise + 18e-9)] = rise_dip
     swing[(time >= fall + 8e-9) & (time < fall + 18e-9)] = fall_dip
-    tank = swing / 2 * np.sin(2 * math.pi * 2.6e9 * time)
     band = np.where((time >= rise) & (time < fall), VDD, 0.0)
-    write(folder / "band_change.txt", ("time", "tank", "band"), time, tank, band)
+    write(folder / "band_change.txt", ("time", "tank", "band"), time, swing / 2 * np.sin(angle), band)
+    write_tank(folder / "band_change_held_ff.txt", held_stop, [(1.0, bottom)])
+
+
+def drifting(after):
+    """Start-up until 18 ns, the high band between the edges, 20 LSB off until 328 ns, then after LSB off."""
+    return ((18e-9, F_CHANGE + 40 * LSB_LO), (30e-9, F_CHANGE), (130e-9, F_BANDS),
+            (328e-9, F_CHANGE + 20 * LSB_LO), (1.0, F_CHANGE + after * LSB_LO))
 
 
 def test_band_change_known_answer(tmp_path):
@@ -284,6 +360,7 @@ def test_band_change_known_answer(tmp_path):
     assert result["vpp_min_mV"] == pytest.approx(150.0, abs=2.0)
     assert result["vpp_rise_mV"] == pytest.approx(150.0, abs=2.0)
     assert result["vpp_fall_mV"] == pytest.approx(500.0, abs=5.0)
+    assert result["settle_lsb"] < 0.02
 
 
 def test_band_change_worse_edge_either_way(tmp_path):
@@ -291,6 +368,36 @@ def test_band_change_worse_edge_either_way(tmp_path):
     result = figures(run("band_change", tmp_path, vdd=None))
     assert result["vpp_min_mV"] == pytest.approx(150.0, abs=2.0)
     assert result["vpp_rise_mV"] == pytest.approx(500.0, abs=5.0)
+
+
+def test_band_change_settle_known_answer(tmp_path):
+    # A window after the rising edge, or 200 ns from time zero, reads the
+    # 20 LSB drift. A window over the start-up reads far more.
+    change_record(tmp_path, rise_dip=0.8, fall_dip=0.8, pieces=drifting(0.6))
+    result = figures(run("band_change", tmp_path, vdd=None))
+    assert result["settle_lsb"] == pytest.approx(0.6, abs=0.02)
+    assert result["f_before_GHz"] == pytest.approx(2.6, abs=1e-4)
+    assert result["f_after_GHz"] == pytest.approx(2.6018, abs=1e-4)
+    assert result["vpp_min_mV"] == pytest.approx(800.0, abs=8.0)
+
+
+def test_band_change_settle_below_the_band(tmp_path):
+    change_record(tmp_path, rise_dip=0.8, fall_dip=0.8, pieces=drifting(-1.5))
+    result = figures(run("band_change", tmp_path, vdd=None))
+    assert result["settle_lsb"] == pytest.approx(1.5, abs=0.02)
+    assert result["f_after_GHz"] == pytest.approx(2.5955, abs=1e-4)
+
+
+def test_band_change_settle_step_from_the_held_run(tmp_path):
+    # A held 0xFF run 255 steps of 6 MHz below doubles the LSB and halves the reading.
+    change_record(tmp_path, rise_dip=0.8, fall_dip=0.8, pieces=drifting(0.6), bottom=F_CHANGE - 255 * 2 * LSB_LO)
+    result = figures(run("band_change", tmp_path, vdd=None))
+    assert result["settle_lsb"] == pytest.approx(0.3, abs=0.02)
+
+
+def test_band_change_held_run_above_the_band_fails(tmp_path):
+    change_record(tmp_path, rise_dip=0.8, fall_dip=0.8, bottom=F_CHANGE + 100e6)
+    assert_fails(run("band_change", tmp_path, vdd=None), "not positive")
 
 
 def test_band_change_stopped_tank_reads_near_zero(tmp_path):
@@ -303,7 +410,7 @@ def test_band_change_dip_before_the_skip_is_not_judged(tmp_path):
     change_record(tmp_path, rise_dip=0.8, fall_dip=0.8)
     path = tmp_path / "band_change.txt"
     time, tank, band = np.loadtxt(path, skiprows=1, unpack=True)
-    tank[(time > 51e-9) & (time < 54e-9)] = 0.0
+    tank[(time > 31e-9) & (time < 34e-9)] = 0.0
     write(path, ("time", "tank", "band"), time, tank, band)
     result = figures(run("band_change", tmp_path, vdd=None))
     assert result["vpp_min_mV"] == pytest.approx(800.0, abs=8.0)
@@ -314,16 +421,22 @@ def test_band_change_swapped_edges_fail(tmp_path):
     path = tmp_path / "band_change.txt"
     time, tank, band = np.loadtxt(path, skiprows=1, unpack=True)
     write(path, ("time", "tank", "band"), time, tank, VDD - band)
-    assert_fails(run("band_change", tmp_path, vdd=None), "not near 50.000 ns")
+    assert_fails(run("band_change", tmp_path, vdd=None), "not near 30.000 ns")
 
 
 def test_band_change_missing_edge_fails(tmp_path):
-    change_record(tmp_path, rise_dip=0.5, fall_dip=0.5, rise=175e-9, fall=50e-9)
+    change_record(tmp_path, rise_dip=0.5, fall_dip=0.5, rise=130e-9, fall=30e-9)
     assert_fails(run("band_change", tmp_path, vdd=None), "0 rising and 0 falling BAND edges")
 
 
 def test_band_change_missing_record_fails(tmp_path):
     assert_fails(run("band_change", tmp_path, vdd=None), "no such waveform file")
+
+
+def test_band_change_missing_held_record_fails(tmp_path):
+    change_record(tmp_path, rise_dip=0.5, fall_dip=0.5)
+    (tmp_path / "band_change_held_ff.txt").unlink()
+    assert_fails(run("band_change", tmp_path, vdd=None), "band_change_held_ff.txt: no such waveform file")
 
 
 def test_band_change_garbled_record_fails(tmp_path):
@@ -335,6 +448,21 @@ def test_band_change_garbled_record_fails(tmp_path):
     assert_fails(run("band_change", tmp_path, vdd=None), "unparsed line")
 
 
+def test_band_change_garbled_held_record_fails(tmp_path):
+    change_record(tmp_path, rise_dip=0.5, fall_dip=0.5)
+    path = tmp_path / "band_change_held_ff.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = "1.0e-9 garbled"
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run("band_change", tmp_path, vdd=None), "unparsed line")
+
+
 def test_band_change_short_record_fails(tmp_path):
-    change_record(tmp_path, rise_dip=0.5, fall_dip=0.5, stop=250e-9)
-    assert_fails(run("band_change", tmp_path, vdd=None), "before 300.000 ns")
+    # 335 ns holds both swings but not the window 330 to 340 ns.
+    change_record(tmp_path, rise_dip=0.5, fall_dip=0.5, stop=335e-9)
+    assert_fails(run("band_change", tmp_path, vdd=None), "before 340.000 ns")
+
+
+def test_band_change_short_held_record_fails(tmp_path):
+    change_record(tmp_path, rise_dip=0.5, fall_dip=0.5, held_stop=40e-9)
+    assert_fails(run("band_change", tmp_path, vdd=None), "before the window")
