@@ -11,10 +11,11 @@ Morsil design review
 The plan was reviewed before design work by reviewers with no part in it, who
 worked concrete cases through it by hand. A second review of the plan added
 two cases (S1 and S2), and a review of the first cut's netlists, benches and
-waveforms added C1 to C12. The tables below keep each finding with its
-severity, the fix in the design, and the bench or run that covers it. The
-runs named here are the benches of ``signoff/morsil.toml`` unless stated
-otherwise.
+waveforms added C1 to C12. Reviews of the extracted core and of the mended
+blocks added D1 to D10, P1 to P5 and E1 to E12. The tables below keep each
+finding with its severity, the fix in the design, and the bench or run that
+covers it. The runs named here are the benches of ``signoff/morsil.toml``
+unless stated otherwise.
 
 2. Findings
 -----------
@@ -293,10 +294,10 @@ assembled tank, the test mode and the fine bank, as the last column says.
        10 mVpp for about 40 ns, since GSW rises while source and drain
        still sit at LCT.
      - serious
-     - The band switch sequences its edges from BAND (notes 34 and 35).
-       Limited pulls lower source and drain, and a detector on their mean
-       closes the switch with its gate at VDD 11 to 15 ns after the edge.
-       A falling BAND opens the switch at once.
+     - The band switch sequences its edges from BAND (notes 34, 35 and
+       37). Source and drain fall through their bias resistors, a detector
+       on their mean closes the switch with its gate at VDD, and only then
+       do the pulls hold them. A falling BAND opens the switch at once.
      - own row band_change_vpp (band_change), ``make band-toggle``
    * - D5
      - A dead tank passes the count, since the CML divide-by-2 free-runs
@@ -378,3 +379,109 @@ assembled tank, the test mode and the fine bank, as the last column says.
      - The dco, tune and push benches run at trapezoidal 5 ps with the
        correction, which halves their time.
      - two-core CI time in the README
+
+5. Review of the mended blocks
+------------------------------
+
+The release that mended the drawn blocks for wiring resistance was reviewed
+in fresh clones by running the band change at the corner crossings and
+through mode changes that no bench ran, and by solving the nets of the
+resistance extraction. Findings E1 to E4, E7 and E12 are mended in this
+release. E5, E6 and E8 to E11 concern dco_core's drawing and the layout
+script, and they are open for the release that readies dco_core for the
+assembled tank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E1
+     - A rising BAND drains the tank at code 0x00. At slow devices and
+       passives, -40 C and 1.32 V the swing falls to 29 mVpp, since the
+       pulls sink 0.63 mA a side from source and drain that swing from
+       0 to 1 V every cycle. The bench ran 0xFF, the mildest code, at
+       each corner's own supply only.
+     - serious
+     - A rising BAND takes the far end of the bias resistors to VSS, and
+       the pulls turn on only after the detector has closed the switch.
+       The detector senses the mean of source and drain on a node of its
+       own (note 37).
+     - own row band_change_vpp at code 0x00, both ends of the supply at
+       every corner; band_change at 0x80 and 0xFF at the crossings
+       (README section 4.6)
+   * - E2
+     - ``logic/dco_typical.txt`` predates the rebalanced bank, the
+       1.8 mA tail and the inductors' Q of 10, and reads up to 1.0% high.
+     - serious
+     - Written again by ``make typical-parameters``. The agree bench runs
+       dco_model with the committed file as well and prints its error.
+     - own row model_committed at typical
+   * - E3
+     - The open items name neither the fine-tuning bank nor the
+       supply-ripple spur bench.
+     - minor
+     - Both stand in ``signoff/pending`` as rows without a colon.
+     - ``make test`` prints them
+   * - E4
+     - The README's crossings come from a release before the tail,
+       switch, bank and inductors changed.
+     - minor
+     - ``make crossings`` and the band change at the crossings run again
+       on this release.
+     - README sections 4.5 and 4.6
+   * - E5
+     - The plot of the drawn core predates the band switch's last change.
+     - minor
+     - Open. Plots are made from the commit they describe.
+     - open
+   * - E6
+     - ``layout/draw_core.py`` holds three blocks in 1,100 lines.
+     - minor
+     - Open. One script a drawn block beside a shared module.
+     - open
+   * - E7
+     - After a falling BAND, source and drain return to LCT through
+       5 kOhm and a weak pass gate, and the tank is still 2.7 LSB off
+       200 ns later at fast devices, 105 C and 1.08 V, and 3.5 LSB off
+       200 ns after EN when BAND fell just before EN.
+     - serious
+     - The bias resistors are 1.5 kOhm and the pass gate's NMOS is
+       120 um, since at slow and 1.08 V the pass gate works near its
+       threshold. An active pull-up was not built (note 38).
+     - own row band_settle, both ends of the supply at every corner;
+       enable_settle with its case of BAND falling 5 ns before EN
+   * - E8
+     - dco_core's centre-tap capacitor reaches VSS through 108.9 Ohm of
+       single vias and narrow Metal4.
+     - serious
+     - Open.
+     - open
+   * - E9
+     - dco_core's VSS port is a 1.3 um bar that the spine can reach only
+       at its ends.
+     - serious
+     - Open.
+     - open
+   * - E10
+     - The cross-coupled gate lines hang on single vias and are unequal,
+       11.3 against 5.4 Ohm.
+     - minor
+     - Open.
+     - open
+   * - E11
+     - The EN-low replica holds LCT below its running level, which the
+       comment in dco_core does not say.
+     - minor
+     - Open.
+     - open
+   * - E12
+     - ``signoff/morsil.toml`` says the operating point needs no gmin
+       stepping, but every whole-circuit run uses it.
+     - minor
+     - The comment says what the logs show.
+     - CI log

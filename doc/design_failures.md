@@ -160,3 +160,25 @@ The first CI run with the sequenced band switch (`.ci/run` on a fresh clone of c
 ## 36. Drawing the sequenced switch's driver
 
 The first drawing of the detector and gate driver in ind_switch broke four ways, each found by `signoff run signoff/core.toml`. XDET's drain strip met the Metal1 pad of its via stack on the DETB track by only a sliver, so DRC flagged M1.b and the Metal1 area, LVS left the drain floating, and with GSW held low the switch read 5.78 to 8.80 Ohm. A 0.3 um Metal1 strap up to the track's centre mends it. The implants of XG1P and XG2P came within 0.30 um of each other against pSD.b's 0.31 um, and the XG2 column moved by 0.2 um. A new VDD well that only touched the edge of the old one failed the kit's nBuLay notch rule NBL.b, and one rectangle now covers both. Two planted faults that redraw the layout side by side failed at random, since the kit's PCell library writes its code into the temporary folder and deletes it after loading, so each removed the other's file. `make draw` now gives every draw a temporary folder of its own.
+
+## 37. Tank drained by the pulls after a rising BAND
+
+With code 0x00 at slow devices and passives, -40 C and 1.32 V, a crossing that the specification's ranges allow, a rising BAND left 29 mVpp of swing where band_change_vpp asks for 200 mVpp. A run of the band_change deck on the merged extraction, with a 0 V source in series with each pull, showed the mechanism. In the 10 ns after the edge the pulls sank 0.63 mA a side while the mean of SA fell only from 0.51 to 0.41 V, and the smallest cycle swing fell from 1423 to 48 mVpp. GSW rose only 10 to 20 ns later. In the low band SA swings from about 0 to 1 V every cycle, so each pull is in triode at the bottom of the cycle and loads the off branch, and its current comes from the tail through L1 and L2. The tank holds the least energy at 0x00, so it emptied in about a nanosecond, and 0xFF, which the bench had run, was the mildest code.
+
+The pulls now act only once the switch is closed, where source and drain hardly swing. A rising BAND takes SBIAS, the far end of the bias resistors, to VSS at once, so source and drain fall through the resistors alone, which load the tank exactly as in the low band. Two 30 kOhm resistors give their mean on SMEAN, where the detector now sits, and PULL is the NOR of BANDB and the detector's output on VSW. On the merged core, with the switch's extracted netlist edited to the final connections and sizes of note 38, the smallest swing after the rising edge at 0x00 is 403 mVpp at that crossing, 514 mVpp at slow and 630 mVpp at fast devices, 105 C and 1.08 V. The swing now dips only when the switch closes and the tank moves to the high band's mode.
+
+## 38. Slow return after a falling BAND
+
+After a falling BAND, source and drain return from VSS to LCT through their bias resistors, and 200 ns after the edge the low band must lie within 1 LSB of its settled frequency. The frequency moves by about 0.06 MHz for each mV that they sit below LCT, through the switch's junction capacitance, and 1 LSB at slow is 1.9 MHz. With 5 kOhm resistors at code 0x00, slow devices and passives, -40 C and 1.32 V, the tank read 10.2 MHz (5.4 LSB) low 200 ns after the edge. Shorter resistors helped less than their time constant promised. A run that probed SBIAS showed why. The pass gate that joins SBIAS to LCT sees LCT near mid-supply, where at slow and 1.08 V both of its devices work near their threshold, so its resistance rises as the current falls. With a 40 um NMOS and 2 kOhm resistors it held SBIAS 63 mV below LCT 50 ns after the edge and still 13 mV below it 200 ns after, at about 600 Ohm, and the tank read 1.13 LSB low.
+
+The runs below were made at code 0x00, slow and 1.08 V, on the merged extraction with the switch's netlist edited to each variant.
+
+| resistors | pass NMOS | pass PMOS well | 200 ns after the edge |
+|---|---|---|---|
+| 2 kOhm | 40 um | VDD | 1.13 LSB |
+| 1.5 kOhm | 40 um | VDD | 0.83 LSB |
+| 2 kOhm | 40 um | LCT | 1.07 LSB |
+| 2 kOhm | 120 um | VDD | 0.64 LSB |
+| 1.5 kOhm | 120 um | VDD | 0.36 LSB |
+
+The bias resistors are now 1.5 kOhm and the pass NMOS 120 um. The PMOS's well on LCT gained too little to be worth a well of its own. An active pull-up for a fixed time after the edge was considered and not built, since its landing point moves with LCT, VDD and the corner by about 0.1 V, and the pass gate would still have to carry the last part of the return.
