@@ -58,12 +58,12 @@ signoff: setup cosim draw rules merge
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # ---------------------------------------------------------------- runs outside CI
-# The corner crossings run the tune and startup benches and the band change
-# at 0x80 and 0xFF, four at a time, on the extracted core of the last core
-# sign-off run, with every finger its own device and the wiring's resistance.
-# The band toggle runs on the merged capacitance-only netlists that sign-off
-# simulates.
-crossings: setup layout
+# The corner crossings run the tune and startup benches, four at a time, on
+# the extracted core of the last core sign-off run, with every finger its own
+# device and the wiring's resistance, and the band change at 0x80 and 0xFF on
+# the merged capacitance-only netlists that sign-off simulates, as does the
+# band toggle.
+crossings: setup layout merge
 	bash tools/crossings.sh
 
 band-toggle: setup merge

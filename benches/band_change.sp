@@ -43,9 +43,7 @@ set wr_vecnames
 save lp ln band xdut.xtank.xband.sa xdut.xtank.xband.gsw
 
 * ---------------------------------------------------------------- band edges
-alterparam code=0
-alterparam toggle=1
-reset
+* The first run takes the deck's code, so that other codes can be run by hand.
 tran 5p 340n 0 5p
 let tank = v(lp) - v(ln)
 let band = v(band)

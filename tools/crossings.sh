@@ -16,19 +16,22 @@ run() {
     local folder=$runs/${bench}${code:+_$code}_$corner
     local vdd
     vdd=$(python3 tools/spice_run.py --show-vdd --corner "$corner")
-    python3 tools/spice_run.py "benches/$bench.sp" --quiet --corner "$corner" --dir "$folder" \
-        --extracted "$root/build/signoff/core/netlists" ${code:+--param code=$code}
     if [ "$bench" = band_change ]; then
+        python3 tools/spice_run.py "benches/$bench.sp" --quiet --corner "$corner" --dir "$folder" \
+            --extracted "$root/build/merged" --param code="$code"
         SIGNOFF_DIR=$folder python3 -m measure.settling band_change > "$folder/figures.txt"
     else
+        python3 tools/spice_run.py "benches/$bench.sp" --quiet --corner "$corner" --dir "$folder" \
+            --extracted "$root/build/signoff/core/netlists"
         SIGNOFF_DIR=$folder python3 -m measure.post "$bench" --vdd "$vdd" > "$folder/figures.txt"
     fi
 }
 export -f run
 export runs root
 
-# The band change runs at 0x80 and 0xFF here; CI runs 0x00 at both ends of
-# the supply.
+# The band change runs at 0x80 and 0xFF here, on the merged netlists that
+# sign-off simulates, since a band change on every finger takes about half
+# an hour. CI runs 0x00 at both ends of the supply.
 mkdir -p "$runs"
 for corner in $corners; do
     echo "tune - $corner"
