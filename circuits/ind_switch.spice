@@ -34,16 +34,18 @@ XCB3    SWB   SB                cap_cmim      w=67u   l=67u
 XSW     SA    GSW   SB    VSS   sg13_lv_nmos  w=400u  l=0.13u  ng=20
 
 * ---------------------------------------------------------------- bias
-* 1.5 kOhm into 20 pF, about 40 ns with the pass gate, so that source and
-* drain are back within about 10 mV of LCT 200 ns after a falling BAND.
-* 5 kOhm left the tank 5 LSB off there at slow. Each side costs the low
-* band about 8% of its swing.
+* 1.5 kOhm into 20 pF, about 45 ns at slow with the pass gate, so that
+* source and drain are back within about 10 mV of LCT 200 ns after a
+* falling BAND. 5 kOhm left the tank 5 LSB off there at slow. The lower
+* resistance loads the low band, whose swing at slow falls from about 1.42
+* to 1.16 Vpp.
 XRA     SA    SBIAS VSS         rppd          w=0.5u  l=2.82u
 XRB     SB    SBIAS VSS         rppd          w=0.5u  l=2.82u
 
 * ---------------------------------------------------------------- mean of source and drain
-* The detector's few uA through 15 kOhm lift SMEAN about 60 mV above the
-* mean, and 30 kOhm a side costs the tank a tenth of the bias resistors
+* The detector's few uA through 15 kOhm lift SMEAN 50 to 80 mV above the
+* mean, and 30 kOhm a side loads the tank a twentieth as much as the bias
+* resistors
 XMA     SA    SMEAN VSS         rppd          w=0.5u  l=56u
 XMB     SB    SMEAN VSS         rppd          w=0.5u  l=56u
 

@@ -182,3 +182,7 @@ The runs below were made at code 0x00, slow and 1.08 V, on the merged extraction
 | 1.5 kOhm | 120 um | VDD | 0.36 LSB |
 
 The bias resistors are now 1.5 kOhm and the pass NMOS 120 um. The PMOS's well on LCT gained too little to be worth a well of its own. An active pull-up for a fixed time after the edge was considered and not built, since its landing point moves with LCT, VDD and the corner by about 0.1 V, and the pass gate would still have to carry the last part of the return.
+
+## 39. Stale model parameters could not be written again
+
+The first `make typical-parameters` after the band switch changed stopped before it wrote `logic/dco_typical.txt`. The agree bench now also judges the committed file (row model_committed), which read 1.36% against 0.5%, and `signoff sim` exits with an error on a missed row, so make stopped at its agree step. The target now runs the bench and ignores that status, since the file it is about to write is the cause, and the script that writes the file refuses a run folder without a fit and a comparison. It writes into a new file and renames it, so a failed run leaves the committed file as it was.
