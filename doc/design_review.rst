@@ -386,10 +386,10 @@ assembled tank, the test mode and the fine bank, as the last column says.
 The release that mended the drawn blocks for wiring resistance was reviewed
 in fresh clones by running the band change at the corner crossings and
 through mode changes that no bench ran, and by solving the nets of the
-resistance extraction. Findings E1 to E4, E7 and E12 are mended in this
-release. E5, E6 and E8 to E11 concern dco_core's drawing and the layout
-script, and they are open for the release that readies dco_core for the
-assembled tank.
+resistance extraction. Findings E1 to E5, E7 and E12 are mended in this
+release. E6 and E8 to E11 concern dco_core's drawing and the layout script,
+and they are open for the release that readies dco_core for the assembled
+tank.
 
 .. list-table::
    :header-rows: 1
@@ -413,7 +413,7 @@ assembled tank.
        own (note 37).
      - own row band_change_vpp at code 0x00, both ends of the supply at
        every corner; band_change at 0x80 and 0xFF at the crossings
-       (README section 4.6)
+       (README section 4.5)
    * - E2
      - ``logic/dco_typical.txt`` predates the rebalanced bank, the
        1.8 mA tail and the inductors' Q of 10, and reads up to 1.0% high.
@@ -437,8 +437,9 @@ assembled tank.
    * - E5
      - The plot of the drawn core predates the band switch's last change.
      - minor
-     - Open. Plots are made from the commit they describe.
-     - open
+     - Every plot of the README is made again from the commit it names,
+       the core from the layout of the redrawn switch.
+     - README section 1
    * - E6
      - ``layout/draw_core.py`` holds three blocks in 1,100 lines.
      - minor

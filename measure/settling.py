@@ -19,7 +19,8 @@ edge to the next edge or the end, so that a tank that stops reads near zero.
 It also prints settle_lsb, the change of the tank frequency from 20 to 30
 ns, in the low band before the rising edge, to 200 to 210 ns after the
 falling edge. Its LSB is the low band's mean step from that run at 0x00 and
-a settled run at 0xFF. The vsw_step bench prints the dip of VSW under a load
+a settled run at 0xFF, so settle_lsb holds for the deck's code 0x00 alone.
+A run by hand at another code reads f_before_GHz and f_after_GHz. The vsw_step bench prints the dip of VSW under a load
 pulse and its overshoot past the final level as a share of the dip, which
 shows the regulator's phase margin. The run folder is $SIGNOFF_DIR, or the
 working directory when that is unset. On any failure the script prints the

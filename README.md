@@ -77,7 +77,7 @@ The counter's flow times the standard cells at their slow library (1.08 V, 125 C
 
 ## 4. Results
 
-The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit 8c919b7, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, benches and logic of this release are the same as in that run.
+The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit 5563ebb, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, benches and logic of this release are those of that run. Two later commits change comments in the band switch and let the band_change deck take a code other than its default 0x00 for runs by hand. A run of that deck at slow and 1.08 V gave CI's figures to every printed digit.
 
 ### 4.1 Specification
 
@@ -85,56 +85,69 @@ The table below gives each row of the specification with its worst value over th
 
 | row | limit | worst | corner | range over corners | from |
 |---|---|---|---|---|---|
-| band_lo_bottom | at most 2.45 GHz | 2.3984 GHz | fast | 2.2801 to 2.3984 GHz | extracted core |
-| band_lo_top | at least 2.65 GHz | 2.7683 GHz | slow | 2.7683 to 2.7977 GHz | extracted core |
-| band_hi_bottom | at most 4.90 GHz | 4.5344 GHz | fast | 4.1888 to 4.5344 GHz | extracted core |
-| band_hi_top | at least 5.20 GHz | 6.0774 GHz | slow | 6.0774 to 6.1685 GHz | extracted core |
-| swing | at least 400 mVpp | 1067.2 mVpp | fast | 1067 to 1137 mVpp | extracted core |
-| startup_lo | at most 50 ns | 7.72 ns | fast | 7.01 to 7.72 ns | extracted core |
-| startup_hi | at most 50 ns | 9.68 ns | slow | 8.18 to 9.68 ns | extracted core |
-| pushing | at most 50 MHz/V | 13.48 MHz/V | slow | 1.88 to 13.48 MHz/V | extracted core |
-| function_typical_lo | 2.45 to 2.65 GHz | 2.5380 GHz | typical | | extracted core |
-| function_typical_hi | 4.90 to 5.20 GHz | 5.0134 GHz | typical | | extracted core |
-| function_divider | at most 1000 ppm | 2.50 ppm | typical | 0.33 to 2.50 ppm | extracted core |
+| band_lo_bottom | at most 2.45 GHz | 2.3994 GHz | fast | 2.2795 to 2.3994 GHz | extracted core |
+| band_lo_top | at least 2.65 GHz | 2.7658 GHz | slow | 2.7658 to 2.8012 GHz | extracted core |
+| band_hi_bottom | at most 4.90 GHz | 4.5349 GHz | fast | 4.1892 to 4.5349 GHz | extracted core |
+| band_hi_top | at least 5.20 GHz | 6.0775 GHz | slow | 6.0775 to 6.1688 GHz | extracted core |
+| swing | at least 400 mVpp | 1064.7 mVpp | fast | 1064.7 to 1134.0 mVpp | extracted core |
+| startup_lo | at most 50 ns | 8.71 ns | fast | 7.73 to 8.71 ns | extracted core |
+| startup_hi | at most 50 ns | 11.03 ns | slow | 9.46 to 11.03 ns | extracted core |
+| pushing | at most 50 MHz/V | 13.00 MHz/V | slow | 1.76 to 13.00 MHz/V | extracted core |
+| function_typical_lo | 2.45 to 2.65 GHz | 2.5373 GHz | typical | | extracted core |
+| function_typical_hi | 4.90 to 5.20 GHz | 5.0140 GHz | typical | | extracted core |
+| function_divider | at most 1000 ppm | 1.96 ppm | fast | 0.40 to 1.96 ppm | extracted core |
 | power | at most 18 mW | 7.94 mW | typical | | extracted core |
-| count_lo | at most 1 count | 0.819 | fast | 0.387 to 0.819 | extracted core and RTL |
-| count_hi | at most 1 count | 0.463 | fast | 0.017 to 0.463 | extracted core and RTL |
+| count_lo | at most 1 count | 0.813 | fast | 0.375 to 0.813 | extracted core and RTL |
+| count_hi | at most 1 count | 0.464 | fast | 0.015 to 0.464 | extracted core and RTL |
 | monotonic_lo | 0 reversals | 0 | all | | model, extracted bank |
 | monotonic_hi | 0 reversals | 0 | all | | model, extracted bank |
-| step_lo | at most 3 x mean | 1.896 | slow | 1.709 to 1.896 | model, extracted bank |
+| step_lo | at most 3 x mean | 1.895 | slow | 1.709 to 1.895 | model, extracted bank |
 | step_hi | at most 3 x mean | 1.792 | fast | 1.754 to 1.792 | model, extracted bank |
 | monotonic_lo_mismatch | 0 reversals | 0 | typical, 10 samples | | model, extracted bank |
 | monotonic_hi_mismatch | 0 reversals | 0 | typical, 10 samples | | model, extracted bank |
 | step_lo_mismatch | at most 3 x mean | 1.914 | typical, sample 9 | | model, extracted bank |
 | step_hi_mismatch | at most 3 x mean | 1.893 | typical, sample 6 | | model, extracted bank |
-| model_agreement | at most 0.5% | 0.309% | slow | 0.188 to 0.309% | model against extracted core |
+| model_agreement | at most 0.5% | 0.287% | slow | 0.175 to 0.287% | model against extracted core |
 | logic_bench | 0 failures | 0 | no corner | | RTL in Icarus, model at typical |
 | logic_reset | 0 unknowns | 0 | no corner | | RTL in Icarus |
 | flow_route | 0 violations | 0 | slow and fast libraries | | stock flow |
 | flow_setup | slack at least 0 | 0.999 ns | slow and fast libraries | | stock flow, 5% derate |
 | flow_hold | slack at least 0 | 0.121 ns | slow and fast libraries | | stock flow, 5% derate |
-| phase_noise_lo (stretch) | at most -110 dBc/Hz | -117.1 dBc/Hz | fast | -119.6 to -117.1 dBc/Hz | estimate, extracted core |
+| phase_noise_lo (stretch) | at most -110 dBc/Hz | -115.2 dBc/Hz | fast | -117.8 to -115.2 dBc/Hz | estimate, extracted core |
 | phase_noise_hi (stretch) | at most -104 dBc/Hz | -109.9 dBc/Hz | fast | -112.4 to -109.9 dBc/Hz | estimate, extracted core |
 
 The phase-noise figures are estimates from .noise and the tank's Q by Leeson's model (section 8), not a periodic noise analysis. The model's agreement at each corner is given in section 4.7.
 
 ### 4.2 Own rows
 
-The project's own rows guard the steady state, the settling and the divider. They are listed below with the same run, corners and netlists as section 4.1.
+The project's own rows guard the steady state, the settling, the band change, the divider and the committed model parameters. They are listed below with the same run, corners and netlists as section 4.1. The band_change rows run at 1.08 and 1.32 V at every corner.
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| band_switch_held | at most 100 mV | 29.0 mV | fast | extracted core |
-| divider_edges | at most 1000 ppm | 55.3 ppm | slow | extracted core |
-| am_ripple_dco | at most 2% | 1.51% | typical | extracted core |
-| am_ripple_startup | at most 2% | 0.75% | typical | extracted core |
-| band_lo_top_margin | at least 2.7295 GHz | 2.7683 GHz | slow | extracted core |
-| enable_settle | at most 1 LSB | 0.166 LSB | slow | extracted core |
-| code_settle | at most 0.25 LSB | 0.025 LSB | slow | extracted core |
-| band_change_vpp | at least 200 mVpp | 300.8 mVpp | slow | extracted core (300.8 to 617.9 mVpp) |
+| band_switch_held | at most 100 mV | 16.0 mV | fast | extracted core |
+| divider_edges | at most 1000 ppm | 55.2 ppm | slow | extracted core |
+| am_ripple_dco | at most 2% | 1.22% | typical | extracted core |
+| am_ripple_startup | at most 2% | 0.78% | fast | extracted core |
+| band_lo_top_margin | at least 2.7295 GHz | 2.7658 GHz | slow | extracted core |
+| enable_settle | at most 1 LSB | 0.298 LSB | slow | extracted core |
+| code_settle | at most 0.25 LSB | 0.023 LSB | slow | extracted core |
+| band_change_vpp | at least 200 mVpp | 402.4 mVpp | slow, 1.32 V | extracted core (402.4 to 795.2 mVpp) |
+| band_settle | at most 1 LSB | 0.364 LSB | slow, 1.08 V | extracted core (0.025 to 0.364 LSB) |
 | vsw_stable | at most 10% | 0.0088% | fast | schematic bias block |
 | repeat_count | 12 to 13 counts | 13 | typical | RTL in Icarus |
 | repeat_dead_done | 0 | 0 | typical | RTL in Icarus |
+| model_committed | at most 0.5% | 0.227% | typical | `logic/dco_typical.txt` against extracted core |
+
+The band_change bench runs code 0x00, where the tank holds the least energy, with one rising and one falling BAND edge while EN is high. Its figures at each corner and supply are given below. The smallest swing falls in every case on the rising edge, when the switch closes and the tank moves to the high band's mode. enable_settle is set at every corner by its case with BAND falling 5 ns before EN rises.
+
+| corner | supply | smallest swing after the edges | frequency 200 ns after the falling edge |
+|---|---|---|---|
+| typical | 1.08 V | 683.1 mVpp | 0.078 LSB |
+| typical | 1.32 V | 795.2 mVpp | 0.070 LSB |
+| slow | 1.08 V | 512.5 mVpp | 0.364 LSB |
+| slow | 1.32 V | 402.4 mVpp | 0.128 LSB |
+| fast | 1.08 V | 628.3 mVpp | 0.026 LSB |
+| fast | 1.32 V | 696.6 mVpp | 0.025 LSB |
 
 ### 4.3 Drawn core
 
@@ -146,42 +159,55 @@ The project's own rows guard the steady state, the settling and the divider. The
 | cap_bank | | | | bank_balance | 0.166%, slow | 0.152 to 0.166% | at most 1% |
 | cap_bank | | | | bank_q | 23.66, fast | 23.66 to 27.21 | at least 19.43 |
 | dco_core | 18, 7 | 14997 um2 | 276 fF, 457 resistors | core_tail | 1.728 mA, slow | 1.728 to 1.895 mA | at least 1.25 mA |
-| ind_switch | 31, 7 | 33046 um2 | 483.1 fF, 252 resistors | switch_on_wired | 2.308 Ohm, fast | 2.161 to 2.308 Ohm | at most 4.5 Ohm |
-| ind_switch | | | | switch_on (stretch) | 2.308 Ohm, fast | 2.161 to 2.308 Ohm | at most 2.8 Ohm |
+| ind_switch | 37, 7 | 33046 um2 | 534.6 fF, 288 resistors | switch_on_wired | 2.308 Ohm, fast | 2.160 to 2.308 Ohm | at most 4.5 Ohm |
+| ind_switch | | | | switch_on (stretch) | 2.308 Ohm, fast | 2.160 to 2.308 Ohm | at most 2.8 Ohm |
 
 The bank_q limit is 80% of the schematic's Q at its worst corner, 24.288 at fast (`signoff sim signoff/core.toml quality --corner fast --schematic` on commit 3903732). The same rows on the resistance extraction of the earlier release, commit 6cc1331, are given below against this release. They show what the capacitance-only extraction had hidden (notes 30 to 33).
 
 | row | earlier release | this release |
 |---|---|---|
 | core_tail | 0.995 to 1.148 mA | 1.728 to 1.895 mA |
-| switch_on_wired | 70.8 to 71.9 Ohm | 2.161 to 2.308 Ohm |
+| switch_on_wired | 70.8 to 71.9 Ohm | 2.160 to 2.308 Ohm |
 | bank_q | 17.85 at typical | 23.66 to 27.21 |
 | bank_balance | 8.07% at typical | 0.152 to 0.166% |
 
 ### 4.4 Planted faults
 
-Five of the six planted faults of section 8 were caught in the run. bank_missing_via failed LVS, switch_single_via failed switch_on_wired at 37.8 to 38.0 Ohm, bank_msb_seven_units failed monotonic_lo with one reversal, switch_gate_open failed function_typical_hi at 2.5346 GHz, and gate_select_inverted failed logic_bench with 16 failures. switch_bias_vdd was not caught, because the run stopped on the patched schematic of a drawn block, and it stands as a listed miss.
+Five of the six planted faults of section 8 were caught in the run. bank_missing_via failed LVS, switch_single_via failed switch_on_wired at 37.8 to 38.0 Ohm, bank_msb_seven_units failed monotonic_lo with one reversal, switch_gate_open failed function_typical_hi at 2.5395 GHz, and gate_select_inverted failed logic_bench with 16 failures. switch_bias_vdd was not caught, because the run stopped on the patched schematic of a drawn block, and it stands as a listed miss.
 
 ### 4.5 Corner crossings
 
-`make crossings` ran the tune and startup benches on the extracted core at the four crossings of device and passive corners, outside CI, on commit ba13875, with every finger as its own device. That run predates the drawn blocks' mending for wiring resistance, balance and the band change, the tail of 1.8 mA and the inductors' Q of 10, and it was not run again for this release. Its figures are kept below as the last record of the crossings, and every figure lay within its limit there.
+`make crossings` ran outside CI on the circuits and layout of commit 5563ebb, at the four crossings of device corner, passive corner, supply and temperature that the specification's ranges allow beside the sign-off corners. The tune and startup benches ran on the resistance extraction of the drawn blocks with every finger its own device. Their figures are given below, and every one lies within its limit.
 
 | crossing | low band | high band | vpp min | divider | t90 lo, hi | ripple |
 |---|---|---|---|---|---|---|
-| slow_cold_high (ss, wcs, 1.32 V, -40 C) | 2.2966 to 2.8083 GHz | 4.1933 to 6.1097 GHz | 1044 mV | 44.9 ppm | 6.53, 9.19 ns | 0.90% |
-| fast_hot_low (ff, bcs, 1.08 V, 105 C) | 2.4189 to 2.8378 GHz | 4.5361 to 6.2075 GHz | 817 mV | 11.5 ppm | 8.44, 17.44 ns | 0.94% |
-| slow_devices_fast_passives (ss, bcs, 1.08 V, -40 C) | 2.4225 to 2.8507 GHz | 4.5489 to 6.2925 GHz | 996 mV | 4.3 ppm | 6.51, 8.67 ns | 0.49% |
-| fast_devices_slow_passives (ff, wcs, 1.32 V, 105 C) | 2.2933 to 2.7967 GHz | 4.1816 to 6.0327 GHz | 819 mV | 50.9 ppm | 8.95, 19.40 ns | 1.13% |
+| slow_cold_high (ss, wcs, 1.32 V, -40 C) | 2.2851 to 2.7669 GHz | 4.1784 to 6.0279 GHz | 1124 mV | 48.1 ppm | 7.17, 9.48 ns | 0.57% |
+| fast_hot_low (ff, bcs, 1.08 V, 105 C) | 2.3994 to 2.7989 GHz | 4.5167 to 6.1296 GHz | 947 mV | 60.7 ppm | 9.69, 12.96 ns | 0.52% |
+| slow_devices_fast_passives (ss, bcs, 1.08 V, -40 C) | 2.4087 to 2.8096 GHz | 4.5324 to 6.2060 GHz | 1103 mV | 3.0 ppm | 7.81, 8.72 ns | 0.34% |
+| fast_devices_slow_passives (ff, wcs, 1.32 V, 105 C) | 2.2766 to 2.7566 GHz | 4.1653 to 5.9585 GHz | 922 mV | 47.9 ppm | 9.85, 16.36 ns | 0.76% |
+
+The band_change bench ran at codes 0x80 and 0xFF at the same crossings, on the merged netlists that sign-off simulates, since CI runs it at 0x00 alone. The table below gives the smallest swing after either edge and the frequency 200 to 210 ns after the falling edge against the settled low band before the rising edge, in the mean step of that crossing's tune run. Every swing stays above the 200 mVpp of band_change_vpp and every frequency within 1 LSB. At these codes the swing dips most when the switch closes, and more at 0xFF than at 0x80, the reverse of the release before, whose pulls drained the tank most at 0x00.
+
+| crossing | 0x80, swing | 0x80, 200 ns after the fall | 0xFF, swing | 0xFF, 200 ns after the fall |
+|---|---|---|---|---|
+| slow_cold_high | 278.8 mVpp | 0.095 LSB | 251.2 mVpp | 0.069 LSB |
+| fast_hot_low | 634.0 mVpp | 0.022 LSB | 468.5 mVpp | 0.016 LSB |
+| slow_devices_fast_passives | 548.2 mVpp | 0.109 LSB | 451.0 mVpp | 0.077 LSB |
+| fast_devices_slow_passives | 460.2 mVpp | 0.071 LSB | 322.3 mVpp | 0.051 LSB |
+
+A first pass of the same runs, on the resistance extraction with every finger its own device, ran code 0x00, because the deck then set its code in its control section. Its figures at three crossings were 484.9 mVpp and 0.147 LSB (slow_cold_high), 399.8 mVpp and 0.025 LSB (fast_hot_low) and 464.3 mVpp and 0.178 LSB (slow_devices_fast_passives). The enable bench ran at slow_cold_high and fast_hot_low on the merged netlists, and its worst case read 0.100 and 0.091 LSB.
 
 ### 4.6 Band toggle
 
-The commands of `make band-toggle` ran at the three corners, side by side after one `make merge`, outside CI, on commit 8c919b7, whose circuits are those of this release. They flip BAND while the oscillator runs at code 0x80 on the merged extraction of the drawn blocks. BAND rose at 50 ns and fell at 350 ns. The table below gives the time from each edge after which the tank frequency stays within 1 LSB of the new band's settled frequency. The tank kept running through both edges at every corner. After a rising edge the switch closes 11 to 15 ns after the edge (section 7.3). After a falling edge the switch opens at once, and the frequency settles as source and drain return to LCT through their bias, with an amplitude dip that recovers over about 100 ns. The band_change bench holds the swing through both edges at every corner (section 4.2). The specification sets no limit on the settling time.
+The commands of `make band-toggle` ran at the three corners outside CI, on the circuits and layout of commit 5563ebb. They flip BAND while the oscillator runs at code 0x80 on the merged extraction of the drawn blocks. BAND rose at 50 ns and fell at 350 ns. The table below gives the time from each edge after which the tank frequency stays within 1 LSB of the new band's settled frequency. The tank kept running through both edges at every corner. After a rising edge, source and drain fall through their bias resistors while the low band runs on, and the switch closes once their mean is low enough (section 7.3). After a falling edge the switch opens at once, and the frequency settles as source and drain return to LCT. The band_change bench holds the swing through both edges and the frequency 200 ns after a falling edge at code 0x00, the hardest code, at both ends of the supply at every corner (section 4.2). The specification sets no limit on the settling time.
 
 | corner | rising BAND, to 1 LSB | falling BAND, to 1 LSB |
 |---|---|---|
-| typical | 18 ns | 224 ns |
-| slow | 28 ns | 226 ns |
-| fast | 17 ns | 200 ns |
+| typical | 36 ns | 88 ns |
+| slow | 53 ns | 122 ns |
+| fast | 26 ns | 75 ns |
+
+The release before this one took 17 to 28 ns after a rising edge and 200 to 226 ns after a falling edge, with pulls that stopped the tank at code 0x00 at a crossing (note 37).
 
 The plot below shows the run at typical.
 
@@ -189,7 +215,7 @@ The plot below shows the run at typical.
 
 ### 4.7 Curves
 
-The agree bench's largest model error in the CI run is 0.309% at slow, and 0.188 to 0.309% over the corners.
+The agree bench's largest model error in the CI run is 0.287% at slow, and 0.175 to 0.287% over the corners. The committed typical parameters of `logic/dco_typical.txt` meet the same run's stepped codes within 0.227% at typical (model_committed).
 
 The plot below shows the frequency against the code in both bands at typical, from dco_model with that corner's fit, and the agree bench's transistor points on the extracted core.
 
@@ -219,7 +245,7 @@ Gear at 2 ps, the step of the earlier release, reads 0.12% below the converged f
 The test-mode counter measures the oscillator's frequency against the 100 MHz TCLK. Its gate is 16 or 4,096 TCLK cycles, and it counts the rising edges of the divided clock CKDIV, which runs at the tank frequency over 32. A measurement runs as follows.
 
 1. Hold RST_N high and TM_EN low, and run TCLK.
-2. Set BAND and the code, raise EN and let the tank settle, which takes 200 ns after EN, 20 ns after a code step (section 4.2), 30 ns after a rising BAND and 230 ns after a falling BAND (section 4.6).
+2. Set BAND and the code, raise EN and let the tank settle, which takes 200 ns after EN, also when BAND fell just before EN, 20 ns after a code step and 200 ns after a falling BAND (section 4.2). After a rising BAND wait 100 ns, against 26 to 53 ns measured at code 0x80 (section 4.6).
 3. Set GATE, low for 16 cycles or high for 4,096 cycles, and raise TM_EN.
 4. Wait for DONE, then read COUNT. DONE rises about 0.25 us after TM_EN with the short gate and about 41 us after it with the long gate.
 5. Drop TM_EN for 1 ns or more, which clears DONE and COUNT, before the next measurement.
@@ -257,7 +283,7 @@ The other targets are listed below.
 | `make typical-parameters` | the agree bench at typical, then writes its fitted parameters to `logic/dco_typical.txt` |
 | `make logic` | the counter's self-checking bench around dco_model, its saturation variant and the reset test, in Icarus; prints each case, failures and reset_unknowns |
 | `make flow` | tm_counter through the stock OpenROAD flow and timing at the slow and fast libraries; prints route_violations, setup_slack_ns and hold_slack_ns |
-| `make crossings` | tune and startup benches at the four corner crossings on the extracted core, four runs at a time |
+| `make crossings` | tune and startup benches, and the band change at 0x80 and 0xFF, at the four corner crossings on the extracted core, four runs at a time |
 | `make band-toggle CORNER=typical` | BAND flipped while the oscillator runs on the merged extraction; time to 1 LSB of the new band |
 | `make tester CODE=0x3F BAND=0` | whole circuit with the counter in d_cosim, 16-cycle gate; prints the count and the tank frequency |
 | `make plots RUN=DIR CORNER=typical RUN_NAME=NAME` | the tuning, start-up, divided-clock and band-toggle plots from a sign-off run folder and the band-toggle run, and the plot of the drawn core |
@@ -280,9 +306,9 @@ VSW, the rail for every switch gate and off-state bias, is regulated. A PMOS sou
 
 ### 7.3 Band switch
 
-The band switch is a 400/0.13 um NMOS between the halves of L1, with 20 pF DC blocks on each side. Its source and drain sit at VSS when it is on, with its gate at VDD, which gives 2.16 to 2.31 Ohm from SWA to SWB on the extraction with wiring resistance. When it is off they sit at LCT through a transmission gate, so they follow the tank common mode through the blocks and through their bias alike.
+The band switch is a 400/0.13 um NMOS between the halves of L1, with 20 pF DC blocks on each side. Its source and drain sit at VSS when it is on, with its gate at VDD, which gives 2.16 to 2.31 Ohm from SWA to SWB on the extraction with wiring resistance. When it is off they sit at LCT through two 1.5 kOhm resistors and a pass gate, so they follow the tank common mode through the blocks and through their bias alike.
 
-A change of BAND while the tank runs is sequenced in the block itself. On a rising BAND, two pulls of 4/0.25 um gated at VSW lower source and drain with 0.33 to 0.39 mA a side over the corners, little enough that the pair keeps most of its current, since that charge comes through L1 and L2 from the tail. A detector on SBIAS, the mean of source and drain, closes the switch once the mean falls near 0.28 V, where the gate at VDD turns the switch fully on. This takes 11 to 15 ns. The detector has hysteresis, so GSW rises in one edge instead of crossing the switch's partly-on range slowly, where it drains the tank fastest. In the high band the pulls hold source and drain at VSS, and they return them within about 10 ns when the tank's common mode moves as it starts. On a falling BAND the gate falls at once and source and drain return to LCT through their bias after it. The tank keeps its swing through either edge at every corner (band_change_vpp, section 4.2), where a switch closed at once stopped it for about 40 ns at slow (notes 34 and 35).
+A change of BAND while the tank runs is sequenced in the block itself. On a rising BAND, SBIAS, the far end of the two 1.5 kOhm bias resistors, goes to VSS at once, and source and drain fall through the resistors alone. The resistors load the tank exactly as they do throughout the low band, so the fall costs the tank only the resistors' current of at most 0.7 mA, which the tail supplies through L1 and L2. A detector on SMEAN, the mean of source and drain from two 30 kOhm resistors, closes the switch once that mean falls near 0.25 V, where the gate at VDD turns the switch fully on. The detector has hysteresis, so GSW rises in one edge instead of crossing the switch's partly-on range slowly, where it drains the tank fastest. Only then do two pulls of 4/0.25 um gated at VSW hold source and drain at VSS, where they hardly swing, and they return them within about 10 ns when the tank's common mode moves as it starts. Pulls that acted while the switch was still open sank 0.6 mA a side from source and drain that swing from 0 to 1 V every cycle, and at code 0x00 they stopped the tank (note 37). On a falling BAND the gate falls at once and source and drain return to LCT through the same resistors and a pass gate with a 120 um NMOS. LCT sits near mid-supply, where at slow and 1.08 V a smaller pass gate works near its threshold and held SBIAS below LCT for most of the 200 ns (note 38). The return then takes a time constant of about 45 ns at slow. The 1.5 kOhm resistors load the low band, whose swing at slow falls from about 1.42 Vpp with the earlier 5 kOhm to 1.16 Vpp.
 
 ### 7.4 Bank
 
@@ -329,13 +355,13 @@ The benches are plain ngspice decks in `benches/`, listed below with what they p
 | push | anchors at 0x00 and 0xFF, the code for 5.2 GHz, two supplies 60 mV apart | pushing_MHz_per_V, dvsw_dvdd |
 | count | whole circuit and tm_counter in d_cosim, 16-cycle gate, stops at DONE | error_lo_counts, error_hi_counts |
 | pn | transient, .ac and .noise at 0x80 in both bands | pn_lo_dBc, pn_hi_dBc (estimates) |
-| enable | rising EN at 0x00 in both bands, against the same code started settled | settle_lsb |
+| enable | rising EN at 0x00 in both bands, and in the low band after BAND fell 5 ns before EN, against the same code started settled | settle_lsb |
 | code_step | code 0x7F to 0x80 and back in both bands, against settled codes | settle_lsb |
-| band_change | BAND rising at 50 ns and falling at 175 ns at 0xFF, EN high, 300 ns | vpp_min_mV, vpp_rise_mV, vpp_fall_mV |
+| band_change | BAND rising at 30 ns and falling at 130 ns at 0x00, EN high, 340 ns, at 1.08 and 1.32 V at every corner, and a settled run at 0xFF | vpp_min_mV, vpp_rise_mV, vpp_fall_mV, settle_lsb |
 | vsw_step | bias block, 1 pC drawn from VSW in 5 ns | overshoot_pct |
 | model | small-signal bank and tank runs, then dco_model over 256 codes of both bands in Icarus | reversals, largest step over the mean step |
 | repeat | tm_counter in d_cosim, two measurements and one with the divided clock stopped | count_second, done_dead |
-| agree | its own model bench runs, anchors at 0x00 and 0xFF of both bands, a supply pair, and one transient a band through eight codes | max_error_pct |
+| agree | its own model bench runs, anchors at 0x00 and 0xFF of both bands, a supply pair, one transient a band through eight codes, then dco_model with its own fit and with `logic/dco_typical.txt` | max_error_pct, committed_error_pct |
 | logic | the counter's self-checking bench around dco_model, a saturation variant and the reset test, in Icarus | failures, reset_unknowns |
 | flow | tm_counter through the stock OpenROAD flow, then timing at the slow and fast libraries | route_violations, setup_slack_ns, hold_slack_ns |
 
@@ -345,7 +371,7 @@ The phase noise is an estimate, because ngspice has no periodic noise analysis. 
 
 The model bench characterises each bit's capacitance at each band's centre frequency from small-signal runs of the bank, and the fixed capacitance and inductances from an .ac run of the tank with EN low. `logic/dco_model.sv` then solves the tank equation for all 256 codes of both bands and prints the reversals and the largest step over the mean step. Its mismatch rows run ten fixed-seed samples a corner. The kit's mismatch reaches each cap_cmim, and every unit cell is its own instance.
 
-The agree bench fits the model at its corner (section 7.7) and then steps one transient a band through the codes 0x13, 0x2C, 0x55, 0x7F, 0x80, 0xAA, 0xD3 and 0xEC. The first code holds for 40 ns and each later code for 30 ns, and the tank frequency is measured over the last 10 ns of each code, from 20 ns after its step. The code_settle row holds the tank within 0.25 LSB of the settled code 20 ns after a step at every corner (section 4.2), so the stepped run reads settled codes and no code needs a start of its own. The figure is the largest error of the model against the sixteen stepped codes, in percent of the transistor frequency. The model must also meet its own four anchors within 0.01%, or the bench stops.
+The agree bench fits the model at its corner (section 7.7) and then steps one transient a band through the codes 0x13, 0x2C, 0x55, 0x7F, 0x80, 0xAA, 0xD3 and 0xEC. The first code holds for 40 ns and each later code for 30 ns, and the tank frequency is measured over the last 10 ns of each code, from 20 ns after its step. The code_settle row holds the tank within 0.25 LSB of the settled code 20 ns after a step at every corner (section 4.2), so the stepped run reads settled codes and no code needs a start of its own. The figure is the largest error of the model against the sixteen stepped codes, in percent of the transistor frequency. The model must also meet its own four anchors within 0.01%, or the bench stops. The bench also runs dco_model with the committed typical parameters of `logic/dco_typical.txt` over the same codes and prints its largest error as committed_error_pct, which the row model_committed holds at 0.5% at typical. A circuit change that leaves the committed file behind fails that row until `make typical-parameters` writes the file again.
 
 The logic bench runs tm_counter around dco_model with `logic/dco_typical.txt`, and each measurement must read COUNT within one count of the model's F_TANK over 32 times the gate, with DONE no earlier than the gate's length and at most 1 us later, and both held afterwards. Its cases are both gates at 0x00 and 0xFF of both bands, a second measurement after a 1 ns TM_EN low, TM_EN dropped in the middle of a gate, GATE changed during a count with each gate, RST_N during a count and after DONE, the divided clock stopped before a measurement and lost in the middle of one. A second run raises the high band's scale so that code 0x00 runs at 6.6 GHz and checks that the long gate saturates at 8,191. The reset test starts three counters with every input unknown, one with both clocks running, one with the divided clock parked low and one with both clocks parked. It counts the unknown bits of COUNT and DONE while RST_N is low and again after RST_N rises with TM_EN low, with GATE unknown throughout.
 
@@ -387,19 +413,22 @@ Every item not yet met or built stands in `signoff/pending` with its reason, and
 | CML tails at slow | below their design currents | the three CML tails sit below VDSAT at slow (D8) |
 | model and logic | review findings D9 | the model keeps its divider phase through a short EN low pulse, the reset test never raises TM_EN, and K_push comes from the high band alone |
 | antenna and density rules | not run | `signoff/core.toml` runs the kit's DRC deck without them |
+| fine-tuning bank | not built | the specification's fine bank, its rows and its terms in dco_model are not built yet |
+| supply-ripple spur bench | not built | no bench drives a ripple onto VDD and judges the sidebands yet |
+| dco_core for the tank's spine | review findings E6 and E8 to E11 | the centre-tap capacitor's return to VSS, the VSS port at the block's edge, the gate lines, the comment on the EN-low hold and the layout script's split are open |
 
 Moving the tail's reference diode into dco_core left the bias block's other mirrors on PB 13 to 14% above their earlier currents, and VSW at 0.903 V instead of 0.876 V at slow on the schematic (note 32). Every row was run again with it.
 
 ## 10. CI
 
-`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit 8c919b7 and took 87 minutes 35 seconds of wall time (5255 s) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
+`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with `../shared` beside it and an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit 5563ebb and took 86 minutes 57 seconds of wall time (5217 s) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
 
 | part | time |
 |---|---|
-| Python tests (315 passed) | 115 s |
-| `signoff/core.toml`: DRC 13 s, LVS 14 s, extraction with resistance 15 s, rows 101 s, faults 7 s | about 150 s |
-| `signoff/morsil.toml`: specification rows | 4841 s |
-| `signoff/morsil.toml`: planted faults | 180 s |
-| `.ci/run` in all, installation included | 87 min 35 s |
+| Python tests (346 passed) | 103 s |
+| `signoff/core.toml`: DRC 11 s, LVS 10 s, extraction with resistance 30 s, rows 66 s, faults 4 s | about 125 s |
+| `signoff/morsil.toml`: specification rows | 4898 s |
+| `signoff/morsil.toml`: planted faults | 138 s |
+| `.ci/run` in all, installation included | 86 min 57 s |
 
-An earlier run on commit 159e4fb, with weaker band-switch pulls, took 77 minutes and failed am_ripple_dco (note 35). The band toggle ran on other cores during part of the landing run. Runs of the same circuits have varied by up to half in wall time, so the margin of 12 minutes may not hold for a slower run.
+The band_change bench now runs at two supplies a corner for 385 ns each, and the enable bench has a third case. The start-up bench's noise source holds each sample for 20 ps instead of 10 ps at the same density, which took one start-up run at typical from 238 s to 166 s, and the band_change deck's edges come 20 and 45 ns earlier than before. The specification rows took 4898 s against 4841 s in the landing run before. The crossings of section 4.5 and the band toggle of section 4.6 ran on the other six cores during the landing run. Runs of the same circuits have varied by up to half in wall time, so the margin of 13 minutes may not hold for a slower run.
