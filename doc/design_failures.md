@@ -186,3 +186,7 @@ The bias resistors are now 1.5 kOhm and the pass NMOS 120 um. The PMOS's well on
 ## 39. Stale model parameters could not be written again
 
 The first `make typical-parameters` after the band switch changed stopped before it wrote `logic/dco_typical.txt`. The agree bench now also judges the committed file (row model_committed), which read 1.36% against 0.5%, and `signoff sim` exits with an error on a missed row, so make stopped at its agree step. The target now runs the bench and ignores that status, since the file it is about to write is the cause, and the script that writes the file refuses a run folder without a fit and a comparison. It writes into a new file and renames it, so a failed run leaves the committed file as it was.
+
+## 40. Band change at the crossings ran code 0x00
+
+The first pass of `make crossings` with the band change was to run codes 0x80 and 0xFF, and it gave the same figures for both. The band_change deck set its code with alterparam in its control section before its first run, which overrides a code given from outside, so both runs were at 0x00. The deck's first run now takes the deck's own code, whose default of 0x00 is what CI runs, and a run at slow and 1.08 V gave CI's figures to every printed digit. The band change at the crossings then ran again at 0x80 and 0xFF.
