@@ -77,7 +77,7 @@ The counter's flow times the standard cells at their slow library (1.08 V, 125 C
 
 ## 4. Results
 
-The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit 5563ebb, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, benches and logic of this release are those of that run. Two later commits change comments in the band switch and let the band_change deck take a code other than its default 0x00 for runs by hand. A run of that deck at slow and 1.08 V gave CI's figures to every printed digit.
+The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit 5563ebb, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, benches and logic of this release are those of that run. Later commits change comments in the band switch, the documents and the plots, and let the band_change deck take a code other than its default 0x00 for runs by hand. A second `.ci/run` on a fresh clone of commit 0faf409, which holds all of them, gave the same 141 figures to every printed digit (section 10).
 
 ### 4.1 Specification
 
@@ -431,4 +431,4 @@ Moving the tail's reference diode into dco_core left the bias block's other mirr
 | `signoff/morsil.toml`: planted faults | 138 s |
 | `.ci/run` in all, installation included | 86 min 57 s |
 
-The band_change bench now runs at two supplies a corner for 385 ns each, and the enable bench has a third case. The start-up bench's noise source holds each sample for 20 ps instead of 10 ps at the same density, which took one start-up run at typical from 238 s to 166 s, and the band_change deck's edges come 20 and 45 ns earlier than before. The specification rows took 4898 s against 4841 s in the landing run before. The crossings of section 4.5 and the band toggle of section 4.6 ran on the other six cores during the landing run. Runs of the same circuits have varied by up to half in wall time, so the margin of 13 minutes may not hold for a slower run.
+The band_change bench now runs at two supplies a corner for 385 ns each, and the enable bench has a third case. The start-up bench's noise source holds each sample for 20 ps instead of 10 ps at the same density, which took one start-up run at typical from 238 s to 166 s, and the band_change deck's edges come 20 and 45 ns earlier than before. The specification rows took 4898 s against 4841 s in the landing run before. The crossings of section 4.5 and the band toggle of section 4.6 ran on the other six cores during that run. A second run, on commit 0faf409 with the same circuits and benches and nothing else on the machine, took 74 minutes 57 seconds (4497 s), with 4189 s of specification rows and 133 s of faults, and ended with the same verdicts. Runs of the same circuits have varied by up to half in wall time, so the margin of 13 minutes of the first run may not hold for a slower one.
