@@ -195,7 +195,7 @@ The band_change bench ran at codes 0x80 and 0xFF at the same crossings, on the m
 | slow_devices_fast_passives | 548.2 mVpp | 0.109 LSB | 451.0 mVpp | 0.077 LSB |
 | fast_devices_slow_passives | 460.2 mVpp | 0.071 LSB | 322.3 mVpp | 0.051 LSB |
 
-A first pass of the same runs, on the resistance extraction with every finger its own device, ran code 0x00, because the deck then set its code in its control section. Its figures at three crossings were 484.9 mVpp and 0.147 LSB (slow_cold_high), 399.8 mVpp and 0.025 LSB (fast_hot_low) and 464.3 mVpp and 0.178 LSB (slow_devices_fast_passives). The enable bench ran at slow_cold_high and fast_hot_low on the merged netlists, and its worst case read 0.100 and 0.091 LSB.
+A first pass of the same runs, on the resistance extraction with every finger its own device, ran code 0x00, because the deck then set its code in its control section. Its figures at three crossings were 484.9 mVpp and 0.147 LSB (slow_cold_high), 399.8 mVpp and 0.025 LSB (fast_hot_low) and 464.3 mVpp and 0.178 LSB (slow_devices_fast_passives). The enable bench ran at slow_cold_high and fast_hot_low on the merged netlists, and its worst case read 0.100 and 0.091 LSB. The code_step bench ran at the same two crossings on the merged netlists, on commit 0faf409, and read 0.007 and 0.025 LSB against its 0.25 LSB, so a code step is judged at both ends of the supply as well.
 
 ### 4.6 Band toggle
 
