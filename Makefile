@@ -98,12 +98,17 @@ plots: setup
 # plots need matplotlib too, which only python3 has.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-# The kit's PCell library writes its code into the temporary folder and
-# deletes it after loading, so two draws at once, as in the planted faults,
-# each get a folder of their own.
+# One script a drawn block. The kit's PCell library writes its code into the
+# temporary folder and deletes it after loading, so every draw gets a folder
+# of its own, as do two draws at once in the planted faults.
+DRAW := layout/draw_cap_bank.py layout/draw_dco_core.py layout/draw_ind_switch.py
+
 draw:
-	folder=$$(mktemp -d) && TMPDIR=$$folder $(KLAYOUT_PYTHON) layout/draw_core.py; \
-	    status=$$?; rm -rf "$$folder"; exit $$status
+	@for script in $(DRAW); do \
+	    echo "$(KLAYOUT_PYTHON) $$script"; \
+	    folder=$$(mktemp -d) && TMPDIR=$$folder $(KLAYOUT_PYTHON) $$script; \
+	    status=$$?; rm -rf "$$folder"; [ $$status -eq 0 ] || exit $$status; \
+	done
 
 rules: draw
 	$(KLAYOUT_PYTHON) layout/check_rules.py build/layout/*.gds

@@ -6,7 +6,7 @@ A real-number model in SystemVerilog gives the tank frequency and the divided cl
 
 ## 1. Block diagram
 
-The blocks and their nets are shown below. Every analog block is one hand-written SPICE subcircuit in `circuits/`, the counter and the model are SystemVerilog in `logic/`, and the three blocks of the tank core are drawn by `layout/draw_core.py`.
+The blocks and their nets are shown below. Every analog block is one hand-written SPICE subcircuit in `circuits/`, the counter and the model are SystemVerilog in `logic/`, and the three blocks of the tank core are drawn by one script each, `layout/draw_cap_bank.py`, `layout/draw_dco_core.py` and `layout/draw_ind_switch.py`.
 
 ```
  IREF  EN                       BAND   D[7:0]
@@ -320,7 +320,7 @@ A two-stage CML buffer (a 0.6 mA preamplifier and a 1.4 mA driver) drives the CK
 
 ### 7.6 Layout
 
-`layout/draw_core.py` draws cap_bank, dco_core and ind_switch, each as its own top cell in build/layout, with the kit's PCells and wires drawn by the script, without a router. The pair is one row of 3 um fingers in an ABBA pattern with a dummy at each end, and the DC-gated devices (tail, enable switch, band switch and bank switches) have fingers of 10 to 20 um. Every path that carries the tail current or the tank's RF current has via arrays at every level along its width, and its widths meet the kit's DC current-density limits at 105 C (SG13G2 Process Specification, section 2.15). The tail's VDD feed and the EN switch's LCT output are Metal1 straps with arrays of 38 x 3 and 28 x 2 vias, the band switch's source and drain join the plates of their DC blocks through via fields along the switch's whole length, and each bank cell joins its switch to its capacitor plates through a 14 x 3 array a level. `layout/check_rules.py` measures LU.b and the wide-line spacing rules on the drawn GDS and fails on a violation. DRC, LVS and extraction with wiring resistance run through `signoff run signoff/core.toml`, whose rows judge each block alone on that extraction. The kit's antenna and density rules are not run. `layout/merge_fingers.py` joins the parallel fingers of a capacitance-only extraction (`make merge`) into one kit device with a multiplier each, which gives the same frequencies as the fingers one by one at a cost close to the schematic's (note 25). Section 1 shows the three blocks.
+`layout/draw_cap_bank.py`, `layout/draw_dco_core.py` and `layout/draw_ind_switch.py` draw cap_bank, dco_core and ind_switch, each as its own top cell in build/layout, with the kit's PCells and wires drawn by the scripts, without a router. The three share `layout/drawing.py`, which sets up the kit's PCell library and holds the via stacks, wires and finger rows. The pair is one row of 3 um fingers in an ABBA pattern with a dummy at each end, and the DC-gated devices (tail, enable switch, band switch and bank switches) have fingers of 10 to 20 um. Every path that carries the tail current or the tank's RF current has via arrays at every level along its width, and its widths meet the kit's DC current-density limits at 105 C (SG13G2 Process Specification, section 2.15). The tail's VDD feed and the EN switch's LCT output are Metal1 straps with arrays of 38 x 3 and 28 x 2 vias, the band switch's source and drain join the plates of their DC blocks through via fields along the switch's whole length, and each bank cell joins its switch to its capacitor plates through a 14 x 3 array a level. `layout/check_rules.py` measures LU.b and the wide-line spacing rules on the drawn GDS and fails on a violation. DRC, LVS and extraction with wiring resistance run through `signoff run signoff/core.toml`, whose rows judge each block alone on that extraction. The kit's antenna and density rules are not run. `layout/merge_fingers.py` joins the parallel fingers of a capacitance-only extraction (`make merge`) into one kit device with a multiplier each, which gives the same frequencies as the fingers one by one at a cost close to the schematic's (note 25). Section 1 shows the three blocks.
 
 ### 7.7 Model
 
