@@ -5,9 +5,9 @@
 * VDD, so a supply step moves gate and source of the tail together. The bias
 * block feeds the diode its 100 uA through PB. EN only opens the series
 * switch between the tail and the centre tap, so a rising EN charges LCT and
-* nothing else while PB stays biased. While EN is low a
-* replica of the pair holds LCT near its running level, so a rising EN moves
-* the tank common mode, and every node coupled to it, by little.
+* nothing else while PB stays biased. While EN is low a replica of the pair
+* holds LCT 60 to 150 mV below its running level, so that a rising EN moves
+* the tank common mode by that much instead of the whole level.
 
 .subckt dco_core VDD VSS LP LN LCT PB EN
 
@@ -49,9 +49,17 @@ XMIN    ENB   EN    VSS   VSS   sg13_lv_nmos  w=4u      l=0.13u  ng=1
 
 * ---------------------------------------------------------------- common-mode hold
 * 120 uA, 20/16.8 of the reference diode's 100 uA, into a replica at a quarter of
-* the pair's current density, whose VGS lies near the tank common mode of the
-* running core. The transmission gate joins it to LCT only while EN is low,
-* and the replica's current stops while EN is high.
+* the pair's current density. The transmission gate joins it to LCT only while
+* EN is low, and the replica's current stops while EN is high. The running
+* pair conducts in pulses of a higher peak density, so the replica's VGS lies
+* below the running common mode: 0.37 against 0.47 V at typical, 0.26
+* against 0.41 V at ff, 105 C and 1.08 V, and 0.44 against 0.53 V at slow
+* (benches/blocks/hold.sp on the merged extraction, code 0x80). A replica
+* at the pair's full density gains only 9 to 18 mV on the schematic. The
+* replica sources no more than its 120 uA, so a BAND rising while EN is low
+* lets the band switch's pulls take LCT to 0.05 to 0.07 V, and the high band
+* then swings 0.3 V differential 3.4 to 9.0 ns after EN, with a kick 3 ns
+* after it.
 XMH1    HS    PB    VDD   VDD   sg13_lv_pmos  w=20u     l=0.35u  ng=2
 XMH2    HOLD  EN    HS    VDD   sg13_lv_pmos  w=4u      l=0.13u  ng=1
 XMH3    HOLD  HOLD  VSS   VSS   sg13_lv_nmos  w=24u     l=0.15u  ng=2
@@ -59,7 +67,12 @@ XMH4    HOLD  ENB   LCT   VSS   sg13_lv_nmos  w=4u      l=0.13u  ng=1
 XMH5    HOLD  EN    LCT   VDD   sg13_lv_pmos  w=8u      l=0.13u  ng=1
 
 * ---------------------------------------------------------------- centre tap
-* 1 pF shorts the second harmonic at LCT without slowing the tail's start
+* 1.1 pF returns the second harmonic from LCT to VSS without slowing the
+* tail's start. On the merged extraction at typical, code 0x80, it takes
+* LCT's ripple in the high band from 64 to 12 mVpp (hold.sp) and moves the
+* phase-noise estimate of pn.sp by 0.2 dB, less than that linear estimate
+* resolves. It also shunts the tail's noise near twice the tank frequency,
+* which the estimate leaves out. core_return bounds its branch with wiring.
 XCT     LCT   VSS               cap_cmim      w=26u     l=26u
 
 .ends dco_core

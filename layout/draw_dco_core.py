@@ -12,10 +12,18 @@ circuits/dco_core.spice, whose sizes are repeated here; LVS compares the two.
     $PYTHON_EXE layout/draw_dco_core.py
 """
 
-from drawing import fingers, gate_contact, mos, stack, wire, write_block
+from drawing import fingers, gate_contact, mos, stack, top_vias, wire, write_block
 
 # ---------------------------------------------------------------- pair
 PAIR_UNITS = "ABBAABBAABBAABBA"     # A is XM1 (drain LP, gate LN), B is XM2
+
+# Below the pair's active, from the top: the gate contacts, the VSS bar and
+# the two gate lines, each line Metal3 and Metal4 with arrays between them.
+VSS_BAR    = (-3.2, -1.2)    # Metal1 under y0, 2 um for the tail from one end
+GATE_LINE  = {"B": -4.0, "A": -5.2}    # LP's line above LN's, 0.8 um each
+LINE_H     = 0.4
+VSS_RISER  = (3.7, 6.6)      # Metal5 beyond each end of the active, from its middle
+VSS_STRIP  = (2.6, 5.0)      # Metal5 above the drains' bars, the VSS pin
 
 
 def pair(drawing, cell, y0):
@@ -23,66 +31,86 @@ def pair(drawing, cell, y0):
 
     One row of 34 fingers of 3 um: a dummy at each end and sixteen units of
     two fingers around a drain, in the order ABBA four times. LP comes out on
-    the left, LN on the right, VSS below. Every drain meets its bar through
-    two vias, and the bars and their joints carry via arrays.
+    the left, LN on the right. The sources meet a Metal1 bar below, which
+    rises at both ends to a Metal5 strip above the pair, the block's VSS pin.
+    Every drain meets its bar through two vias, every gate its line through
+    two contacts and two vias a level, and the bars, lines and joints carry
+    via arrays. LP reaches its gates on the upper line over as long a joint
+    as LN on the lower one, so that both see one resistance.
     """
     device = mos(drawing, "nmos", 3.0 * 34, 0.15, 34)
     width = drawing.extent(device, "Activ").width()
     active, strips, gates = drawing.place_device(cell, device, -width / 2, y0)
     top, half = y0 + active.height(), active.width() / 2
-    ln_y, lp_y, vss_y, a_y, b_y = top + 0.65, top + 1.6, y0 - 1.2, y0 - 1.8, y0 - 2.4
+    ln_y, lp_y = top + 0.65, top + 1.6
     bar = 0.35
     side = half + 1.0
+    vss_low, vss_high = y0 + VSS_BAR[0], y0 + VSS_BAR[1]
+    end = half + VSS_RISER[1]
 
-    # sources and dummies to VSS, on a bar 1.3 um high for the tail's 1.8 mA
+    # sources and dummies down to the VSS bar
     for index in [0, *range(1, 34, 2), 34]:
-        drawing.box(cell, "Metal1", strips[index].left, vss_y, strips[index].right, y0)
-    drawing.box(cell, "Metal1", -half - 3.0, y0 - 2.2, half + 3.0, vss_y + 0.3)
+        drawing.box(cell, "Metal1", strips[index].left, vss_high - 0.1, strips[index].right, y0)
+    drawing.box(cell, "Metal1", -end, vss_low, end, vss_high)
     for gate, ends in ((gates[0], strips[0:2]), (gates[-1], strips[-2:])):
         c = gate.center().x
         drawing.box(cell, "GatPoly", c - 0.15, y0 - 0.6, c + 0.15, y0 - 0.18)
         drawing.box(cell, "Cont", c - 0.08, y0 - 0.53, c + 0.08, y0 - 0.37)
         drawing.box(cell, "Metal1", ends[0].left, y0 - 0.63, ends[1].right, y0 - 0.27)
 
-    # units: drains up to their bars, gates down to theirs
+    # VSS: arrays at both ends of the bar, risers up to the strip above
+    for sign in (-1, 1):
+        inner, outer = sign * (half + VSS_RISER[0]), sign * end
+        drawing.via(cell, "Metal1", "Metal5", (inner + outer) / 2, (vss_low + vss_high) / 2, 6, 4)
+        drawing.box(cell, "Metal5", inner, vss_low, outer, top + VSS_STRIP[1])
+    drawing.box(cell, "Metal5", -end, top + VSS_STRIP[0], end, top + VSS_STRIP[1])
+
+    # units: drains up to their bars, gates down over the VSS bar to their lines
     for unit, kind in enumerate(PAIR_UNITS):
         drain = strips[2 * unit + 2]
         x = drain.center().x
         level = lp_y if kind == "A" else ln_y
+        line = y0 + GATE_LINE["A" if kind == "A" else "B"]
         drawing.box(cell, "Metal1", drain.left, top, drain.right, level + bar)
         drawing.via(cell, "Metal1", "Metal2", x, level, 1, 2)
-        drawing.box(cell, "GatPoly", gates[2 * unit + 1].left, y0 - 0.6, gates[2 * unit + 2].right, y0 - 0.18)
+        drawing.box(cell, "GatPoly", gates[2 * unit + 1].left, y0 - 0.94, gates[2 * unit + 2].right, y0 - 0.18)
         gate_contact(drawing, cell, x, y0 - 0.45)
-        if kind == "A":
-            drawing.via(cell, "Metal1", "Metal2", x, y0 - 0.45)
-            drawing.box(cell, "Metal2", x - 0.15, a_y - 0.15, x + 0.15, y0 - 0.3)
-        else:
-            drawing.via(cell, "Metal1", "Metal3", x, y0 - 0.45)
-            drawing.box(cell, "Metal2", x - 0.2, y0 - 0.65, x + 0.2, y0 - 0.25)
-            drawing.box(cell, "Metal3", x - 0.15, b_y - 0.15, x + 0.15, y0 - 0.3)
+        gate_contact(drawing, cell, x, y0 - 0.79)
+        drawing.via(cell, "Metal1", "Metal2", x, y0 - 0.62, 1, 2)
+        drawing.box(cell, "Metal2", x - 0.15, line - 0.35, x + 0.15, y0 - 0.27)
+        drawing.via(cell, "Metal2", "Metal3", x, line, 1, 2)
     a_units = [strips[2 * u + 2].center().x for u, k in enumerate(PAIR_UNITS) if k == "A"]
     b_units = [strips[2 * u + 2].center().x for u, k in enumerate(PAIR_UNITS) if k == "B"]
 
-    # LP: drains of A on Metal2 above, gates of B on Metal3 below, joined on the left
-    drawing.box(cell, "Metal2", -side - 0.4, lp_y - bar, max(a_units) + 0.15, lp_y + bar)
-    drawing.box(cell, "Metal3", -side - 0.4, b_y - 0.15, max(b_units) + 0.15, b_y + 0.15)
-    drawing.box(cell, "Metal2", -side - 0.4, b_y - 0.35, -side + 0.4, lp_y + bar)
-    drawing.via(cell, "Metal2", "Metal3", -side, b_y, 2, 1)
+    # gate lines, Metal3 and Metal4 joined along their length
+    lines = {"B": (-side - 0.4, max(b_units) + 0.4), "A": (min(a_units) - 0.4, side + 0.4)}
+    for kind, (x1, x2) in lines.items():
+        y = y0 + GATE_LINE[kind]
+        for layer in ("Metal3", "Metal4"):
+            drawing.box(cell, layer, x1, y - LINE_H, x2, y + LINE_H)
+        drawing.via(cell, "Metal3", "Metal4", (x1 + x2) / 2, y, int((x2 - x1 - 0.4) / 0.41), 2)
 
-    # LN: drains of B above, gates of A below, both Metal2, joined on the right
+    # joints, Metal2 and Metal3 with arrays: LP on the left from its drains'
+    # bar to the B line, LN on the right from its drains' bar to the A line
+    for sign, upper, line in ((-1, lp_y + bar, y0 + GATE_LINE["B"]), (1, ln_y + bar, y0 + GATE_LINE["A"])):
+        x = sign * side
+        for layer in ("Metal2", "Metal3"):
+            drawing.box(cell, layer, x - 0.4, line - LINE_H, x + 0.4, upper)
+        drawing.via(cell, "Metal2", "Metal3", x, (line + upper) / 2, 2, int((upper - line - 0.4) / 0.41))
+
+    # drains' bars
+    drawing.box(cell, "Metal2", -side - 0.4, lp_y - bar, max(a_units) + 0.15, lp_y + bar)
     drawing.box(cell, "Metal2", min(b_units) - 0.15, ln_y - bar, side + 0.4, ln_y + bar)
-    drawing.box(cell, "Metal2", min(a_units) - 0.15, a_y - 0.15, side + 0.4, a_y + 0.15)
-    drawing.box(cell, "Metal2", side - 0.4, a_y - 0.15, side + 0.4, ln_y + bar)
 
     # substrate ties beside the pair
-    tie = drawing.pcell("ptap1", w="0.78u", l=f"{top - vss_y:g}u")
+    tie = drawing.pcell("ptap1", w="0.78u", l=f"{top - vss_high + 0.3:g}u")
     for x in (-half - 2.9, half + 2.12):
-        drawing.place(cell, tie, x, vss_y)
+        drawing.place(cell, tie, x, vss_high - 0.3)
 
     drawing.label(cell, "Metal2", "LP", -side, y0 + 1.5)
     drawing.label(cell, "Metal2", "LN", side, y0 + 1.5)
-    drawing.label(cell, "Metal1", "VSS", 0.0, vss_y + 0.15)
-    return vss_y + 0.15
+    drawing.label(cell, "Metal5", "VSS", 0.0, top + sum(VSS_STRIP) / 2)
+    return (vss_low + vss_high) / 2, top + VSS_STRIP[1]
 
 
 # ---------------------------------------------------------------- core
@@ -107,13 +135,19 @@ WELL_GAP  = 1.8     # NWell to NWell of another net
 
 
 def dco_core(drawing):
-    """The core: pair on top, PMOS row below it (reference diode and tail with
-    dummies in the VDD well, EN switch in a well of its own on TD, hold and
-    enable PMOS back in the VDD well), NMOS row below that, the capacitors at
-    the bottom. Sizes as in dco_core.spice.
+    """The core: centre-tap capacitor on top, the pair below it, PMOS row
+    below that (reference diode and tail with dummies in the VDD well, EN
+    switch in a well of its own on TD, hold and enable PMOS back in the VDD
+    well), NMOS row below that, the filter capacitors at the bottom. Sizes as
+    in dco_core.spice.
+
+    The pins where the tank's spine lands sit at the upper edge: LP and LN at
+    the pair's ends, VSS on the Metal5 strip above the pair and LCT on the
+    capacitor's TopMetal1 plate. VDD is the filter capacitors' TopMetal1 at
+    the lower edge.
     """
     top = drawing.layout.create_cell("dco_core")
-    pair_vss = pair(drawing, top, 27.0)
+    pair_vss, strip_top = pair(drawing, top, 28.0)
 
     # PMOS row
     hi, lo, gate_y = ROW + 17.4, ROW - 1.2, ROW - 0.45
@@ -170,7 +204,6 @@ def dco_core(drawing):
     drawing.via(top, "Metal1", "Metal3", 6.5, hi + 0.9, 38, 3)
     drawing.box(top, "Metal2", REFERENCE_X, hi + 0.3, 15.0, hi + 1.5)
     drawing.box(top, "Metal3", REFERENCE_X, hi + 0.3, 15.0, hi + 1.5)
-    drawing.label(top, "Metal3", "VDD", 6.5, hi + 0.9)
 
     # TD strap under the tail's drains and the EN switch's sources
     drawing.box(top, "Metal1", xmt.bottom.left, lo + 0.3 - STRAP_TD, xms.bottom.right, lo + 0.3)
@@ -178,7 +211,6 @@ def dco_core(drawing):
     # LCT strap over the EN switch's drains
     drawing.box(top, "Metal1", xms.top.left, hi, xms.top.right, hi + STRAP_LCT)
     drawing.via(top, "Metal1", "Metal3", 23.77, hi + 0.9, 28, 2)
-    drawing.label(top, "Metal3", "LCT", 23.77, hi + 0.9)
 
     # NMOS row
     nhi, nlo = -8.4, -22.2
@@ -194,14 +226,13 @@ def dco_core(drawing):
     # tracks
     vdd_x, enb_x, en_x = 34.75 + SMALL, 39.6 + SMALL, 37.95 + SMALL
     span = {"VDD": (-10.0, vdd_x), "ENB": (18.0, enb_x), "EN": (19.2, en_x), "HOLD": (30.68, 31.86 + SMALL),
-            "LCT": (29.5, 58.0), "PB": (-2.75, 35.5 + SMALL)}
+            "LCT": (29.5, 33.16), "PB": (-2.75, 35.5 + SMALL)}
     for net, (x1, x2) in span.items():
         wire(drawing, top, "Metal3", x1, TRACK[net], x2, TRACK[net], 0.4)
     for net in ("EN", "PB"):
         drawing.label(top, "Metal3", net, sum(span[net]) / 2, TRACK[net])
 
     # VDD: the strap to the track on the left, XMH1 and XMIP sources from below
-    stack(drawing, top, "Metal3", "Metal4", -1.0, hi + 0.9)
     wire(drawing, top, "Metal4", -1.0, hi + 0.9, -1.0, TRACK["VDD"])
     stack(drawing, top, "Metal3", "Metal4", -1.0, TRACK["VDD"])
     stack(drawing, top, "Metal1", "Metal3", vdd_x, lo + 0.15)
@@ -274,22 +305,26 @@ def dco_core(drawing):
     wire(drawing, top, "Metal4", -10.0, -44.0, -10.0, TRACK["VDD"])
     stack(drawing, top, "Metal3", "Metal4", -10.0, TRACK["VDD"])
 
-    # centre-tap capacitor: VSS on its Metal5 plate, LCT on TopMetal1
-    tap_cap = drawing.pcell("cmim", w="26u", l="26u")
-    drawing.place(top, tap_cap, 30.0, -52.0)
-    drawing.box(top, "Metal5", 32.6, -25.4, 33.4, -24.3)
-    stack(drawing, top, "Metal1", "Metal5", 33.0, -24.6)
-    drawing.box(top, "Metal1", 32.6, -24.9, 33.4, -23.4)
-    drawing.box(top, "TopMetal1", 55.5, -40.0, 59.0, -38.0)
-    stack(drawing, top, "Metal4", "TopMetal1", 58.0, -39.0)
+    # VDD pin: the filter capacitors' TopMetal1 at the block's lower edge,
+    # up to the tail's VDD strap on a TopMetal1 strap of its own
+    drawing.box(top, "TopMetal1", -3.0, rows[0] + 36.5, 15.0, hi + 1.8)
+    drawing.via(top, "Metal3", "Metal5", 4.2, hi + 0.9, 30, 2)
+    top_vias(drawing, top, -1.9, 10.3, hi + 0.9)
+    drawing.label(top, "TopMetal1", "VDD", 10.0, rows[-1] + 1.0)
 
-    # The capacitor shorts the second harmonic only with little resistance
-    # in series, so a TopMetal1 strap joins its plate to the LCT strap.
-    drawing.via(top, "Metal3", "TopMetal1", 25.8, hi + 0.9, 8, 1)
+    # Centre-tap capacitor above the pair, its Metal5 plate on the VSS strip
+    # and its TopMetal1 plate the LCT pin, so that the second harmonic
+    # returns from LCT to the pair's sources over a few squares of Metal5.
+    tap_cap = drawing.pcell("cmim", w="26u", l="26u")
+    drawing.place(top, tap_cap, -13.0, strip_top + 0.5)
+    drawing.label(top, "TopMetal1", "LCT", 0.0, strip_top + 13.5)
+
+    # LCT: the capacitor's plate down to the EN switch's drains
+    drawing.box(top, "TopMetal1", 10.0, strip_top + 0.9, 24.0, strip_top + 3.0)
+    drawing.box(top, "TopMetal1", 21.9, hi, 24.0, strip_top + 3.0)
     drawing.box(top, "TopMetal1", 21.9, hi, 32.4, hi + 1.8)
-    drawing.box(top, "TopMetal1", 30.4, -27.0, 32.4, hi + 1.8)
-    wire(drawing, top, "Metal4", 58.0, -39.0, 58.0, TRACK["LCT"])
-    stack(drawing, top, "Metal3", "Metal4", 58.0, TRACK["LCT"])
+    drawing.via(top, "Metal3", "Metal5", 25.0, hi + 0.9, 16, 2)
+    top_vias(drawing, top, 21.9, 28.5, hi + 0.9)
 
     # pair's VSS to the NMOS row's
     stack(drawing, top, "Metal1", "Metal4", 11.7, pair_vss)

@@ -102,6 +102,23 @@ def stack(drawing, cell, bottom, top, x, y):
         drawing.box(cell, layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def top_vias(drawing, cell, x1, x2, y):
+    """A row of TopVia1 from x1 to x2 on y, with its Metal5 and TopMetal1.
+
+    The kit's via stack draws one TopVia1 whatever its column count, so a
+    path to TopMetal1 that carries current takes a row drawn here.
+    """
+    count = int((x2 - x1 - 0.42) / 0.84) + 1
+    first = grid((x1 + x2) / 2 - (count - 1) * 0.42)
+    last = first + (count - 1) * 0.84
+    for k in range(count):
+        x = first + k * 0.84
+        drawing.box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    drawing.box(cell, "Metal5",    first - 0.31, y - 0.31, last + 0.31, y + 0.31)
+    drawing.box(cell, "TopMetal1", first - 0.82, y - 0.82, last + 0.82, y + 0.82)
+    return count
+
+
 def wire(drawing, cell, layer, x1, y1, x2, y2, width=0.3):
     """A straight wire of the given width between two points on one axis."""
     h = width / 2
