@@ -386,10 +386,10 @@ assembled tank, the test mode and the fine bank, as the last column says.
 The release that mended the drawn blocks for wiring resistance was reviewed
 in fresh clones by running the band change at the corner crossings and
 through mode changes that no bench ran, and by solving the nets of the
-resistance extraction. Findings E1 to E5, E7 and E12 are mended in this
-release. E6 and E8 to E11 concern dco_core's drawing and the layout script,
-and they are open for the release that readies dco_core for the assembled
-tank.
+resistance extraction. Findings E1 to E4, E7 and E12 were mended in the
+release after the review. E5, E6 and E8 to E11, which concern dco_core's
+drawing and the layout script, are mended in the release that readies
+dco_core for the assembled tank.
 
 .. list-table::
    :header-rows: 1
@@ -437,14 +437,18 @@ tank.
    * - E5
      - The plot of the drawn core predates the band switch's last change.
      - minor
-     - Every plot of the README is made again from the commit it names,
-       the core from the layout of the redrawn switch.
+     - Every plot of the README is made again from the commit it names.
+       The plot of the drawn blocks is made from the commit that last
+       changed their layout, and its title names that commit.
      - README section 1
    * - E6
      - ``layout/draw_core.py`` holds three blocks in 1,100 lines.
      - minor
-     - Open. One script a drawn block beside a shared module.
-     - open
+     - One script a drawn block, ``layout/draw_cap_bank.py``,
+       ``layout/draw_dco_core.py`` and ``layout/draw_ind_switch.py``,
+       beside ``layout/drawing.py``. The GDS of the split was identical,
+       shape for shape, to the one before (note 46).
+     - the layout folder
    * - E7
      - After a falling BAND, source and drain return to LCT through
        5 kOhm and a weak pass gate, and the tank is still 2.7 LSB off
@@ -460,26 +464,38 @@ tank.
      - dco_core's centre-tap capacitor reaches VSS through 108.9 Ohm of
        single vias and narrow Metal4.
      - serious
-     - Open.
-     - open
+     - The capacitor sits on the VSS strip above the pair, its Metal5
+       plate merged into it and its TopMetal1 plate the LCT pin. It cuts
+       LCT's ripple in the high band from 64 to 12 mVpp, and the
+       phase-noise estimate moves by 0.2 dB (note 41).
+     - own row core_return in ``signoff/core.toml``, at most 2 Ohm on the
+       RC extraction; planted fault core_return_single_via
    * - E9
      - dco_core's VSS port is a 1.3 um bar that the spine can reach only
        at its ends.
      - serious
-     - Open.
-     - open
-   * - E10
+     - The bar is 2 um high and free of gate wiring, and rises at both ends
+       through arrays to a Metal5 strip above the pair, the VSS pin. VDD
+       is the filter capacitors' TopMetal1 at the lower edge. The supply
+       and tank pins of cap_bank and ind_switch sit at their edges too
+       (note 42).
+     - core_tail, driven at the edge pins
      - The cross-coupled gate lines hang on single vias and are unequal,
        11.3 against 5.4 Ohm.
      - minor
-     - Open.
-     - open
-   * - E11
+     - Two contacts and two vias a level at every gate, lines and joints
+       0.8 um on two layers with arrays, LP's line above LN's. LP and LN
+       reach their gates through 3.80 and 3.95 Ohm (note 43).
+     - ``layout/net_resistance.py`` on the RC extraction, README section
+       7.6
      - The EN-low replica holds LCT below its running level, which the
        comment in dco_core does not say.
      - minor
-     - Open.
-     - open
+     - The comment gives the held and running levels of
+       ``benches/blocks/hold.sp`` and the low LCT after a BAND rising with
+       EN low. The replica stays, since a replica at the pair's full
+       density gains only 9 to 18 mV (note 44).
+     - enable_settle and the start-up rows; ``benches/blocks/hold.sp``
    * - E12
      - ``signoff/morsil.toml`` says the operating point needs no gmin
        stepping, but every whole-circuit run uses it.

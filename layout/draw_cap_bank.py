@@ -59,6 +59,26 @@ DRIVER_STEP = 1.6     # second inverter right of the first
 DRIVER_TAP  = 1.0     # source strips out to the tap lines
 DRIVER_Y    = 7.0     # lowest upper driver; DG leaves 2.26 below it
 
+# ---------------------------------------------------------------- supply ports
+# VSS and VSW land from above on Metal5 pads at the left end, VSS above the
+# axis over its tap line and VSW below it, with no metal over them. A Metal5
+# strap runs from each pad along the driver column to the row. It joins the
+# tap line through an array at every level on the way, and the Metal3 rail
+# through another at the row's end. A step from 0x00 to 0xFF draws the most,
+# since the drivers swing every DG and the bias devices every X and Y at
+# once, up to 2.0 mA into VSS and 1.1 mA out of VSW for one to two
+# nanoseconds at slow. The tank's second harmonic returns up to 1.4 mA peak
+# to VSS through the switches' junctions. Taken as DC against the SG13G2
+# Process Specification, section 2.15 "Maximum Current Densities", 2 mA/um
+# of Metal2 to Metal5 and 0.4 mA a via of Via1 to Via4 at 105 C, each strap
+# is 1.2 um of Metal5 (2.4 mA) and each array holds 6 vias a level (2.4 mA).
+PAD         = 3.0     # side of the landing pads
+PAD_Y       = 0.4     # inner edge of the pads and straps, either side of the axis
+PORT_STRAP  = 1.2     # Metal5 straps from the pads to the row
+TAP_VIAS    = (2, 3)  # columns and rows on the tap lines, Metal1 to Metal5
+RAIL_VIAS   = (3, 2)  # the same at the row's end, Metal3 to Metal5
+RAIL_JOIN   = 1.0     # middle of those arrays left of the row
+
 
 # ---------------------------------------------------------------- bank devices
 def switch(drawing, width, fingers):
@@ -298,15 +318,18 @@ def cap_bank(drawing):
     drawing.place(top, ntap, vsw_x, low)
     drawing.box(top, "NWell", column + contact + 0.09, low - 0.24, vsw_x + 1.24, high + 0.24)
 
-    # supplies on Metal3 from the tap lines to the row
-    for x, y in ((vss_x + 0.39, SUPPLY_Y), (vsw_x + 0.5, -SUPPLY_Y)):
-        drawing.via(top, "Metal1", "Metal3", x, y)
-        drawing.box(top, "Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        drawing.box(top, "Metal3", x - 0.3, y - SUPPLY_H, left, y + SUPPLY_H)
+    # supply pads, straps to the tap lines and rails
+    for net, tap, sign in (("VSS", vss_x + 0.39, 1), ("VSW", vsw_x + 0.5, -1)):
+        y = sign * SUPPLY_Y
+        inner, outer = sign * PAD_Y, sign * (PAD_Y + PAD)
+        drawing.box(top, "Metal3", tap - 0.3, y - SUPPLY_H, left, y + SUPPLY_H)
+        drawing.via(top, "Metal1", "Metal5", tap, y, *TAP_VIAS)
+        drawing.via(top, "Metal3", "Metal5", left - RAIL_JOIN, y, *RAIL_VIAS)
+        drawing.box(top, "Metal5", vss_x, inner, left - 0.4, sign * (PAD_Y + PORT_STRAP))
+        drawing.box(top, "Metal5", vss_x, inner, vss_x + PAD, outer)
+        drawing.label(top, "Metal5", net, vss_x + PAD / 2, (inner + outer) / 2)
 
-    # ports
-    drawing.label(top, "Metal3", "VSS", left + 0.5 * PITCH, SUPPLY_Y)
-    drawing.label(top, "Metal3", "VSW", left + 0.5 * PITCH, -SUPPLY_Y)
+    # tank ports
     drawing.label(top, "TopMetal1", "LP", 0.0, RAIL + RAIL_WIDTH / 2)
     drawing.label(top, "TopMetal1", "LN", 0.0, -RAIL - RAIL_WIDTH / 2)
     return top

@@ -81,6 +81,30 @@ VSS_BAR    = -73.8
 COLUMN     = {"I1": -7.0, "I2": -5.0, "G1": -2.0, "G2": 1.2, "DET": 6.0}
 GATE_TRACK = {"DETB": -63.0, "DET": -63.8, "DETC": -64.6, "BANDV": -65.4, "GSW": -66.2, "BANDP": -67.0}
 
+# ---------------------------------------------------------------- supply and tank ports
+# VSW, VSS, VDD and LCT land from above on Metal5 pads along the bottom edge,
+# below the circuits, with no metal over them. Each pad's Metal5 strap runs
+# up to where the net's rows meet it and joins them there through via arrays
+# at every level. A rising BAND draws the most. D3N still conducts while D5N
+# turns on, which draws about 2.8 mA from LCT into VSS for half a nanosecond
+# at fast, and D5N then sinks SBIAS's 0.7 mA and the pulls about 0.7 mA
+# while they are on. GSW's charge draws up to 2.2 mA from VDD and its
+# discharge 1.5 mA into VSS. The tank's second harmonic returns up to 1.3 mA
+# peak to VSS through the switch's junctions, LCT feeds SBIAS with 0.6 mA for
+# about 30 ns after a falling edge, and VSW only drives gates, under 0.2 mA.
+# Taken as DC against the limits of section 2.15, the straps of VSS and LCT
+# are 1.5 um of Metal5 (3 mA), VDD's 1.2 um (2.4 mA) and VSW's 0.6 um
+# (1.2 mA). The arrays hold 9 vias a level where D5N, the pulls and the
+# switch's ties reach the strap, 8 on D3N's LCT strap, 6 on the gate driver's
+# VDD and VSS bars and 4 elsewhere.
+PAD       = 3.0                                                  # side of the landing pads
+PORT      = {"VSW": (-9.0, 0.6, None), "VSS": (-3.0, 1.5, -86.0),
+             "VDD": (3.0, 1.2, -80.0), "LCT": (9.0, 1.5, -83.0)}  # pad middle, strap width, turn
+VSS_TOP   = -9.85                                                # Metal5 over the pulls' Metal4 line
+VSW_TAP   = -17.0                                                # array on the VSW line beside the well
+VDD_STRAP = ((-2.6 - 0.55) / 2, VDD_BAR - 0.4)                   # array over XG1P's sources, between two risers
+LCT_STRAP = 6.8                                                  # array on D3N's LCT strap, between two risers
+
 
 def double_stack(drawing, cell, bottom, top, x, y):
     """A via stack of two vias side by side at every level, its middle pads
@@ -89,6 +113,21 @@ def double_stack(drawing, cell, bottom, top, x, y):
     order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
     for layer in order[order.index(bottom) + 1:order.index(top)]:
         drawing.box(cell, layer, x - 0.4, y - 0.2, x + 0.4, y + 0.2)
+
+
+def landing(drawing, cell, net, x, y, bottom):
+    """A net's pad on the bottom edge with its label, and the Metal5 strap
+    from (x, y) down to it, across to the pad's middle at the net's turn."""
+    middle, width, turn = PORT[net]
+    pad_top = bottom + PAD
+    if turn is None:
+        wire(drawing, cell, "Metal5", x, y, x, pad_top, width)
+    else:
+        wire(drawing, cell, "Metal5", x, y, x, turn, width)
+        wire(drawing, cell, "Metal5", x, turn, middle, turn, width)
+        wire(drawing, cell, "Metal5", middle, turn, middle, pad_top, width)
+    drawing.box(cell, "Metal5", middle - PAD / 2, bottom, middle + PAD / 2, pad_top)
+    drawing.label(cell, "Metal5", net, middle, bottom + PAD / 2)
 
 
 def ind_switch(drawing):
@@ -120,6 +159,7 @@ def ind_switch(drawing):
         drawing.box(top, "Metal5", inner - sign * 0.6, rows[-1] - 0.6, outer + sign * 0.6, rows[0] + BLOCK_SIDE + 0.6)
         drawing.box(top, "TopMetal1", inner + sign * 0.11, rows[-1] + 0.11, outer - sign * 0.11, rows[0] + BLOCK_SIDE - 0.11)
         drawing.label(top, "TopMetal1", port, (inner + outer) / 2, rows[1] + BLOCK_SIDE / 2)
+    bottom = rows[-1] - 0.6
 
     # S/D fields, Metal1 to Metal5 along the switch's whole length and under
     # the plates, via arrays at every level, Metal5 run into the plates
@@ -193,7 +233,8 @@ def ind_switch(drawing):
     drawing.place(top, well_tap, -3.5, -14.4, rotation=90)
     drawing.box(top, "Metal1", -8.75, -14.2, -7.9, -13.7)
     drawing.box(top, "NWell", -8.9, -20.31, 0.45, -12.9)
-    drawing.label(top, "Metal1", "VSW", -8.6, -17.0)
+    drawing.via(top, "Metal1", "Metal5", -8.6, VSW_TAP, 2, 2)
+    landing(drawing, top, "VSW", -8.6, VSW_TAP, bottom)
 
     # VSS: NMOS sources, their tap, the switch's tap
     ground_tap = drawing.pcell("ptap1", w="0.78u", l="8u")
@@ -201,14 +242,13 @@ def ind_switch(drawing):
     drawing.box(top, "Metal1", d1n.bottom.left, -34.2, p2n.bottom.right, -32.9)
     wire(drawing, top, "Metal4", -6.4, -9.85, -6.4, VSS_BAR + 0.15, RISER_WIDTH)
     double_stack(drawing, top, "Metal1", "Metal4", -6.4, -34.21)
-    drawing.label(top, "Metal1", "VSS", -4.0, -34.21)
+    drawing.via(top, "Metal4", "Metal5", -6.4, -34.21, 2, 2)
 
     # VDD well and tap
     vdd_tap = drawing.pcell("ntap1", w="1u", l="4u")
     drawing.place(top, vdd_tap, -0.5, -46.0, rotation=90)
     drawing.box(top, "Metal1", -3.93, -45.1, -3.77, -43.9)
     drawing.box(top, "NWell", -4.74, -46.24, 0.82, -38.69)
-    drawing.label(top, "Metal1", "VDD", -2.5, -45.5)
 
     # tracks
     extent = {"BANDB": (-7.34, -1.64), "BANDP": (-4.6, 3.0), "BAND": (-9.4, -8.4),
@@ -298,7 +338,9 @@ def ind_switch(drawing):
     for y in (upper, lower):
         double_stack(drawing, top, "Metal1", "Metal4", LCT_RISER, y)
     wire(drawing, top, "Metal4", LCT_RISER, upper, LCT_RISER, lower)
-    drawing.label(top, "Metal3", "LCT", LCT_RISER, upper)
+    drawing.via(top, "Metal1", "Metal5", LCT_STRAP, upper, 4, 2)
+    wire(drawing, top, "Metal5", LCT_RISER, upper, LCT_STRAP, upper, PORT["LCT"][1])
+    landing(drawing, top, "LCT", LCT_RISER, upper, bottom)
 
     # VSS: D5N's source, a tie below it, up to the pulls' sources
     vss = d5n.bottom.center().y
@@ -308,11 +350,18 @@ def ind_switch(drawing):
     double_stack(drawing, top, "Metal1", "Metal4", VSS_RISER, vss)
     wire(drawing, top, "Metal4", VSS_RISER, vss, VSS_RISER, -9.85, RISER_WIDTH)
 
-    gate_driver(drawing, top)
+    # VSS port: the pulls' line, D5N's riser and the switch's ties on Metal5,
+    # down to the pad past the driver rows
+    for x, size in ((-6.4, 2), (0.4, 3), (VSS_RISER, 3)):
+        drawing.via(top, "Metal4", "Metal5", x, VSS_TOP, size, size)
+    wire(drawing, top, "Metal5", -6.4, VSS_TOP, VSS_RISER, VSS_TOP, PORT["VSS"][1])
+    landing(drawing, top, "VSS", -6.4, VSS_TOP, bottom)
+
+    gate_driver(drawing, top, bottom)
     return top
 
 
-def gate_driver(drawing, top):
+def gate_driver(drawing, top, bottom):
     """The detector's loads, inverters and the NOR on VDD that drives GSW.
     Each column holds a PMOS above the channel and an NMOS below it, gates
     contacted on the left, drains on the right."""
@@ -352,7 +401,7 @@ def gate_driver(drawing, top):
     gate_y = LOAD_Y - 0.45
     wire(drawing, top, "Metal2", -6.4, gate_y, xdl.gate.center().x, gate_y)
     stack(drawing, top, "Metal2", "Metal4", -6.4, gate_y)
-    stack(drawing, top, "Metal1", "Metal4", -6.4, VSS_BAR + 0.15)
+    drawing.via(top, "Metal1", "Metal5", -6.4, VSS_BAR - 0.25, 3, 2)
 
     # inverter and NOR columns: each gate from the PMOS's contact on the
     # left down to the NMOS's, each inverter's drains joined on Metal1
@@ -367,6 +416,13 @@ def gate_driver(drawing, top):
         drain = nmos.top.center().x
         drawing.box(top, "Metal1", nmos.top.left, PMOS_Y - 1.2, nmos.top.right, NMOS_TOP + 0.9)
         stack(drawing, top, "Metal1", "Metal3", drain, GATE_TRACK[net])
+
+    # VDD port: XG1P's sources, the VDD bar and the line from the tap
+    strap_x, strap_y = VDD_STRAP
+    drawing.box(top, "Metal1", xg1p.top.left, VDD_BAR - 1.1, xg1p.top.right, VDD_BAR + 0.3)
+    drawing.via(top, "Metal1", "Metal5", strap_x, strap_y, 2, 3)
+    drawing.box(top, "Metal2", strap_x, VDD_BAR - 0.3, -0.91, VDD_BAR + 0.3)
+    landing(drawing, top, "VDD", strap_x, strap_y, bottom)
 
     # GN: the NOR's series PMOS
     drawing.box(top, "Metal1", xg1p.bottom.left, PMOS_Y - 1.2, xg2p.bottom.right, PMOS_Y - 0.9)

@@ -190,3 +190,35 @@ The first `make typical-parameters` after the band switch changed stopped before
 ## 40. Band change at the crossings ran code 0x00
 
 The first pass of `make crossings` with the band change was to run codes 0x80 and 0xFF, and it gave the same figures for both. The band_change deck set its code with alterparam in its control section before its first run, which overrides a code given from outside, so both runs were at 0x00. The deck's first run now takes the deck's own code, whose default of 0x00 is what CI runs, and a run at slow and 1.08 V gave CI's figures to every printed digit. The band change at the crossings then ran again at 0x80 and 0xFF.
+
+## 41. Centre-tap capacitor off VSS
+
+dco_core's 26 x 26 um capacitor on LCT, which returns the pair's second harmonic, sat below the filter capacitors, far from the pair. Its LCT plate had been joined by a TopMetal1 strap (note 32), but its VSS plate reached the VSS port through ten single via stacks and 49 um of 0.3 um Metal4, 108.9 Ohm in a DC solve of the RC extraction (`layout/net_resistance.py`). `layout/core_return.sp`, LCT to VSS at 10.1 GHz with EN low, read 43.8 Ohm for the real part of that branch on the extraction of commit 50891f5 at typical, against 0.53 Ohm on the schematic, and the branch looked like 0.36 pF instead of 1.1 pF. No row judged it, so the release passed.
+
+The capacitor now sits on the pair's VSS strip (note 42), with its Metal5 plate merged into the strip, and its TopMetal1 plate is the LCT pin. The plate lies 0.048 Ohm from the VSS pin, and core_return reads 0.47 to 0.89 Ohm at the three corners of `signoff run signoff/core.toml` on commit e2bd852, against 2 Ohm. On the merged extraction at typical, code 0x80, the capacitor takes LCT's ripple in the high band from 64 to 12 mVpp (`benches/blocks/hold.sp`), and the phase-noise estimate of the pn bench moves from -111.86 to -111.66 dBc/Hz in the high band and from -116.98 to -116.81 dBc/Hz in the low band. That estimate is linear about the operating point and sees neither the ripple nor the tail's noise near twice the tank frequency, which the capacitor shunts, so the capacitor is kept. The planted fault core_return_single_via joins the plate by one via at each end of a Metal4 link and fails core_return at 13.4 to 13.9 Ohm.
+
+## 42. VSS port on a covered bar
+
+dco_core's VSS label sat on the 1.3 um Metal1 bar under the pair's sources, under the Metal2 gate line of one side and crossed by eight Metal3 gate stubs, so a spine could land on it only in a corner about 1.4 um wide at either end. From one end the bar would carry 1.33 to 1.46 mA/um against the 1 mA/um of Metal1 at 105 C (SG13G2 Process Specification, section 2.15), and core_tail grounded the label in the bar's middle, where no wire would feed it.
+
+The bar is now 2 um high and free of gate wiring, the gate lines run below it, and at each end a 6 x 4 array a level rises to Metal5 and up to a Metal5 strip across the top of the pair, the VSS pin. The tail then flows at most 0.47 mA/um in the bar. VDD is the filter capacitors' TopMetal1 at the block's lower edge, joined to the tail's VDD strap by a TopMetal1 strap and arrays, and LP, LN, LCT and VSS lie at the upper edge with nothing drawn above them. core_tail drives VDD and VSS at those pins and reads 1.726 to 1.894 mA on commit e2bd852. The pair's sources lie 1.30 Ohm on average from the VSS pin.
+
+cap_bank's VSS and VSW and ind_switch's VDD, VSS, VSW and LCT had their labels inside the blocks as well. Each now lands on a 3 x 3 um Metal5 pad at the block's edge with nothing above it, cap_bank's at its left end beside the driver column and ind_switch's along its lower edge, joined by Metal5 straps and arrays of at least 2 x 2 vias a level. The straps carry the largest currents of a transient run of the schematic tank at slow and fast through a band change and a code step from 0x00 to 0xFF, taken as DC (cap_bank 2.0 mA into VSS, ind_switch 2.8 mA into VSS and LCT for 0.5 ns after a rising BAND). A single via stack on each supply's tap line gave way to an array on the way. With the pins at the edges, `layout/net_resistance.py` gives 22.3 Ohm from ind_switch's VSS pin to its pulls, against 36.7 Ohm from the label before, and the rows of `signoff/core.toml` moved by less than 0.02 in bank_balance's percent and not at all elsewhere.
+
+## 43. Unequal gate lines on single vias
+
+The cross-coupled gate lines were 0.3 um wide with one contact and one via a level, and LP reached the gates of its sixteen fingers on a Metal3 line through a Via2 stack each, LN on Metal2. In a DC solve of the RC extraction with equal shares of current into the gates, LP reached them through 11.3 Ohm on average and LN through 5.4 Ohm.
+
+Each unit's gate is now contacted twice with two vias a level, the lines are 0.8 um of Metal3 and Metal4 with arrays between them, and the joints are 0.8 um of Metal2 and Metal3 with arrays. LP's line lies above LN's, so that LP's longer joint from its higher drain bar meets the nearer line and both paths are as long. The same solve on commit e2bd852 gives 3.80 Ohm for LP and 3.95 Ohm for LN.
+
+## 44. EN-low hold held lower than claimed
+
+dco_core's comment said that the replica holds LCT near its running level while EN is low. `benches/blocks/hold.sp` on the merged extraction, code 0x80, gives 0.37 against 0.47 V at typical, 0.26 against 0.41 V at ff, 105 C and 1.08 V and 0.44 against 0.53 V at slow. The running pair conducts in pulses at a higher peak density than its mean, so its common mode sits above the replica's VGS, and a replica at the pair's full density raised the held level by only 9 to 18 mV on the schematic. With EN low, a rising BAND lets the band switch's pulls take LCT to 0.05 to 0.07 V, since the replica sources only 120 uA, and the high band then swings 0.3 V differential 3.4 to 9.0 ns after EN with a kick 3 ns after it. The replica stays as it is, since enable_settle and the start-up rows are met with it, and the comment now gives these figures.
+
+## 45. One TopVia1 in a kit via stack of many columns
+
+The kit's via_stack PCell draws one TopVia1 whatever its column and row counts, while it draws the arrays below it as asked. dco_core's LCT strap met its TopMetal1 strap through such a stack of 8 columns, so the tail's 1.8 mA and the second harmonic's current crossed one TopVia1. `layout/drawing.py` now has `top_vias`, which draws a row of TopVia1 at their 0.84 um pitch, and dco_core's LCT and VDD reach TopMetal1 through 8 and 15 of them.
+
+## 46. A planted fault that no longer applied strictly
+
+When the layout script was split into one script a block, `git apply --check` refused the switch_gate_open patch at the release before. A comment in `circuits/ind_switch.spice` that one of its context lines quotes had changed in commit d760963. The patch now quotes the comment as it stands. The split itself left every GDS identical, shape for shape, to the one drawn before it (strmcmp and a flattened XOR per layer).
