@@ -26,7 +26,7 @@ The blocks and their nets are shown below. Every analog block is one hand-writte
                   TCLK (100 MHz), TM_EN, GATE, RST_N --> tm_counter --> COUNT[12:0], DONE
 ```
 
-The drawn tank core is shown below at one scale, made by `layout/plot_core.py` from the GDS of `make layout`. The pair, tail and reference with the tail's filter capacitors are at the top left, the band switch between its two DC blocks with its driver and detector below it at the top right, and the bank below. The three blocks are shown side by side, since the wiring between them is not drawn yet.
+The drawn tank core is shown below at one scale, made by `layout/plot_core.py` from the GDS of `make layout`. dco_core is at the top left, with its centre-tap capacitor above the pair, the tail and reference below it and the tail's filter capacitors at the bottom, the band switch between its two DC blocks with its driver and detector below it at the top right, and the bank below. The three blocks are shown side by side, since the wiring between them is not drawn yet.
 
 ![Drawn tank core](doc/plots/core.png)
 
@@ -155,21 +155,24 @@ The band_change bench runs code 0x00, where the tank holds the least energy, wit
 
 | block | devices, ports in LVS | area | wiring | row | worst | range | limit |
 |---|---|---|---|---|---|---|---|
-| cap_bank | 165, 12 | 8884 um2 | 798.6 fF, 1330 resistors | bank_step | 1.054 x mean, slow | 1.054 to 1.131 | 0 to 3 |
-| cap_bank | | | | bank_balance | 0.166%, slow | 0.152 to 0.166% | at most 1% |
+| cap_bank | 165, 12 | 8884 um2 | 802.8 fF, 1331 resistors | bank_step | 1.054 x mean, slow | 1.054 to 1.131 | 0 to 3 |
+| cap_bank | | | | bank_balance | 0.177%, slow | 0.157 to 0.177% | at most 1% |
 | cap_bank | | | | bank_q | 23.66, fast | 23.66 to 27.21 | at least 19.43 |
-| dco_core | 18, 7 | 14997 um2 | 276 fF, 457 resistors | core_tail | 1.728 mA, slow | 1.728 to 1.895 mA | at least 1.25 mA |
-| ind_switch | 37, 7 | 33046 um2 | 534.6 fF, 288 resistors | switch_on_wired | 2.308 Ohm, fast | 2.160 to 2.308 Ohm | at most 4.5 Ohm |
+| dco_core | 18, 7 | 13851 um2 | 294.5 fF, 453 resistors | core_tail | 1.726 mA, slow | 1.726 to 1.894 mA | at least 1.25 mA |
+| dco_core | | | | core_return | 0.892 Ohm, fast | 0.470 to 0.892 Ohm | at most 2 Ohm |
+| ind_switch | 37, 7 | 33046 um2 | 552.0 fF, 328 resistors | switch_on_wired | 2.308 Ohm, fast | 2.160 to 2.308 Ohm | at most 4.5 Ohm |
 | ind_switch | | | | switch_on (stretch) | 2.308 Ohm, fast | 2.160 to 2.308 Ohm | at most 2.8 Ohm |
 
 The bank_q limit is 80% of the schematic's Q at its worst corner, 24.288 at fast (`signoff sim signoff/core.toml quality --corner fast --schematic` on commit 3903732). The same rows on the resistance extraction of the earlier release, commit 6cc1331, are given below against this release. They show what the capacitance-only extraction had hidden (notes 30 to 33).
 
 | row | earlier release | this release |
 |---|---|---|
-| core_tail | 0.995 to 1.148 mA | 1.728 to 1.895 mA |
+| core_tail | 0.995 to 1.148 mA | 1.726 to 1.894 mA |
 | switch_on_wired | 70.8 to 71.9 Ohm | 2.160 to 2.308 Ohm |
 | bank_q | 17.85 at typical | 23.66 to 27.21 |
-| bank_balance | 8.07% at typical | 0.152 to 0.166% |
+| bank_balance | 8.07% at typical | 0.157 to 0.177% |
+
+core_return was not a row before this release. `layout/core_return.sp` on the resistance extraction of commit 50891f5, whose layout is that of the release before, read 43.8 Ohm at typical, with the centre-tap capacitor's plate 108.9 Ohm from the VSS port in a DC solve (note 41).
 
 ### 4.4 Planted faults
 
@@ -320,7 +323,11 @@ A two-stage CML buffer (a 0.6 mA preamplifier and a 1.4 mA driver) drives the CK
 
 ### 7.6 Layout
 
-`layout/draw_cap_bank.py`, `layout/draw_dco_core.py` and `layout/draw_ind_switch.py` draw cap_bank, dco_core and ind_switch, each as its own top cell in build/layout, with the kit's PCells and wires drawn by the scripts, without a router. The three share `layout/drawing.py`, which sets up the kit's PCell library and holds the via stacks, wires and finger rows. The pair is one row of 3 um fingers in an ABBA pattern with a dummy at each end, and the DC-gated devices (tail, enable switch, band switch and bank switches) have fingers of 10 to 20 um. Every path that carries the tail current or the tank's RF current has via arrays at every level along its width, and its widths meet the kit's DC current-density limits at 105 C (SG13G2 Process Specification, section 2.15). The tail's VDD feed and the EN switch's LCT output are Metal1 straps with arrays of 38 x 3 and 28 x 2 vias, the band switch's source and drain join the plates of their DC blocks through via fields along the switch's whole length, and each bank cell joins its switch to its capacitor plates through a 14 x 3 array a level. `layout/check_rules.py` measures LU.b and the wide-line spacing rules on the drawn GDS and fails on a violation. DRC, LVS and extraction with wiring resistance run through `signoff run signoff/core.toml`, whose rows judge each block alone on that extraction. The kit's antenna and density rules are not run. `layout/merge_fingers.py` joins the parallel fingers of a capacitance-only extraction (`make merge`) into one kit device with a multiplier each, which gives the same frequencies as the fingers one by one at a cost close to the schematic's (note 25). Section 1 shows the three blocks.
+`layout/draw_cap_bank.py`, `layout/draw_dco_core.py` and `layout/draw_ind_switch.py` draw cap_bank, dco_core and ind_switch, each as its own top cell in build/layout, with the kit's PCells and wires drawn by the scripts, without a router. The three share `layout/drawing.py`, which sets up the kit's PCell library and holds the via stacks, wires and finger rows. The pair is one row of 3 um fingers in an ABBA pattern with a dummy at each end, and the DC-gated devices (tail, enable switch, band switch and bank switches) have fingers of 10 to 20 um. Every path that carries the tail current, the tank's RF current, the second harmonic or the pair's gate current has via arrays at every level along its width, and its widths meet the kit's DC current-density limits at 105 C (SG13G2 Process Specification, section 2.15). The tail's VDD feed and the EN switch's LCT output are Metal1 straps with arrays of 38 x 3 and 28 x 2 vias, the band switch's source and drain join the plates of their DC blocks through via fields along the switch's whole length, and each bank cell joins its switch to its capacitor plates through a 14 x 3 array a level. The kit's via stack draws a single TopVia1 whatever its columns, so the scripts draw rows of TopVia1 where current reaches TopMetal1 (note 45).
+
+Each block's supply and tank pins sit at its edge, on a layer that a spine above can land on, with nothing drawn over them. dco_core has LP and LN at the pair's ends, VSS on a Metal5 strip above the pair and LCT on the TopMetal1 plate of the centre-tap capacitor at its upper edge, and VDD on the filter capacitors' TopMetal1 at its lower edge. The pair's sources meet a 2 um Metal1 bar that rises at both ends through 6 x 4 arrays to the VSS strip, and the centre-tap capacitor's Metal5 plate is merged into that strip (notes 41 and 42). cap_bank has LP and LN on its TopMetal1 rails and VSS and VSW on Metal5 pads at its left end, and ind_switch has SWA and SWB on its capacitors' TopMetal1 plates and VDD, VSS, VSW and LCT on Metal5 pads along its lower edge. Every gate of the pair is contacted twice with two vias a level, and the two gate lines are 0.8 um of Metal3 and Metal4 with arrays between them. On the RC extraction of `signoff run signoff/core.toml` on commit e2bd852, `layout/net_resistance.py` gives 3.80 Ohm from LP to the gates it drives and 3.95 Ohm from LN to its own, as the mean drop with equal shares of current into the gates, against 11.3 and 5.4 Ohm before (note 43).
+
+`layout/check_rules.py` measures LU.b and the wide-line spacing rules on the drawn GDS and fails on a violation. DRC, LVS and extraction with wiring resistance run through `signoff run signoff/core.toml`, whose rows judge each block alone on that extraction. The kit's antenna and density rules are not run. `layout/merge_fingers.py` joins the parallel fingers of a capacitance-only extraction (`make merge`) into one kit device with a multiplier each, which gives the same frequencies as the fingers one by one at a cost close to the schematic's (note 25). Section 1 shows the three blocks.
 
 ### 7.7 Model
 
@@ -384,6 +391,7 @@ The logic bench runs tm_counter around dco_model with `logic/dco_typical.txt`, a
 | quality | cap_bank | differential admittance at 0xFF, 5.05 GHz | q_ff, c_ff_fF, r_series_ohm |
 | core | dco_core | DC operating point with EN high, LP, LN and LCT joined as by L2 | tail_mA, switch_drop_mV, mirror_ratio |
 | switch | ind_switch | SWA to SWB with the switch on, 5.05 GHz | r_on_ohm |
+| return | dco_core | LCT to VSS with EN low, 10.1 GHz | return_ohm, return_pF |
 
 The planted faults are listed below. Each is a patch that signoff applies to a copy of the project.
 
@@ -391,12 +399,13 @@ The planted faults are listed below. Each is a patch that signoff applies to a c
 |---|---|---|---|
 | bank_missing_via | core | a via of the bank unit cell left out of the layout | LVS |
 | switch_single_via | core | one side of the band switch joined to its DC blocks by a single via stack, as in the earlier release | switch_on_wired |
+| core_return_single_via | core | the centre-tap capacitor's plate off the VSS strip, joined by one via at each end of a Metal4 link | core_return |
 | bank_msb_seven_units | morsil | bit 7 built from seven unit cells, in schematic and layout | model bench, monotonic_lo |
 | switch_gate_open | morsil | the band-switch gate left unconnected, in schematic and layout | dco bench, function_typical_hi |
 | switch_bias_vdd | morsil | the band-switch S/D bias returned to VDD, schematic only | not caught, listed miss (note 26) |
 | gate_select_inverted | morsil | GATE read the wrong way round, 16 cycles for high and 4,096 for low | logic bench, logic_bench |
 
-The waveform, model, agree and flow measurements (`measure/`), the layout scripts, the logic bench's script and the plot generator are product code with tests in `tests/`. The short benches of single blocks in `benches/blocks/` are run by hand and are not part of CI, except `counter_repeat.sp`, which the repeat bench runs. The plan's design review and the project's answers to it, C1 to C12 and D1 to D10 included, are in `doc/design_review.rst`, and each design failure met so far is in `doc/design_failures.md` with its cause and fix.
+The waveform, model, agree and flow measurements (`measure/`), the layout scripts, the logic bench's script and the plot generator are product code with tests in `tests/`. The short benches of single blocks in `benches/blocks/` are run by hand and are not part of CI, except `counter_repeat.sp`, which the repeat bench runs. `benches/blocks/hold.sp` gives the level at which the replica holds LCT with EN low against its running level, LCT's ripple while the core runs, and LCT's lowest level when BAND rises with EN low (note 44). `layout/net_resistance.py` solves the DC resistance of one extracted net from its pin to chosen device terminals. The plan's design review and the project's answers to it, C1 to C12 and D1 to D10 included, are in `doc/design_review.rst`, and each design failure met so far is in `doc/design_failures.md` with its cause and fix.
 
 ## 9. Open items
 
@@ -415,7 +424,6 @@ Every item not yet met or built stands in `signoff/pending` with its reason, and
 | antenna and density rules | not run | `signoff/core.toml` runs the kit's DRC deck without them |
 | fine-tuning bank | not built | the specification's fine bank, its rows and its terms in dco_model are not built yet |
 | supply-ripple spur bench | not built | no bench drives a ripple onto VDD and judges the sidebands yet |
-| dco_core for the tank's spine | review findings E6 and E8 to E11 | the centre-tap capacitor's return to VSS, the VSS port at the block's edge, the gate lines, the comment on the EN-low hold and the layout script's split are open |
 
 Moving the tail's reference diode into dco_core left the bias block's other mirrors on PB 13 to 14% above their earlier currents, and VSW at 0.903 V instead of 0.876 V at slow on the schematic (note 32). Every row was run again with it.
 
