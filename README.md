@@ -77,7 +77,7 @@ The counter's flow times the standard cells at their slow library (1.08 V, 125 C
 
 ## 4. Results
 
-The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit 5563ebb, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, benches and logic of this release are those of that run. Later commits change comments in the band switch, the documents and the plots, and let the band_change deck take a code other than its default 0x00 for runs by hand. A second `.ci/run` on a fresh clone of commit 0faf409, which holds all of them, gave the same 141 figures to every printed digit (section 10).
+The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit fb5e000, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, layout, benches and logic of this release are those of that run, and later commits change only the documents and the plots.
 
 ### 4.1 Specification
 
@@ -85,36 +85,36 @@ The table below gives each row of the specification with its worst value over th
 
 | row | limit | worst | corner | range over corners | from |
 |---|---|---|---|---|---|
-| band_lo_bottom | at most 2.45 GHz | 2.3994 GHz | fast | 2.2795 to 2.3994 GHz | extracted core |
-| band_lo_top | at least 2.65 GHz | 2.7658 GHz | slow | 2.7658 to 2.8012 GHz | extracted core |
-| band_hi_bottom | at most 4.90 GHz | 4.5349 GHz | fast | 4.1892 to 4.5349 GHz | extracted core |
-| band_hi_top | at least 5.20 GHz | 6.0775 GHz | slow | 6.0775 to 6.1688 GHz | extracted core |
-| swing | at least 400 mVpp | 1064.7 mVpp | fast | 1064.7 to 1134.0 mVpp | extracted core |
-| startup_lo | at most 50 ns | 8.71 ns | fast | 7.73 to 8.71 ns | extracted core |
-| startup_hi | at most 50 ns | 11.03 ns | slow | 9.46 to 11.03 ns | extracted core |
-| pushing | at most 50 MHz/V | 13.00 MHz/V | slow | 1.76 to 13.00 MHz/V | extracted core |
-| function_typical_lo | 2.45 to 2.65 GHz | 2.5373 GHz | typical | | extracted core |
-| function_typical_hi | 4.90 to 5.20 GHz | 5.0140 GHz | typical | | extracted core |
-| function_divider | at most 1000 ppm | 1.96 ppm | fast | 0.40 to 1.96 ppm | extracted core |
+| band_lo_bottom | at most 2.45 GHz | 2.3912 GHz | fast | 2.2722 to 2.3912 GHz | extracted core |
+| band_lo_top | at least 2.65 GHz | 2.7546 GHz | slow | 2.7546 to 2.7896 GHz | extracted core |
+| band_hi_bottom | at most 4.90 GHz | 4.5082 GHz | fast | 4.1681 to 4.5082 GHz | extracted core |
+| band_hi_top | at least 5.20 GHz | 6.0131 GHz | slow | 6.0131 to 6.1020 GHz | extracted core |
+| swing | at least 400 mVpp | 1062.7 mVpp | fast | 1062.7 to 1131.3 mVpp | extracted core |
+| startup_lo | at most 50 ns | 8.80 ns | fast | 7.80 to 8.80 ns | extracted core |
+| startup_hi | at most 50 ns | 11.55 ns | slow | 9.81 to 11.55 ns | extracted core |
+| pushing | at most 50 MHz/V | 13.82 MHz/V | slow | 1.36 to 13.82 MHz/V | extracted core |
+| function_typical_lo | 2.45 to 2.65 GHz | 2.5278 GHz | typical | | extracted core |
+| function_typical_hi | 4.90 to 5.20 GHz | 4.9774 GHz | typical | | extracted core |
+| function_divider | at most 1000 ppm | 1.74 ppm | fast | 0.39 to 1.74 ppm | extracted core |
 | power | at most 18 mW | 7.94 mW | typical | | extracted core |
-| count_lo | at most 1 count | 0.813 | fast | 0.375 to 0.813 | extracted core and RTL |
-| count_hi | at most 1 count | 0.464 | fast | 0.015 to 0.464 | extracted core and RTL |
+| count_lo | at most 1 count | 0.764 | fast | 0.331 to 0.764 | extracted core and RTL |
+| count_hi | at most 1 count | 0.531 | typical | 0.181 to 0.531 | extracted core and RTL |
 | monotonic_lo | 0 reversals | 0 | all | | model, extracted bank |
 | monotonic_hi | 0 reversals | 0 | all | | model, extracted bank |
-| step_lo | at most 3 x mean | 1.895 | slow | 1.709 to 1.895 | model, extracted bank |
-| step_hi | at most 3 x mean | 1.792 | fast | 1.754 to 1.792 | model, extracted bank |
+| step_lo | at most 3 x mean | 1.893 | slow | 1.708 to 1.893 | model, extracted bank |
+| step_hi | at most 3 x mean | 1.783 | fast | 1.745 to 1.783 | model, extracted bank |
 | monotonic_lo_mismatch | 0 reversals | 0 | typical, 10 samples | | model, extracted bank |
 | monotonic_hi_mismatch | 0 reversals | 0 | typical, 10 samples | | model, extracted bank |
-| step_lo_mismatch | at most 3 x mean | 1.914 | typical, sample 9 | | model, extracted bank |
-| step_hi_mismatch | at most 3 x mean | 1.893 | typical, sample 6 | | model, extracted bank |
-| model_agreement | at most 0.5% | 0.287% | slow | 0.175 to 0.287% | model against extracted core |
+| step_lo_mismatch | at most 3 x mean | 1.912 | typical, sample 9 | | model, extracted bank |
+| step_hi_mismatch | at most 3 x mean | 1.883 | typical, sample 6 | | model, extracted bank |
+| model_agreement | at most 0.5% | 0.277% | slow | 0.169 to 0.277% | model against extracted core |
 | logic_bench | 0 failures | 0 | no corner | | RTL in Icarus, model at typical |
 | logic_reset | 0 unknowns | 0 | no corner | | RTL in Icarus |
 | flow_route | 0 violations | 0 | slow and fast libraries | | stock flow |
 | flow_setup | slack at least 0 | 0.999 ns | slow and fast libraries | | stock flow, 5% derate |
 | flow_hold | slack at least 0 | 0.121 ns | slow and fast libraries | | stock flow, 5% derate |
 | phase_noise_lo (stretch) | at most -110 dBc/Hz | -115.2 dBc/Hz | fast | -117.8 to -115.2 dBc/Hz | estimate, extracted core |
-| phase_noise_hi (stretch) | at most -104 dBc/Hz | -109.9 dBc/Hz | fast | -112.4 to -109.9 dBc/Hz | estimate, extracted core |
+| phase_noise_hi (stretch) | at most -104 dBc/Hz | -110.0 dBc/Hz | fast | -112.5 to -110.0 dBc/Hz | estimate, extracted core |
 
 The phase-noise figures are estimates from .noise and the tank's Q by Leeson's model (section 8), not a periodic noise analysis. The model's agreement at each corner is given in section 4.7.
 
@@ -124,30 +124,30 @@ The project's own rows guard the steady state, the settling, the band change, th
 
 | row | limit | worst | corner | from |
 |---|---|---|---|---|
-| band_switch_held | at most 100 mV | 16.0 mV | fast | extracted core |
-| divider_edges | at most 1000 ppm | 55.2 ppm | slow | extracted core |
-| am_ripple_dco | at most 2% | 1.22% | typical | extracted core |
-| am_ripple_startup | at most 2% | 0.78% | fast | extracted core |
-| band_lo_top_margin | at least 2.7295 GHz | 2.7658 GHz | slow | extracted core |
-| enable_settle | at most 1 LSB | 0.298 LSB | slow | extracted core |
-| code_settle | at most 0.25 LSB | 0.023 LSB | slow | extracted core |
-| band_change_vpp | at least 200 mVpp | 402.4 mVpp | slow, 1.32 V | extracted core (402.4 to 795.2 mVpp) |
-| band_settle | at most 1 LSB | 0.364 LSB | slow, 1.08 V | extracted core (0.025 to 0.364 LSB) |
+| band_switch_held | at most 100 mV | 15.9 mV | fast | extracted core |
+| divider_edges | at most 1000 ppm | 62.5 ppm | slow | extracted core |
+| am_ripple_dco | at most 2% | 1.18% | typical | extracted core |
+| am_ripple_startup | at most 2% | 0.79% | fast | extracted core |
+| band_lo_top_margin | at least 2.7295 GHz | 2.7546 GHz | slow | extracted core |
+| enable_settle | at most 1 LSB | 0.292 LSB | slow | extracted core |
+| code_settle | at most 0.25 LSB | 0.015 LSB | slow | extracted core |
+| band_change_vpp | at least 200 mVpp | 398.2 mVpp | slow, 1.32 V | extracted core (398.2 to 761.2 mVpp) |
+| band_settle | at most 1 LSB | 0.361 LSB | slow, 1.08 V | extracted core (0.023 to 0.361 LSB) |
 | vsw_stable | at most 10% | 0.0088% | fast | schematic bias block |
 | repeat_count | 12 to 13 counts | 13 | typical | RTL in Icarus |
 | repeat_dead_done | 0 | 0 | typical | RTL in Icarus |
-| model_committed | at most 0.5% | 0.227% | typical | `logic/dco_typical.txt` against extracted core |
+| model_committed | at most 0.5% | 0.219% | typical | `logic/dco_typical.txt` against extracted core |
 
 The band_change bench runs code 0x00, where the tank holds the least energy, with one rising and one falling BAND edge while EN is high. Its figures at each corner and supply are given below. The smallest swing falls in every case on the rising edge, when the switch closes and the tank moves to the high band's mode. enable_settle is set at every corner by its case with BAND falling 5 ns before EN rises.
 
 | corner | supply | smallest swing after the edges | frequency 200 ns after the falling edge |
 |---|---|---|---|
-| typical | 1.08 V | 683.1 mVpp | 0.078 LSB |
-| typical | 1.32 V | 795.2 mVpp | 0.070 LSB |
-| slow | 1.08 V | 512.5 mVpp | 0.364 LSB |
-| slow | 1.32 V | 402.4 mVpp | 0.128 LSB |
-| fast | 1.08 V | 628.3 mVpp | 0.026 LSB |
-| fast | 1.32 V | 696.6 mVpp | 0.025 LSB |
+| typical | 1.08 V | 726.4 mVpp | 0.078 LSB |
+| typical | 1.32 V | 761.2 mVpp | 0.070 LSB |
+| slow | 1.08 V | 501.2 mVpp | 0.361 LSB |
+| slow | 1.32 V | 398.2 mVpp | 0.127 LSB |
+| fast | 1.08 V | 655.5 mVpp | 0.026 LSB |
+| fast | 1.32 V | 738.1 mVpp | 0.023 LSB |
 
 ### 4.3 Drawn core
 
@@ -176,41 +176,43 @@ core_return was not a row before this release. `layout/core_return.sp` on the re
 
 ### 4.4 Planted faults
 
-Five of the six planted faults of section 8 were caught in the run. bank_missing_via failed LVS, switch_single_via failed switch_on_wired at 37.8 to 38.0 Ohm, bank_msb_seven_units failed monotonic_lo with one reversal, switch_gate_open failed function_typical_hi at 2.5395 GHz, and gate_select_inverted failed logic_bench with 16 failures. switch_bias_vdd was not caught, because the run stopped on the patched schematic of a drawn block, and it stands as a listed miss.
+Six of the seven planted faults of section 8 were caught in the run. bank_missing_via failed LVS, switch_single_via failed switch_on_wired at 37.9 to 38.1 Ohm, core_return_single_via failed core_return at 13.4 to 13.9 Ohm, bank_msb_seven_units failed monotonic_lo with one reversal, switch_gate_open failed function_typical_hi at 2.5299 GHz, and gate_select_inverted failed logic_bench with 16 failures. switch_bias_vdd was not caught, because the run stopped on the patched schematic of a drawn block, and it stands as a listed miss.
 
 ### 4.5 Corner crossings
 
-`make crossings` ran outside CI on the circuits and layout of commit 5563ebb, at the four crossings of device corner, passive corner, supply and temperature that the specification's ranges allow beside the sign-off corners. The tune and startup benches ran on the resistance extraction of the drawn blocks with every finger its own device. Their figures are given below, and every one lies within its limit.
+`make crossings` ran outside CI on the circuits and layout of commit fb5e000, at the four crossings of device corner, passive corner, supply and temperature that the specification's ranges allow beside the sign-off corners. The tune and startup benches ran on the resistance extraction of the drawn blocks with every finger its own device. Their figures are given below, and every one lies within its limit.
 
 | crossing | low band | high band | vpp min | divider | t90 lo, hi | ripple |
 |---|---|---|---|---|---|---|
-| slow_cold_high (ss, wcs, 1.32 V, -40 C) | 2.2851 to 2.7669 GHz | 4.1784 to 6.0279 GHz | 1124 mV | 48.1 ppm | 7.17, 9.48 ns | 0.57% |
-| fast_hot_low (ff, bcs, 1.08 V, 105 C) | 2.3994 to 2.7989 GHz | 4.5167 to 6.1296 GHz | 947 mV | 60.7 ppm | 9.69, 12.96 ns | 0.52% |
-| slow_devices_fast_passives (ss, bcs, 1.08 V, -40 C) | 2.4087 to 2.8096 GHz | 4.5324 to 6.2060 GHz | 1103 mV | 3.0 ppm | 7.81, 8.72 ns | 0.34% |
-| fast_devices_slow_passives (ff, wcs, 1.32 V, 105 C) | 2.2766 to 2.7566 GHz | 4.1653 to 5.9585 GHz | 922 mV | 47.9 ppm | 9.85, 16.36 ns | 0.76% |
+| slow_cold_high (ss, wcs, 1.32 V, -40 C) | 2.2698 to 2.7516 GHz | 4.1555 to 5.9782 GHz | 1108 mV | 5.0 ppm | 7.20, 9.33 ns | 0.64% |
+| fast_hot_low (ff, bcs, 1.08 V, 105 C) | 2.3882 to 2.7860 GHz | 4.4917 to 6.0738 GHz | 942 mV | 60.8 ppm | 9.64, 13.02 ns | 0.56% |
+| slow_devices_fast_passives (ss, bcs, 1.08 V, -40 C) | 2.3920 to 2.7929 GHz | 4.5040 to 6.1507 GHz | 1086 mV | 8.9 ppm | 8.01, 8.79 ns | 0.45% |
+| fast_devices_slow_passives (ff, wcs, 1.32 V, 105 C) | 2.2663 to 2.7447 GHz | 4.1455 to 5.9079 GHz | 917 mV | 50.6 ppm | 9.89, 16.15 ns | 0.82% |
 
 The band_change bench ran at codes 0x80 and 0xFF at the same crossings, on the merged netlists that sign-off simulates, since CI runs it at 0x00 alone. The table below gives the smallest swing after either edge and the frequency 200 to 210 ns after the falling edge against the settled low band before the rising edge, in the mean step of that crossing's tune run. Every swing stays above the 200 mVpp of band_change_vpp and every frequency within 1 LSB. At these codes the swing dips most when the switch closes, and more at 0xFF than at 0x80, the reverse of the release before, whose pulls drained the tank most at 0x00.
 
 | crossing | 0x80, swing | 0x80, 200 ns after the fall | 0xFF, swing | 0xFF, 200 ns after the fall |
 |---|---|---|---|---|
-| slow_cold_high | 278.8 mVpp | 0.095 LSB | 251.2 mVpp | 0.069 LSB |
-| fast_hot_low | 634.0 mVpp | 0.022 LSB | 468.5 mVpp | 0.016 LSB |
-| slow_devices_fast_passives | 548.2 mVpp | 0.109 LSB | 451.0 mVpp | 0.077 LSB |
-| fast_devices_slow_passives | 460.2 mVpp | 0.071 LSB | 322.3 mVpp | 0.051 LSB |
+| slow_cold_high | 284.1 mVpp | 0.095 LSB | 249.7 mVpp | 0.068 LSB |
+| fast_hot_low | 521.7 mVpp | 0.022 LSB | 471.6 mVpp | 0.016 LSB |
+| slow_devices_fast_passives | 536.8 mVpp | 0.107 LSB | 453.2 mVpp | 0.076 LSB |
+| fast_devices_slow_passives | 456.8 mVpp | 0.070 LSB | 322.6 mVpp | 0.051 LSB |
 
-A first pass of the same runs, on the resistance extraction with every finger its own device, ran code 0x00, because the deck then set its code in its control section. Its figures at three crossings were 484.9 mVpp and 0.147 LSB (slow_cold_high), 399.8 mVpp and 0.025 LSB (fast_hot_low) and 464.3 mVpp and 0.178 LSB (slow_devices_fast_passives). The enable bench ran at slow_cold_high and fast_hot_low on the merged netlists, and its worst case read 0.100 and 0.091 LSB. The code_step bench ran at the same two crossings on the merged netlists, on commit 0faf409, and read 0.007 and 0.025 LSB against its 0.25 LSB, so a code step is judged at both ends of the supply as well.
+The enable bench ran at slow_cold_high and fast_hot_low on the merged netlists of commit fb5e000, and its worst case read 0.099 and 0.087 LSB. The code_step bench ran at the same two crossings and read 0.007 and 0.021 LSB against its 0.25 LSB, so a code step and an enable are judged at both ends of the supply as well. On the release before, commit 0faf409, the same runs read 0.100 and 0.091 LSB and 0.007 and 0.025 LSB, and the band change at fast_hot_low and 0x80 kept 634.0 mVpp, against 521.7 mVpp now.
 
 ### 4.6 Band toggle
 
-The commands of `make band-toggle` ran at the three corners outside CI, on the circuits and layout of commit 5563ebb. They flip BAND while the oscillator runs at code 0x80 on the merged extraction of the drawn blocks. BAND rose at 50 ns and fell at 350 ns. The table below gives the time from each edge after which the tank frequency stays within 1 LSB of the new band's settled frequency. The tank kept running through both edges at every corner. After a rising edge, source and drain fall through their bias resistors while the low band runs on, and the switch closes once their mean is low enough (section 7.3). After a falling edge the switch opens at once, and the frequency settles as source and drain return to LCT. The band_change bench holds the swing through both edges and the frequency 200 ns after a falling edge at code 0x00, the hardest code, at both ends of the supply at every corner (section 4.2). The specification sets no limit on the settling time.
+The commands of `make band-toggle` ran at the three corners outside CI, on the circuits and layout of commit fb5e000. They flip BAND while the oscillator runs at code 0x80 on the merged extraction of the drawn blocks. BAND rose at 50 ns and fell at 350 ns. The table below gives the time from each edge after which the tank frequency stays within 1 LSB of the new band's settled frequency. The tank kept running through both edges at every corner. After a rising edge, source and drain fall through their bias resistors while the low band runs on, and the switch closes once their mean is low enough (section 7.3). After a falling edge the switch opens at once, and the frequency settles as source and drain return to LCT. The band_change bench holds the swing through both edges and the frequency 200 ns after a falling edge at code 0x00, the hardest code, at both ends of the supply at every corner (section 4.2). The specification sets no limit on the settling time.
 
 | corner | rising BAND, to 1 LSB | falling BAND, to 1 LSB |
 |---|---|---|
-| typical | 36 ns | 88 ns |
-| slow | 53 ns | 122 ns |
-| fast | 26 ns | 75 ns |
+| typical | 37 ns | 88 ns |
+| slow | 54 ns | 122 ns |
+| fast | 27 ns | 75 ns |
 
-The release before this one took 17 to 28 ns after a rising edge and 200 to 226 ns after a falling edge, with pulls that stopped the tank at code 0x00 at a crossing (note 37).
+The release before this one took 36, 53 and 26 ns and the same times after a falling edge. An earlier release took 17 to 28 ns after a rising edge and 200 to 226 ns after a falling edge, with pulls that stopped the tank at code 0x00 at a crossing (note 37).
+
+For about 1 ns after a falling edge the high band's mode dies while the low band's grows, and in the run at typical three zero crossings of LP - LN come 120 to 173 ps apart, read as 8.3, 5.9 and 5.8 GHz, before the tank settles into the low band at 2.3 to 2.5 GHz. The frequency plot shows this as a spike at 350 ns. The swing stays at 1.2 Vpp through it, and the plot of the release before shows the same spike.
 
 The plot below shows the run at typical.
 
@@ -218,7 +220,7 @@ The plot below shows the run at typical.
 
 ### 4.7 Curves
 
-The agree bench's largest model error in the CI run is 0.287% at slow, and 0.175 to 0.287% over the corners. The committed typical parameters of `logic/dco_typical.txt` meet the same run's stepped codes within 0.227% at typical (model_committed).
+The agree bench's largest model error in the CI run is 0.277% at slow, and 0.169 to 0.277% over the corners. The committed typical parameters of `logic/dco_typical.txt` meet the same run's stepped codes within 0.219% at typical (model_committed).
 
 The plot below shows the frequency against the code in both bands at typical, from dco_model with that corner's fit, and the agree bench's transistor points on the extracted core.
 
@@ -303,7 +305,7 @@ L2 is 4.7 nH with a centre tap and L1 is 3.7 nH in two halves, both lumped model
 
 ### 7.2 Core and bias
 
-The NMOS pair (48/0.15 um each) runs from a PMOS tail of eighteen 16.8/0.35 um fingers, mirrored from a diode of one such finger that carries the 100 uA reference. The diode is drawn beside the tail in dco_core, and its gate PB also feeds the bias block's mirrors. Both sources sit on VDD, so a supply step moves gate and source of the tail together. The tail carries 1.73 to 1.90 mA over the corners on the extraction with wiring resistance, a mirror ratio of 17.2 to 18.8 against the drawn 18 (section 4.3). The tail gate is filtered by 1.25 kOhm and 8 pF. EN drives a series PMOS switch between the tail and the centre tap, in an n-well of its own on its source, which drops 50 to 59 mV at the tail current. PB stays biased while EN is low, so a rising EN charges LCT and nothing else. While EN is low a 120 uA replica of the pair holds LCT near its running level, so a rising EN moves the tank common mode by little.
+The NMOS pair (48/0.15 um each) runs from a PMOS tail of eighteen 16.8/0.35 um fingers, mirrored from a diode of one such finger that carries the 100 uA reference. The diode is drawn beside the tail in dco_core, and its gate PB also feeds the bias block's mirrors. Both sources sit on VDD, so a supply step moves gate and source of the tail together. The tail carries 1.73 to 1.90 mA over the corners on the extraction with wiring resistance, a mirror ratio of 17.2 to 18.8 against the drawn 18 (section 4.3). The tail gate is filtered by 1.25 kOhm and 8 pF. EN drives a series PMOS switch between the tail and the centre tap, in an n-well of its own on its source, which drops 50 to 59 mV at the tail current. PB stays biased while EN is low, so a rising EN charges LCT and nothing else. While EN is low a 120 uA replica of the pair holds LCT 60 to 150 mV below its running level, 0.37 against 0.47 V at typical (`benches/blocks/hold.sp`, note 44), so a rising EN moves the tank common mode by that much. A 1.1 pF capacitor on the VSS strip returns the second harmonic from LCT, and cuts LCT's ripple in the high band from 64 to 12 mVpp (note 41).
 
 VSW, the rail for every switch gate and off-state bias, is regulated. A PMOS source into a wide NMOS replica of the switches and a 12.5 kOhm rppd resistor sets its reference VREF, which tracks the NMOS threshold, and a one-pole regulator with 10 pF copies VREF onto VSW, because a code step draws about 1 pC from VSW. NB, the reference of the CML tails, is pulled to VSS while EN is low, since the CML blocks have no enable pin of their own.
 
@@ -429,14 +431,14 @@ Moving the tail's reference diode into dco_core left the bias block's other mirr
 
 ## 10. CI
 
-`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with `../shared` beside it and an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit 5563ebb and took 86 minutes 57 seconds of wall time (5217 s) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
+`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with `../shared` beside it and an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit fb5e000 and took 75 minutes 24 seconds of wall time (4524 s) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
 
 | part | time |
 |---|---|
-| Python tests (346 passed) | 103 s |
-| `signoff/core.toml`: DRC 11 s, LVS 10 s, extraction with resistance 30 s, rows 66 s, faults 4 s | about 125 s |
-| `signoff/morsil.toml`: specification rows | 4898 s |
-| `signoff/morsil.toml`: planted faults | 138 s |
-| `.ci/run` in all, installation included | 86 min 57 s |
+| Python tests (368 passed) | 91 s |
+| `signoff/core.toml`: DRC 12 s, LVS 6 s, extraction with resistance 10 s, rows 73 s, faults 10 s | about 111 s |
+| `signoff/morsil.toml`: specification rows | 4208 s |
+| `signoff/morsil.toml`: planted faults | 134 s |
+| `.ci/run` in all, installation included | 75 min 24 s |
 
-The band_change bench now runs at two supplies a corner for 385 ns each, and the enable bench has a third case. The start-up bench's noise source holds each sample for 20 ps instead of 10 ps at the same density, which took one start-up run at typical from 238 s to 166 s, and the band_change deck's edges come 20 and 45 ns earlier than before. The specification rows took 4898 s against 4841 s in the landing run before. The crossings of section 4.5 and the band toggle of section 4.6 ran on the other six cores during that run. A second run, on commit 0faf409 with the same circuits and benches and nothing else on the machine, took 74 minutes 57 seconds (4497 s), with 4189 s of specification rows and 133 s of faults, and ended with the same verdicts. Runs of the same circuits have varied by up to half in wall time, so the margin of 13 minutes of the first run may not hold for a slower one.
+The core configuration gained the row core_return and the fault core_return_single_via, and the Python tests those of `layout/net_resistance.py`. The crossings of section 4.5, the enable and code_step runs at two crossings and the band toggle of section 4.6 ran on the other six cores during that run. The landing run before, on commit 5563ebb, took 86 minutes 57 seconds with 4898 s of specification rows, and a second run of the same circuits on commit 0faf409 took 74 minutes 57 seconds. Runs of the same circuits have varied by up to half in wall time, so the margin of 25 minutes of this run may not hold for a slower one.
