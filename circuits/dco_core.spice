@@ -39,8 +39,8 @@ XCF4    VDD   PBF               cap_cmim      w=36u     l=37u
 
 * ---------------------------------------------------------------- enable
 * The switch's n-well is its source, TD, in a well of its own, so no body
-* effect raises its threshold. It drops 59, 55 and 50 mV (slow, typical,
-* fast) at 1.73 to 1.89 mA, 26 to 34 Ohm, in core_tail on the extraction
+* effect raises its threshold. It drops 60, 57 and 51 mV (slow, typical,
+* fast) at 1.73 to 1.89 mA, 27 to 35 Ohm, in core_tail on the extraction
 * with resistance. With its well on VDD it dropped 84 to 99 mV.
 XMS     LCT   ENB   TD    TD    sg13_lv_pmos  w=360u    l=0.13u  ng=24
 * the inverter only drives the switch gate, 0.5 pF, in about 100 ps

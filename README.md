@@ -77,7 +77,7 @@ The counter's flow times the standard cells at their slow library (1.08 V, 125 C
 
 ## 4. Results
 
-The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit fb5e000, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, layout, benches and logic of this release are those of that run, and later commits change only the documents and the plots.
+The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit fb5e000, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, layout, benches and logic of this release are those of that run, and later commits change only comments, the documents and the plots.
 
 ### 4.1 Specification
 
@@ -305,7 +305,7 @@ L2 is 4.7 nH with a centre tap and L1 is 3.7 nH in two halves, both lumped model
 
 ### 7.2 Core and bias
 
-The NMOS pair (48/0.15 um each) runs from a PMOS tail of eighteen 16.8/0.35 um fingers, mirrored from a diode of one such finger that carries the 100 uA reference. The diode is drawn beside the tail in dco_core, and its gate PB also feeds the bias block's mirrors. Both sources sit on VDD, so a supply step moves gate and source of the tail together. The tail carries 1.73 to 1.90 mA over the corners on the extraction with wiring resistance, a mirror ratio of 17.2 to 18.8 against the drawn 18 (section 4.3). The tail gate is filtered by 1.25 kOhm and 8 pF. EN drives a series PMOS switch between the tail and the centre tap, in an n-well of its own on its source, which drops 50 to 59 mV at the tail current. PB stays biased while EN is low, so a rising EN charges LCT and nothing else. While EN is low a 120 uA replica of the pair holds LCT 60 to 150 mV below its running level, 0.37 against 0.47 V at typical (`benches/blocks/hold.sp`, note 44), so a rising EN moves the tank common mode by that much. A 1.1 pF capacitor on the VSS strip returns the second harmonic from LCT, and cuts LCT's ripple in the high band from 64 to 12 mVpp (note 41).
+The NMOS pair (48/0.15 um each) runs from a PMOS tail of eighteen 16.8/0.35 um fingers, mirrored from a diode of one such finger that carries the 100 uA reference. The diode is drawn beside the tail in dco_core, and its gate PB also feeds the bias block's mirrors. Both sources sit on VDD, so a supply step moves gate and source of the tail together. The tail carries 1.73 to 1.89 mA over the corners on the extraction with wiring resistance, a mirror ratio of 17.2 to 18.8 against the drawn 18 (section 4.3). The tail gate is filtered by 1.25 kOhm and 8 pF. EN drives a series PMOS switch between the tail and the centre tap, in an n-well of its own on its source, which drops 51 to 60 mV at the tail current. PB stays biased while EN is low, so a rising EN charges LCT and nothing else. While EN is low a 120 uA replica of the pair holds LCT 60 to 150 mV below its running level, 0.37 against 0.47 V at typical (`benches/blocks/hold.sp`, note 44), so a rising EN moves the tank common mode by that much. A 1.1 pF capacitor on the VSS strip returns the second harmonic from LCT, and cuts LCT's ripple in the high band from 64 to 12 mVpp (note 41).
 
 VSW, the rail for every switch gate and off-state bias, is regulated. A PMOS source into a wide NMOS replica of the switches and a 12.5 kOhm rppd resistor sets its reference VREF, which tracks the NMOS threshold, and a one-pole regulator with 10 pF copies VREF onto VSW, because a code step draws about 1 pC from VSW. NB, the reference of the CML tails, is pulled to VSS while EN is low, since the CML blocks have no enable pin of their own.
 
