@@ -480,6 +480,7 @@ dco_core for the assembled tank.
        and tank pins of cap_bank and ind_switch sit at their edges too
        (note 42).
      - core_tail, driven at the edge pins
+   * - E10
      - The cross-coupled gate lines hang on single vias and are unequal,
        11.3 against 5.4 Ohm.
      - minor
@@ -488,6 +489,7 @@ dco_core for the assembled tank.
        reach their gates through 3.80 and 3.95 Ohm (note 43).
      - ``layout/net_resistance.py`` on the RC extraction, README section
        7.6
+   * - E11
      - The EN-low replica holds LCT below its running level, which the
        comment in dco_core does not say.
      - minor
