@@ -32,6 +32,12 @@ def solve(text, port="LP", model="sg13_lv_nmos", pin=2, **wanted):
     return net_resistance.resistance(text, port, model, pin, wanted)
 
 
+def agrees(figures, terminals, mean, worst, best, joined):
+    assert figures["terminals"] == terminals
+    for name, value in (("mean_ohm", mean), ("worst_ohm", worst), ("best_ohm", best), ("joined_ohm", joined)):
+        assert figures[name] == pytest.approx(value, rel=1e-6), name
+
+
 def written(path, text):
     path.write_text(text)
     return path
@@ -48,11 +54,7 @@ def fails(path, *arguments, message):
 def test_two_gates_on_a_chain():
     done, figures = run(CHAIN, "--port", "LP", *GATES)
     assert done.returncode == 0, done.stderr
-    assert figures["terminals"] == 2
-    assert figures["mean_ohm"] == pytest.approx(15.0, rel=1e-6)
-    assert figures["worst_ohm"] == pytest.approx(20.0, rel=1e-6)
-    assert figures["best_ohm"] == pytest.approx(10.0, rel=1e-6)
-    assert figures["joined_ohm"] == pytest.approx(10.0, rel=1e-6)
+    agrees(figures, 2, 15.0, 20.0, 10.0, 10.0)
 
 
 def test_figures_are_aligned():
@@ -74,11 +76,7 @@ def test_other_order_gives_the_same_figures():
 def test_every_gate_without_a_filter():
     # shares of 1/3 A: 10 V at LP__n0, 10 + 20 * 2/3 at LP__n1, then 100 * 1/3 more
     figures = solve(CHAIN.read_text())
-    assert figures["terminals"] == 3
-    assert figures["mean_ohm"] == pytest.approx(30.0, rel=1e-6)
-    assert figures["worst_ohm"] == pytest.approx(170.0 / 3.0, rel=1e-6)
-    assert figures["best_ohm"] == pytest.approx(10.0, rel=1e-6)
-    assert figures["joined_ohm"] == pytest.approx(10.0, rel=1e-6)
+    agrees(figures, 3, 30.0, 170.0 / 3.0, 10.0, 10.0)
 
 
 def test_parameter_filter_excludes_a_device():
@@ -96,11 +94,7 @@ def test_drain_pin_reads_its_own_nodes():
 
 def test_other_net_has_its_own_wiring():
     figures = solve(CHAIN.read_text(), port="LN", w="3u", l="0.15u")
-    assert figures["terminals"] == 2
-    assert figures["mean_ohm"] == pytest.approx(1750.0, rel=1e-6)
-    assert figures["worst_ohm"] == pytest.approx(2500.0, rel=1e-6)
-    assert figures["best_ohm"] == pytest.approx(1000.0, rel=1e-6)
-    assert figures["joined_ohm"] == pytest.approx(1000.0, rel=1e-6)
+    agrees(figures, 2, 1750.0, 2500.0, 1000.0, 1000.0)
 
 
 def test_other_net_resistors_do_not_count():
