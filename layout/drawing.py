@@ -68,6 +68,10 @@ class Drawing:
         parent.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1.0, rotation, mirror, x, y)))
 
     def via(self, parent, bottom, top, x, y, columns=1, rows=1):
+        # The kit's stack draws one TopVia1 whatever it is asked, so an
+        # array up to TopMetal1 would silently hang on one via.
+        if top == "TopMetal1" and columns * rows > 1:
+            raise ValueError(f"via array to TopMetal1 at ({x}, {y}): draw its TopVia1 with top_vias")
         stack = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
         self.place(parent, stack, x, y)
 

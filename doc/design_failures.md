@@ -217,7 +217,7 @@ dco_core's comment said that the replica holds LCT near its running level while 
 
 ## 45. One TopVia1 in a kit via stack of many columns
 
-The kit's via_stack PCell draws one TopVia1 whatever its column and row counts, while it draws the arrays below it as asked. dco_core's LCT strap met its TopMetal1 strap through such a stack of 8 columns, so the tail's 1.8 mA and the second harmonic's current crossed one TopVia1. `layout/drawing.py` now has `top_vias`, which draws a row of TopVia1 at their 0.84 um pitch, and dco_core's LCT and VDD reach TopMetal1 through 8 and 15 of them.
+The kit's via_stack PCell draws one TopVia1 whatever its column and row counts, while it draws the arrays below it as asked. dco_core's LCT strap met its TopMetal1 strap through such a stack of 8 columns, so the tail's 1.8 mA and the second harmonic's current crossed one TopVia1. `layout/drawing.py` now has `top_vias`, which draws a row of TopVia1 at their 0.84 um pitch, and dco_core's LCT and VDD reach TopMetal1 through 8 and 15 of them. `Drawing.via` now refuses an array up to TopMetal1, so that the trap cannot come back unseen.
 
 ## 46. A planted fault that no longer applied strictly
 
