@@ -77,7 +77,7 @@ The counter's flow times the standard cells at their slow library (1.08 V, 125 C
 
 ## 4. Results
 
-The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit fb5e000, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, layout, benches and logic of this release are those of that run, and later commits change only comments, the documents and the plots.
+The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit fb5e000, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, layout, benches and logic of this release are those of that run, and later commits change only comments, the documents and the plots, gather the net_resistance tests' figure checks into one helper and make the drawing module refuse a via array up to TopMetal1, which leaves every GDS identical (strmcmp).
 
 ### 4.1 Specification
 
