@@ -13,7 +13,8 @@
 // carry what the small-signal runs miss (the pair's capacitance over a full
 // swing, the harmonics), and the supply pushes the whole band:
 //     F_TANK = s w / 2 pi (1 + K_push (VDD - VDD_0))
-// DIVCLK is F_TANK over 32, as CKDIV, low while EN is low.
+// DIVCLK is F_TANK over 32, as CKDIV, while EN is high. DIVCLK is low while
+// EN is low, where CKDIV is high.
 //
 // The parameters come from the model and agree benches' transistor runs, one
 // `name value` line each in SI units, from the file named by the plusarg
@@ -199,7 +200,8 @@ module dco_model #(
     // Divided clock
     // ------------------------------------------------------------------------
     // Each half period of DIVCLK is 16 tank cycles at the frequency of its
-    // start. The divider chain resets low with EN, and DIVCLK falls at once.
+    // start. DIVCLK falls at once when EN falls and stays low while EN is low,
+    // where the transistors' CKDIV rises once and stays high.
     logic divided = 1'b0;
 
     always begin

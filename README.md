@@ -37,13 +37,13 @@ The pins of the oscillator (`dco_top`) and of the test-mode counter (`tm_counter
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IREF | input | 100 uA bias current into the bias block's PMOS diode |
+| IREF | input | 100 uA bias current drawn out of the pin to VSS, which the bias block's PMOS diode carries from VDD |
 | EN | input | oscillator enable, VDD levels |
 | BAND | input | 0 for 2.45 to 2.65 GHz, 1 for 4.90 to 5.20 GHz |
 | D7 to D0 | input | bank code, a rising code lowers the frequency |
 | LP, LN | analog | tank nodes, for benches and the inductors |
 | CKP, CKN | output | full-rate CML clock, 20 fF load each |
-| CKDIV | output | tank frequency over 32, CMOS levels |
+| CKDIV | output | tank frequency over 32, CMOS levels, high while EN is low |
 | TCLK | input | 100 MHz tester clock |
 | RST_N | input | asynchronous reset of the counter, active low |
 | TM_EN | input | a rising edge starts one measurement, a low level clears DONE and COUNT |
@@ -56,12 +56,12 @@ The real-number model `dco_model` has the ports below. It reads its parameters f
 
 | port | direction | type | description |
 |---|---|---|---|
-| EN | input | logic | enable, F_TANK is 0 and DIVCLK low while EN is low |
+| EN | input | logic | enable, F_TANK is 0 and DIVCLK is low while EN is low, where CKDIV is high |
 | BAND | input | logic | band select, as the pin |
 | CODE[7:0] | input | logic | bank code, as D7 to D0 |
 | VDD | input | real | supply in volts, for the pushing |
 | F_TANK | output | real | tank frequency in hertz |
-| DIVCLK | output | logic | F_TANK over 32, as CKDIV |
+| DIVCLK | output | logic | F_TANK over 32 as CKDIV while EN is high. DIVCLK is low while EN is low, where CKDIV is high |
 
 ## 3. Operating conditions
 
@@ -115,6 +115,8 @@ The table below gives each row of the specification with its worst value over th
 | flow_hold | slack at least 0 | 0.121 ns | slow and fast libraries | | stock flow, 5% derate |
 | phase_noise_lo (stretch) | at most -110 dBc/Hz | -115.2 dBc/Hz | fast | -117.8 to -115.2 dBc/Hz | estimate, extracted core |
 | phase_noise_hi (stretch) | at most -104 dBc/Hz | -110.0 dBc/Hz | fast | -112.5 to -110.0 dBc/Hz | estimate, extracted core |
+
+Pushing is the chord over 60 mV of supply, centred on the corner's supply where the range allows (1.08 to 1.14 V at slow), with IREF from an ideal 100 uA sink and the control pins held at the corner's supply. A reference current that rises with VDD, as from an on-chip mirror, adds to the pushing, and the slope is largest near 1.08 V.
 
 The phase-noise figures are estimates from .noise and the tank's Q by Leeson's model (section 8), not a periodic noise analysis. The model's agreement at each corner is given in section 4.7.
 
@@ -342,7 +344,7 @@ C       = C_fixed + C_large + sum of d_k C_k
 F_TANK  = s w / 2 pi (1 + K_push (VDD - VDD_0))
 ```
 
-The model solves the high band by bisection above the series resonance of the L1 branch, where the branch is inductive. DIVCLK toggles after every 16 tank cycles at the frequency of the cycle's start, so it runs at F_TANK over 32, and it is low while EN is low.
+The model solves the high band by bisection above the series resonance of the L1 branch, where the branch is inductive. DIVCLK toggles after every 16 tank cycles at the frequency of the cycle's start, so it runs at F_TANK over 32, and it is low while EN is low. CKDIV on the transistors is high while EN is low instead, since the disable hold of tspc_div16 holds its last stage low and the output inverter drives CKDIV high. CKDIV therefore rises once when EN falls, and its first edge after EN rises is a falling one. No requirement sets this level, and the counter's results for a running tank are the same with either level.
 
 The 27 parameters come from the agree bench at each corner. Its small-signal runs give each bit's capacitance at the centre of each band, and an .ac run of the tank with EN low gives C_fixed, L1, L2 and Cb, as in the model bench. Settled transient anchors at 0x00 and 0xFF of each band then fix C_large and s, which carry what the small-signal runs miss, such as the pair's capacitance over a full swing and the harmonics. Two supplies 60 mV apart at the high-band code nearest 5.2 GHz give K_push. `make typical-parameters` writes the fit at typical to `logic/dco_typical.txt`, which `make model` and the logic bench read.
 
@@ -361,7 +363,7 @@ The benches are plain ngspice decks in `benches/`, listed below with what they p
 | dco | whole circuit at 0x80, 75 ns in each band, measured from 25 ns | f_lo_GHz, f_hi_GHz, div_err_ppm, power_mW, am_ripple_pct |
 | tune | whole circuit at 0x00 and 0xFF in both bands, measured over the last 15 ns | band edges, vpp_min_mV, div_edge_err_ppm |
 | startup | EN edge at 5 ns, code 0xFF, both bands, started from noise | t90_lo_ns, t90_hi_ns, sd_hi_mV, am_ripple_pct |
-| push | anchors at 0x00 and 0xFF, the code for 5.2 GHz, two supplies 60 mV apart | pushing_MHz_per_V, dvsw_dvdd |
+| push | anchors at 0x00 and 0xFF, the code for 5.2 GHz, then the chord over 60 mV of supply centred on the corner's supply where the range allows (1.08 to 1.14 V at slow), with IREF from an ideal 100 uA sink and the control pins held at the corner's supply | pushing_MHz_per_V, dvsw_dvdd |
 | count | whole circuit and tm_counter in d_cosim, 16-cycle gate, stops at DONE | error_lo_counts, error_hi_counts |
 | pn | transient, .ac and .noise at 0x80 in both bands | pn_lo_dBc, pn_hi_dBc (estimates) |
 | enable | rising EN at 0x00 in both bands, and in the low band after BAND fell 5 ns before EN, against the same code started settled | settle_lsb |
