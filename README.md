@@ -37,7 +37,7 @@ The pins of the oscillator (`dco_top`) and of the test-mode counter (`tm_counter
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IREF | input | 100 uA bias current drawn out of the pin to VSS, which the bias block's PMOS diode carries from VDD |
+| IREF | input | 100 uA bias current drawn out of the pin to VSS, which the tail's PMOS reference diode in dco_core carries from VDD |
 | EN | input | oscillator enable, VDD levels |
 | BAND | input | 0 for 2.45 to 2.65 GHz, 1 for 4.90 to 5.20 GHz |
 | D7 to D0 | input | bank code, a rising code lowers the frequency |
@@ -363,7 +363,7 @@ The benches are plain ngspice decks in `benches/`, listed below with what they p
 | dco | whole circuit at 0x80, 75 ns in each band, measured from 25 ns | f_lo_GHz, f_hi_GHz, div_err_ppm, power_mW, am_ripple_pct |
 | tune | whole circuit at 0x00 and 0xFF in both bands, measured over the last 15 ns | band edges, vpp_min_mV, div_edge_err_ppm |
 | startup | EN edge at 5 ns, code 0xFF, both bands, started from noise | t90_lo_ns, t90_hi_ns, sd_hi_mV, am_ripple_pct |
-| push | anchors at 0x00 and 0xFF, the code for 5.2 GHz, then the chord over 60 mV of supply centred on the corner's supply where the range allows (1.08 to 1.14 V at slow), with IREF from an ideal 100 uA sink and the control pins held at the corner's supply | pushing_MHz_per_V, dvsw_dvdd |
+| push | anchors at 0x00 and 0xFF, the code for 5.2 GHz, then the chord over 60 mV of supply at that code, with IREF from an ideal 100 uA sink and the control pins at the corner's supply (section 4.1) | pushing_MHz_per_V, dvsw_dvdd |
 | count | whole circuit and tm_counter in d_cosim, 16-cycle gate, stops at DONE | error_lo_counts, error_hi_counts |
 | pn | transient, .ac and .noise at 0x80 in both bands | pn_lo_dBc, pn_hi_dBc (estimates) |
 | enable | rising EN at 0x00 in both bands, and in the low band after BAND fell 5 ns before EN, against the same code started settled | settle_lsb |
