@@ -77,7 +77,7 @@ The counter's flow times the standard cells at their slow library (1.08 V, 125 C
 
 ## 4. Results
 
-The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit fb5e000, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, layout, benches and logic of this release are those of that run, and later commits change only comments, the documents and the plots, gather the net_resistance tests' figure checks into one helper and make the drawing module refuse a via array up to TopMetal1, which leaves every GDS identical (strmcmp).
+The figures in sections 4.1 to 4.4 and 4.7 come from one sign-off run, `.ci/run` on a fresh clone of commit fb5e000, pinned to two cores with an empty HOME. That run ended in SIGNOFF PASS for `signoff/core.toml` and in SIGNOFF OPEN for `signoff/morsil.toml`, whose one failure, the planted fault switch_bias_vdd, is on the list of open items. The circuits, layout, benches and logic of this release are those of that run, and later commits change only comments, the documents and the plots, gather the net_resistance tests' figure checks into one helper and make the drawing module refuse a via array up to TopMetal1, which leaves every GDS identical (strmcmp). The landing run on commit 0ca23da (section 10) gave the same verdicts and the same figure for every row.
 
 ### 4.1 Specification
 
@@ -428,19 +428,22 @@ Every item not yet met or built stands in `signoff/pending` with its reason, and
 | antenna and density rules | not run | `signoff/core.toml` runs the kit's DRC deck without them |
 | fine-tuning bank | not built | the specification's fine bank, its rows and its terms in dco_model are not built yet |
 | supply-ripple spur bench | not built | no bench drives a ripple onto VDD and judges the sidebands yet |
+| CI wall time | over budget in the last run | the landing run on 0ca23da took 188 minutes on two cores, against 100 minutes, on a machine that ran every part 2.0 to 2.7 times slower than the run on fb5e000 (section 10) |
 
 Moving the tail's reference diode into dco_core left the bias block's other mirrors on PB 13 to 14% above their earlier currents, and VSW at 0.903 V instead of 0.876 V at slow on the schematic (note 32). Every row was run again with it.
 
 ## 10. CI
 
-`.ci/run` installs the apt and Python packages it uses, then calls `make test`. The landing run below was `.ci/run` on a fresh clone with `../shared` beside it and an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. It ran on commit fb5e000 and took 75 minutes 24 seconds of wall time (4524 s) against the plan's budget of 100 minutes, split by configuration as below. The times of the checks are those that signoff reports.
+`.ci/run` installs the apt and Python packages it uses, then calls `make test`. Each landing run below was `.ci/run` on a fresh clone with `../shared` beside it and an empty HOME, pinned to two of the machine's eight cores with `taskset -c 0,1`. The run on commit fb5e000 took 75 minutes 24 seconds of wall time (4524 s) against the plan's budget of 100 minutes. The run on commit 0ca23da, whose circuits, benches and logic are those of fb5e000, took 188 minutes 36 seconds (11316 s), over both the budget and CI's 120 minutes. Its split by configuration is given below beside that of fb5e000. The times of the checks are those that signoff reports.
 
-| part | time |
-|---|---|
-| Python tests (368 passed) | 91 s |
-| `signoff/core.toml`: DRC 12 s, LVS 6 s, extraction with resistance 10 s, rows 73 s, faults 10 s | about 111 s |
-| `signoff/morsil.toml`: specification rows | 4208 s |
-| `signoff/morsil.toml`: planted faults | 134 s |
-| `.ci/run` in all, installation included | 75 min 24 s |
+| part | fb5e000 | 0ca23da |
+|---|---|---|
+| Python tests (368 passed) | 91 s | 230 s |
+| `signoff/core.toml`: DRC, LVS, extraction with resistance, rows, faults | about 111 s | about 220 s |
+| `signoff/morsil.toml`: specification rows | 4208 s | 10554 s |
+| `signoff/morsil.toml`: planted faults | 134 s | 358 s |
+| `.ci/run` in all, installation included | 75 min 24 s | 188 min 36 s |
 
-The core configuration gained the row core_return and the fault core_return_single_via, and the Python tests those of `layout/net_resistance.py`. The crossings of section 4.5, the enable and code_step runs at two crossings and the band toggle of section 4.6 ran on the other six cores during that run. The landing run before, on commit 5563ebb, took 86 minutes 57 seconds with 4898 s of specification rows, and a second run of the same circuits on commit 0faf409 took 74 minutes 57 seconds. Runs of the same circuits have varied by up to half in wall time, so the margin of 25 minutes of this run may not hold for a slower one.
+Every part of the run on 0ca23da took 2.0 to 2.7 times as long as on fb5e000, with the same work and the same figures, which points at the machine and not at the project. The budget holds only on a machine as fast as that of the run on fb5e000 (section 9).
+
+For the run on fb5e000, the core configuration gained the row core_return and the fault core_return_single_via, and the Python tests those of `layout/net_resistance.py`. The crossings of section 4.5, the enable and code_step runs at two crossings and the band toggle of section 4.6 ran on the other six cores during that run. No other work ran on the machine during the run on 0ca23da. The landing run before, on commit 5563ebb, took 86 minutes 57 seconds with 4898 s of specification rows, and a second run of the same circuits on commit 0faf409 took 74 minutes 57 seconds. Runs of the same circuits have varied by a factor of 2.5 in wall time, so the margin of 25 minutes of the run on fb5e000 does not hold on a slower machine.
