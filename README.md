@@ -446,4 +446,4 @@ Moving the tail's reference diode into dco_core left the bias block's other mirr
 
 Every part of the run on 0ca23da took 2.0 to 2.7 times as long as on fb5e000, with the same work and the same figures, which points at the machine and not at the project. The budget holds only on a machine as fast as that of the run on fb5e000 (section 9).
 
-For the run on fb5e000, the core configuration gained the row core_return and the fault core_return_single_via, and the Python tests those of `layout/net_resistance.py`. The crossings of section 4.5, the enable and code_step runs at two crossings and the band toggle of section 4.6 ran on the other six cores during that run. No other work ran on the machine during the run on 0ca23da. The landing run before, on commit 5563ebb, took 86 minutes 57 seconds with 4898 s of specification rows, and a second run of the same circuits on commit 0faf409 took 74 minutes 57 seconds. Runs of the same circuits have varied by a factor of 2.5 in wall time, so the margin of 25 minutes of the run on fb5e000 does not hold on a slower machine.
+For the run on fb5e000, the core configuration gained the row core_return and the fault core_return_single_via, and the Python tests those of `layout/net_resistance.py`. The crossings of section 4.5, the enable and code_step runs at two crossings and the band toggle of section 4.6 ran on the other six cores during that run. Nothing else ran on cores 0 and 1 during the run on 0ca23da, apart from a few seconds of shell commands. The landing run before, on commit 5563ebb, took 86 minutes 57 seconds with 4898 s of specification rows, and a second run of the same circuits on commit 0faf409 took 74 minutes 57 seconds. Runs of the same circuits have varied by a factor of 2.5 in wall time, so the margin of 25 minutes of the run on fb5e000 does not hold on a slower machine.
